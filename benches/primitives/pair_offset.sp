@@ -1,0 +1,22 @@
+* pair_offset: input-referred offset of hbt_pair_1d_u4_nx2 at 0.25 mA per side
+
+* supply, equal loads and tail
+Vdd vdd 0 {vdd}
+Rload1 vdd c1 1k
+Rload2 vdd c2 1k
+Itail e 0 0.5m
+
+* inputs at 1.0 V, the difference on b1
+Vcm cm 0 1.0
+Vdiff b1 cm 0
+Vref b2 cm 0
+
+Xdut c1 c2 b1 b2 e 0 hbt_pair_1d_u4_nx2
+
+.control
+dc Vdiff -2m 2m 1u
+meas dc vos_v when v(c1)=v(c2)
+let vos_mv = vos_v * 1000
+print vos_mv
+.endc
+.end

@@ -1,0 +1,57 @@
+"""Reference netlists from primitive parameters"""
+
+import argparse
+import os
+import sys
+
+PAIR_PORTS = ("c1", "c2", "b1", "b2", "e", "sub")
+
+
+def hbt_pair_devices(nx, units):
+    """Device lines of an hbt_pair: `units` npn13G2 of `nx` emitters on each side.
+
+    Dummies are left out, because LVS drops them as shorted devices.
+    """
+    if isinstance(nx, bool) or not isinstance(nx, int) or nx < 1:
+        raise ValueError(f"nx = {nx!r} must be a whole number of at least 1")
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise ValueError(f"units = {units!r} must be a whole number of at least 1")
+    lines = []
+    for side, collector, base in (("A", "c1", "b1"), ("B", "c2", "b2")):
+        for index in range(1, units + 1):
+            lines.append(f"XQ{side}{index} {collector} {base} e sub npn13G2 Nx={nx}")
+    return lines
+
+
+def subcircuit(name, ports, lines, title):
+    body = [f"* {title}", f".subckt {name} {' '.join(ports)}"] + lines + [f".ends {name}", ""]
+    return "\n".join(body)
+
+
+def reference(entry):
+    """The reference netlist of one swept cell."""
+    kind = entry["primitive"]
+    if kind == "hbt_pair":
+        lines = hbt_pair_devices(entry["nx"], entry["units"])
+        title = f"{entry['name']}: written by lewtile.netlist from the parameters alone"
+        return subcircuit(entry["name"], PAIR_PORTS, lines, title)
+    raise ValueError(f"no reference netlist is known for the primitive {kind!r}")
+
+
+def main(argv=None):
+    from .sweep import SWEEP
+
+    parser = argparse.ArgumentParser(description="Write the reference netlists of the primitive sweep.")
+    parser.add_argument("--out", default="build/netlist")
+    arguments = parser.parse_args(argv)
+    os.makedirs(arguments.out, exist_ok=True)
+    for entry in SWEEP:
+        path = os.path.join(arguments.out, entry["name"] + ".spice")
+        with open(path, "w") as handle:
+            handle.write(reference(entry))
+        print(f"netlist: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,76 @@
+import pytest
+
+from lewtile.kit import ParameterError
+from lewtile.primitives.guard_ring import guard_ring
+from lewtile.primitives.hbt_pair import hbt_pair, sequence
+
+
+def centroid(rows, side):
+    points = [(column, row) for row, sides in enumerate(rows) for column, value in enumerate(sides) if value == side]
+    return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)), len(points)
+
+
+@pytest.mark.parametrize("pattern", ["1d", "2d"])
+@pytest.mark.parametrize("units", [2, 4, 8])
+def test_sequence_is_common_centroid(pattern, units):
+    print(f"hbt_pair: {pattern} pattern of {units} units per side")
+    rows = sequence(units, pattern)
+    (centre_a, count_a), (centre_b, count_b) = centroid(rows, "A"), centroid(rows, "B")
+    assert count_a == count_b == units
+    assert centre_a == pytest.approx(centre_b)
+
+
+@pytest.mark.parametrize("arguments, name", [
+    ({"units": 3}, "units"),
+    ({"units": 16}, "units"),
+    ({"pattern": "3d"}, "pattern"),
+    ({"nx": 1}, "even"),
+    ({"nx": 3}, "even"),
+    ({"nx": 12}, "Nx"),
+    ({"dummies": 0}, "dummies"),
+])
+def test_bad_parameters_fail(kit, layout, arguments, name):
+    print(f"hbt_pair: {arguments} must fail")
+    with pytest.raises(ParameterError, match=name):
+        hbt_pair(kit, layout, **arguments)
+
+
+@pytest.mark.parametrize("pattern", ["1d", "2d"])
+def test_area_report_matches_bounding_box(kit, layout, pattern):
+    print(f"hbt_pair: area report of a {pattern} pair of 4 units against its bounding box")
+    drawn = hbt_pair(kit, layout, nx=2, units=4, dummies=1, pattern=pattern)
+    box = drawn.cell.dbbox()
+    for reported, measured in ((drawn.area.left, box.left), (drawn.area.bottom, box.bottom),
+                               (drawn.area.right, box.right), (drawn.area.top, box.top)):
+        assert abs(reported - measured) <= 0.005 + 1e-9
+
+
+def test_ring_area_report_matches_bounding_box(kit, layout):
+    pair = hbt_pair(kit, layout, nx=2, units=2, pattern="1d")
+    ring = guard_ring(kit, layout, pair)
+    box = ring.cell.dbbox()
+    assert abs(ring.area.left - box.left) <= 0.005 + 1e-9
+    assert abs(ring.area.top - box.top) <= 0.005 + 1e-9
+    assert set(ring.pins) == {"c1", "c2", "b1", "b2", "e", "sub"}
+
+
+@pytest.mark.parametrize("arguments, name", [
+    ({"width": 0.25}, "width"),
+    ({"pitch": 0.3}, "pitch"),
+    ({"gap": 0.35}, "gap"),
+    ({"width": "wide"}, "width"),
+])
+def test_ring_bad_parameters_fail(kit, layout, arguments, name):
+    pair = hbt_pair(kit, layout, nx=2, units=2)
+    with pytest.raises(ParameterError, match=name):
+        guard_ring(kit, layout, pair, **arguments)
+
+
+def test_pins_are_labelled_in_the_top_cell(kit, layout):
+    pair = hbt_pair(kit, layout, nx=2, units=2)
+    ring = guard_ring(kit, layout, pair)
+    labels = set()
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        index = layout.layer(*kit.layer(metal, "text"))
+        labels |= {shape.text_string for shape in ring.cell.shapes(index).each() if shape.is_text()}
+    assert labels == {"c1", "c2", "b1", "b2", "e", "sub"}
