@@ -70,7 +70,7 @@ def test_pins_are_labelled_in_the_top_cell(kit, layout):
     pair = hbt_pair(kit, layout, nx=2, units=2)
     ring = guard_ring(kit, layout, pair)
     labels = set()
-    for metal in ("Metal1", "Metal2", "Metal3"):
+    for metal in ("Metal1", "Metal3", "Metal4"):
         index = layout.layer(*kit.layer(metal, "text"))
         labels |= {shape.text_string for shape in ring.cell.shapes(index).each() if shape.is_text()}
     assert labels == {"c1", "c2", "b1", "b2", "e", "sub"}

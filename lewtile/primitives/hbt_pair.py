@@ -137,6 +137,18 @@ def hbt_pair(kit, layout, nx=2, units=4, dummies=1, pattern="1d", name=None):
         top_e, bottom_e = first["emitter"].top, first["emitter"].bottom
         emitter_bar = canvas.rect("Metal2", first["emitter"].left, bottom_e, last["emitter"].right, top_e)
 
+        # Feed the emitter bar halfway between the units of each A-B neighbour pair, so that
+        # the tail current reaches an A and a B unit through equal lengths of bar.
+        feeds = []
+        for index in range(0, len(active), 2):
+            left_unit, right_unit = active[index], active[index + 1]
+            if {left_unit["side"], right_unit["side"]} != {"A", "B"}:
+                raise ParameterError("hbt_pair: the pattern does not pair each A unit with a B neighbour")
+            feeds.append((left_unit["emitter"].center[0] + right_unit["emitter"].center[0]) / 2)
+        for x in feeds:
+            canvas.via_stack("Metal2", "Metal4", x, emitter_bar.center[1])
+        strap = canvas.rect("Metal4", feeds[0] - 0.2, bottom_e, feeds[-1] + 0.2, top_e)
+
         # collector and base tracks on Metal3, inside the units' own rings
         collector = first["collector"]
         base = first["base"]
@@ -155,7 +167,7 @@ def hbt_pair(kit, layout, nx=2, units=4, dummies=1, pattern="1d", name=None):
         bars = {}
         for net, y in track_y.items():
             bars[net] = canvas.rect("Metal3", left, y - WIRE / 2, right, y + WIRE / 2)
-        tracks.append((track_y, bars, emitter_bar))
+        tracks.append((track_y, bars, strap))
 
         # drop each unit onto its tracks
         for device in active:
@@ -177,12 +189,10 @@ def hbt_pair(kit, layout, nx=2, units=4, dummies=1, pattern="1d", name=None):
         for index, net in enumerate(order):
             for x in (inner_right + index * (WIRE + SPACE), inner_left - index * (WIRE + SPACE)):
                 ends = []
-                for track_y, bars, emitter_bar in tracks:
+                for track_y, bars, strap in tracks:
                     if net == "e":
-                        y = emitter_bar.center[1]
-                        canvas.rect("Metal2", min(x, emitter_bar.left), emitter_bar.bottom,
-                                    max(x, emitter_bar.right), emitter_bar.top)
-                        canvas.via_stack("Metal2", "Metal4", x, y)
+                        y = strap.center[1]
+                        canvas.rect("Metal4", min(x, strap.left), strap.bottom, max(x, strap.right), strap.top)
                     else:
                         y = track_y[net]
                         canvas.via("Metal3", "Metal4", x, y)
@@ -190,15 +200,16 @@ def hbt_pair(kit, layout, nx=2, units=4, dummies=1, pattern="1d", name=None):
                 canvas.rect("Metal4", x - WIRE / 2, min(ends), x + WIRE / 2, max(ends))
 
     # label the pins on the first row
-    track_y, bars, emitter_bar = tracks[0]
+    track_y, bars, strap = tracks[0]
     for net in ("c1", "c2", "b1", "b2"):
         bar = bars[net]
         box = Box(bar.left, bar.bottom, bar.left + WIRE, bar.top)
         canvas.label(net, "Metal3", *box.center, box=box)
         pins[net] = Pin(net, "Metal3", box)
-    box = Box(emitter_bar.left, emitter_bar.bottom, emitter_bar.left + WIRE, emitter_bar.top)
-    canvas.label("e", "Metal2", *box.center, box=box)
-    pins["e"] = Pin("e", "Metal2", box)
+    middle = strap.center[0]
+    box = Box(middle - WIRE / 2, strap.bottom, middle + WIRE / 2, strap.top)
+    canvas.label("e", "Metal4", *box.center, box=box)
+    pins["e"] = Pin("e", "Metal4", box)
     box = rings[0]
     canvas.label("sub", "Metal1", *box.center, box=box)
     pins["sub"] = Pin("sub", "Metal1", box)
