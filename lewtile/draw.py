@@ -134,9 +134,3 @@ class _Rules:
     def contact(self):
         tech = self.tech
         return float(tech["Cnt_a"]), float(tech["Cnt_b"]), float(tech["Cnt_c"])
-
-    def metal(self, name):
-        tech = self.tech
-        if name == "Metal1":
-            return float(tech["M1_a"]), float(tech["M1_b"])
-        return float(tech["Mn_a"]), float(tech["Mn_b"])
