@@ -5,15 +5,18 @@ VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONDONTWRITEBYTECODE := 1
 
 LIBRARY := $(wildcard lewtile/*.py lewtile/primitives/*.py)
+STUDY := $(wildcard blocks/vga_stage/study/*.sp blocks/vga_stage/study/*.spice blocks/vga_stage/study/*.py \
+	blocks/vga_stage/study/patches/*.patch) lewtile/spice.py lewtile/sizing.py signoff/vga_stage.limits.toml
 
-.PHONY: all layouts netlists areas signoff test pytest venv clean
+.PHONY: all layouts netlists study figures signoff test pytest venv clean
 
-all: layouts netlists signoff
+all: layouts netlists study signoff
 
 # draw the primitive sweep
 layouts: build/gds/.stamp
@@ -28,6 +31,16 @@ build/netlist/.stamp: lewtile/netlist.py lewtile/sweep.py
 	$(PYTHON) -m lewtile.netlist --out build/netlist
 	@touch $@
 
+# run the sizing study of the VGA stage on the kit's models
+study: build/study/results.json
+build/study/results.json: $(STUDY)
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
+	$(PYTHON) blocks/vga_stage/study/study.py --out build/study --jobs $(JOBS)
+
+# rewrite the committed tables of the study from its last run
+figures: build/study/results.json
+	$(PYTHON) blocks/vga_stage/study/report.py --results build/study/results.json --out doc/sizing_figures.rst
+
 # sign off the primitives
 signoff: layouts netlists
 	$(SIGNOFF) run signoff/primitives.toml
@@ -41,6 +54,7 @@ $(VENV)/.stamp: pyproject.toml
 	@touch $@
 
 pytest: venv layouts netlists
+	$(MAKE) --no-print-directory study PYTHON=$(VENV_PYTHON)
 	$(VENV_PYTHON) -m pytest
 
 test: pytest

@@ -13,7 +13,8 @@ had no part in the plan. Concrete cases were worked through it at the worst
 corner, with small ngspice decks on the kit's models where a number was needed,
 and only faults that a failing case could show were kept. The plan was then
 fixed. The table keeps the findings R1 to R15 of the design review of the first
-plan. A finding is marked built when its fix and the test or run that covers it
+plan, and R16 to R21 of the second review, which took the plan after it changed
+to two gain sub-stages. A finding is marked built when its fix and the test or run that covers it
 exist today, and not yet built when they wait for the part named.
 
 .. list-table:: Findings
@@ -35,10 +36,11 @@ exist today, and not yet built when they wait for the part named.
      - serious
      - Pair A always receives half of the tail current and the control steers
        the other half, so k runs from 1 to 0.
-     - The ``dc`` and ``ac`` benches of ``signoff/vga_stage.toml`` at both
-       ends of ``vctl`` at every corner, and the ``vctl`` sweep of the sizing
-       study, which fails on a phase flip or a non-monotonic gain.
-     - not yet built
+     - The ``vctl`` sweep of the sizing study at tt, which fails on a phase
+       flip or a falling gain (``make study``), and design 4 at both ends of
+       ``vctl`` at the five corners. The ``dc`` and ``ac`` benches of
+       ``signoff/vga_stage.toml`` will carry it on the stage.
+     - built in the study, stage benches not yet built
    * - R2
      - An nmos control pair cannot feed nmos mirror inputs.
      - Both sink current, so the 1:32 mirror inputs settle at 0 V and each
@@ -46,12 +48,15 @@ exist today, and not yet built when they wait for the part named.
        1.48 V to 1.65 V of gate drive at the slow corner, above the 1.425 V
        supply.
      - serious
-     - The control pair is sg13_hv_pmos, fed from a pmos copy of the
-       reference at a 1:64 mirror ratio. The ends of ``vctl`` and the ``iref``
-       pin stay at least 0.1 V inside the rails.
-     - The ``dc`` and ``ac`` benches of ``signoff/vga_stage.toml`` at both
-       ends of ``vctl`` at every corner.
-     - not yet built
+     - The control pair is sg13_hv_pmos, fed from a pmos copy of the 10 µA
+       reference, and its two diodes feed 1:12 and 1:11 nmos tail mirrors. The
+       ends of ``vctl`` (0.15 V and 1.2 V) and the ``iref`` pin stay at least
+       0.1 V inside the rails.
+     - Design 4 of the sizing study at both ends of ``vctl`` at the five
+       corners, which prints both tail currents and k at the minimum-gain end
+       (0.033 to 0.075). The ``dc`` bench of ``signoff/vga_stage.toml`` will
+       carry it on the stage.
+     - built in the study, stage benches not yet built
    * - R3
      - xschem writes no ``.subckt`` line.
      - ``xschem -n -s -q -x`` with the kit's xschemrc writes
@@ -118,9 +123,10 @@ exist today, and not yet built when they wait for the part named.
      - serious
      - The bound is 0.975 mA, and three designs are compared on the
        schematic.
-     - ``lewtile/sizing.py`` with a test that holds the bound within 1%, and
-       the sizing study of the three designs at all five corners.
-     - not yet built
+     - ``tests/test_sizing.py`` holds the bound within 1% and compares it with
+       a single-pair deck (1.138 mA). The sizing study carries design 3 and
+       design 4 through the five corners.
+     - built
    * - R9
      - The planted emitter fault sits inside the correction range.
      - Halving one unit of four (``Nx`` 2 to 1) gives 3.45 mV at the input
@@ -129,9 +135,11 @@ exist today, and not yet built when they wait for the part named.
      - serious
      - The fault halves ``Nx`` in every unit of one side, giving 17.9 mV at
        the input and a correction near 165 mV, so the loop saturates.
-     - The ``[[fault]]`` that halves ``Nx`` in every unit of one side of
-       pair A, which must fail ``spec:output_offset``.
-     - not yet built
+     - The sizing study runs the patch on the schematic deck: 40 seeds give a
+       mean of +59.4 mV against a hand prediction of 82 mV with the loop
+       saturated. The ``[[fault]]`` of ``signoff/vga_stage.toml`` comes with
+       the stage schematic.
+     - built in the study, ``[[fault]]`` not yet built
    * - R10
      - The offset budget is optimistic.
      - Error amplifier devices of 40 µm² give 1.57 mV (1σ), not 1.2 mV, and
@@ -141,9 +149,10 @@ exist today, and not yet built when they wait for the part named.
      - The design aims at a true 3σ of 8.3 mV, with T ≥ 7 at tt, a correction
        range of 1.5 times the raw 3σ and error amplifier devices of at least
        68 µm².
-     - The offset budget of ``lewtile/sizing.py``, compared with a 400-seed
-       Monte Carlo within 20%.
-     - not yet built
+     - The offset budget of ``lewtile/sizing.py`` (6.03 mV at 3 sigma) against
+       400 seeds of the study (6.12 mV), held within 20% by
+       ``tests/test_study.py``.
+     - built
    * - R11
      - The primitives' configuration has no binding row.
      - With only kind, kit and corners in the primitives' limits,
@@ -184,8 +193,9 @@ exist today, and not yet built when they wait for the part named.
        amplifier.
      - minor
      - The sizing study sweeps T over the five corners.
-     - The sizing study (T over the five corners).
-     - not yet built
+     - The sizing study sweeps T over the five corners (8.5 at res_low to 23.3
+       at res_high, 14.7 at tt).
+     - built
    * - R15
      - The tail mirrors cost area the plan left out.
      - 0.1 V of overdrive at L = 2 µm takes about 8,900 µm² of tail gate at
@@ -193,37 +203,104 @@ exist today, and not yet built when they wait for the part named.
      - minor
      - The overdrive is chosen against the area budget, and the area estimate
        is now about 12,000 µm².
-     - The sizing study (the tail overdrive against the area budget).
-     - not yet built
+     - The sizing study chose a 10 µA tail unit of w = 10 µm and l = 1 µm, so
+       the tails hold 71 units (710 µm² of gate) and the tail of sub-stage 2
+       keeps 0.196 V above its saturation voltage at the slow corner. The drawn
+       area waits for the layout.
+     - built in the study, layout not yet built
+   * - R16
+     - The plan's example split misses the bandwidth row at the slow corner.
+     - R1 = 2 kohm at 0.22 mA and R2 = 400 ohm at 0.18 mA with a 4-unit
+       sub-stage 2 gave 280 MHz at slow and 293 MHz at res_high.
+     - serious
+     - R2 of 300 ohm with a 2-unit sub-stage 2, now at 26 tail units
+       (about 0.25 mA), and R1 of 2 kohm.
+     - Design 4 of the sizing study at the five corners, with 40 fF of wiring
+       on each output of sub-stage 1 (348 MHz at slow).
+     - built
+   * - R17
+     - The offset range is referred through the wrong gain and the wrong
+       injector formula.
+     - A 21 µA injector left -16.3 to +15.5 mV at 3 sigma, which fails the
+       row.
+     - serious
+     - Pair A of 4 units and an injector of 50 µA into R1, which moves the R1
+       nodes by about 90 mV at its least corner.
+     - The study's 200 seeds with the loop opened (16.8 mV at the R1 nodes)
+       and 400 with it closed (-6.23 to +6.00 mV), and the range check of
+       ``lewtile.sizing.misses`` with its tests.
+     - built
+   * - R18
+     - The doubled-tail fault raises the gain, so the gain rows cannot catch
+       it.
+     - Doubling sub-stage 1's tail raises the gain by about 5.5 dB and keeps
+       the supply current near 0.8 mA.
+     - minor
+     - None to the design. The study ran the patch at the five corners: the
+       supply current stays at 0.766 to 0.838 mA, and the min_gain row fails
+       at four corners (+0.4 to +3.0 dB), because k at the minimum-gain end
+       does not change.
+     - The patch ``tail_doubled`` of the sizing study. The ``[[fault]]`` of
+       ``signoff/vga_stage.toml`` will name ``spec:min_gain`` and list the
+       supply current row as a miss.
+     - built in the study, ``[[fault]]`` not yet built
+   * - R19
+     - The split probe never reads Vce.
+     - The probe printed Vce in the ac plot after an op analysis and reported
+       0.00 V.
+     - minor
+     - The study prints every collector-emitter voltage from the operating
+       point and from a DC sweep of the input, and a run that does not print
+       them fails.
+     - ``lewtile.spice.check_output`` and its tests. The Vce step of the
+       stage benches is not yet built.
+     - built in the study, Vce step not yet built
+   * - R20
+     - Load modulation of R1 costs gain at balance.
+     - About 20% less R1 at balance costs 1.9 dB at res_low.
+     - minor
+     - Design 4 uses the injector. Load modulation is kept only in design 3.
+     - The design decks of the sizing study.
+     - built
+   * - R21
+     - Two g\ :sub:`m` R products double the gain's temperature slope.
+     - With a constant reference the gain at tt falls to 17.2 dB at 85 °C.
+     - minor
+     - The study runs design 4 at -40 °C and 85 °C with a constant and with a
+       PTAT reference. With a constant one the gain falls from 25.1 to
+       18.3 dB, and with a PTAT one it stays at 21.0 to 21.2 dB, so ``iref`` is
+       specified as PTAT.
+     - The temperature runs of the sizing study. The datasheet will state the
+       reference.
+     - built in the study, datasheet not yet built
 
 Design attempts
 ---------------
 
-The sizing study compares three designs of the stage on the schematic at all
-five corners, and it will record each of them below as an attempt, with the
-figures it reaches. The layout is drawn for the best of the three. If the best
-design misses the supply current row, the row stays unmet and these three
-attempts are its record.
-
-No design has been simulated yet, so no attempt is recorded.
+The sizing study (``doc/sizing.rst``) compares the designs on the schematic at
+the five corners of the specification, with the figures that ``make study``
+gives. The layout will be drawn for design 4.
 
 .. list-table:: Designs compared
    :header-rows: 1
-   :widths: 10 20 40 30
+   :widths: 12 30 58
 
-   * - design
-     - loads
-     - offset correction
-     - attempt
+   * - attempt
+     - design
+     - result
    * - 1
-     - untrimmed
-     - the thesis's injector
-     - not yet simulated
+     - design 3, one pair of 8 units per side, loads trimmed to 470 ohm,
+       load modulation
+     - At its least tail for 18 dB at every corner the supply current is
+       1.009 to 1.070 mA, so the supply current row is missed. One pair with an
+       ideal tail needs 1.138 mA for 18 dB, against the bound of 0.975 mA.
    * - 2
-     - trimmed
-     - the thesis's injector
-     - not yet simulated
+     - design 4, first cut with the sizes of the plan
+     - 17.23 dB at res_low misses the max_gain row, and the pmos control tail
+       has no margin at the slow corner.
    * - 3
-     - trimmed
-     - load modulation, which draws no supply current
-     - not yet simulated
+     - design 4 as chosen (sub-stage 2 at 26 tail units, ``Nx`` = 1 injector
+       units with a bridging capacitor, wider pmos control pair and mirror)
+     - Meets every row that the study measures on the schematic: at worst
+       18.94 dB, -2.44 dB, 348 MHz, 0.72 dB of peaking, 1.34 MHz, 0.602 mA,
+       1.03 V of Vce and 6.23 mV of offset at 3 sigma.

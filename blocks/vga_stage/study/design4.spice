@@ -1,0 +1,78 @@
+* Design 4, two gain sub-stages with the thesis injector
+
+* The study ports x1p, x1n, sensep, sensen, gatep and gaten reach the outputs of
+* sub-stage 1 and the two ends of the offset loop's break point, so that the
+* benches can add wiring and open the loop.
+.subckt design4 vdd vss inp inn outp outn vctl iref x1p x1n sensep sensen gatep gaten
+
+* sub-stage 1, pair A, 4 units of Nx = 2 per side
+XQA1 x1n inp ea vss npn13G2 Nx=2
+XQA2 x1n inp ea vss npn13G2 Nx=2
+XQA3 x1n inp ea vss npn13G2 Nx=2
+XQA4 x1n inp ea vss npn13G2 Nx=2
+XQA5 x1p inn ea vss npn13G2 Nx=2
+XQA6 x1p inn ea vss npn13G2 Nx=2
+XQA7 x1p inn ea vss npn13G2 Nx=2
+XQA8 x1p inn ea vss npn13G2 Nx=2
+
+* sub-stage 1, pair B, cross-coupled, 2 units per side
+XQB1 x1p inp eb vss npn13G2 Nx=2
+XQB2 x1p inp eb vss npn13G2 Nx=2
+XQB3 x1n inn eb vss npn13G2 Nx=2
+XQB4 x1n inn eb vss npn13G2 Nx=2
+
+* sub-stage 1 loads R1
+XR1P vdd x1p vss rppd w=1u l=7.47u
+XR1N vdd x1n vss rppd w=1u l=7.47u
+
+* sub-stage 2, 2 units per side
+XQC1 outn x1p e2 vss npn13G2 Nx=2
+XQC2 outn x1p e2 vss npn13G2 Nx=2
+XQC3 outp x1n e2 vss npn13G2 Nx=2
+XQC4 outp x1n e2 vss npn13G2 Nx=2
+
+* sub-stage 2 loads R2
+XR2P vdd outp vss rppd w=2u l=2.045u
+XR2N vdd outn vss rppd w=2u l=2.045u
+
+* injector, collectors on sub-stage 1's outputs
+XQI1 x1p eadb ei vss npn13G2 Nx=1
+XQI2 x1n eada ei vss npn13G2 Nx=1
+
+* reference diode and fixed tails, 10 uA units
+XMR iref iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m=1
+XMT2 e2 iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m=26
+XMTA ea iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m=12
+XMTI ei iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m=5
+XMTE es iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m=1
+
+* pmos copy of the reference
+XMCN pref iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m=1
+XMP0 pref pref vdd vdd sg13_hv_pmos w=160u l=2u ng=16 m=1
+XMPT cs pref vdd vdd sg13_hv_pmos w=160u l=2u ng=16 m=1
+XMPV vref pref vdd vdd sg13_hv_pmos w=160u l=2u ng=16 m=1
+XRV vref vss vss rppd w=0.5u l=72u
+
+* gain control pair, vctl high steers the current to pair A
+XMCA na vref cs vdd sg13_hv_pmos w=80u l=1u ng=8 m=1
+XMCB nb vctl cs vdd sg13_hv_pmos w=80u l=1u ng=8 m=1
+XMDA na na vss vss sg13_hv_nmos w=10u l=1u ng=2 m=1
+XMDB nb nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=1
+XMSA ea na vss vss sg13_hv_nmos w=10u l=1u ng=2 m=12
+XMSB eb nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=11
+
+* offset loop lowpass
+XRSP outp sensep vss rhigh w=0.5u l=360u
+XRSN outn sensen vss rhigh w=0.5u l=360u
+XCS sensep sensen cap_cmim w=23u l=23u
+
+* error amplifier
+XME1 eada gatep es vss sg13_hv_nmos w=68u l=1u ng=8 m=1
+XME2 eadb gaten es vss sg13_hv_nmos w=68u l=1u ng=8 m=1
+XRE1 vdd eada vss rhigh w=0.5u l=18u
+XRE2 vdd eadb vss rhigh w=0.5u l=18u
+
+* Bridge the injector bases at the IF, because the injector's collector-base
+* capacitance couples the outputs of sub-stage 1 back into them.
+XCEA eada eadb cap_cmim w=7u l=7u
+.ends design4

@@ -1,0 +1,303 @@
+#!/usr/bin/env python3
+"""Tables of the sizing study"""
+
+import argparse
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(HERE)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+from lewtile import sizing, spice  # noqa: E402
+
+LIMITS = os.path.join(ROOT, "signoff", "vga_stage.limits.toml")
+DESIGN4 = os.path.join(HERE, "design4.spice")
+RUN = "make study (blocks/vga_stage/study/study.py)"
+
+# Specification rows that the study measures on the schematic, as (figure, bound, kind)
+ROWS = (
+    ("max_gain", "gain_max_db", 18.0, "min"),
+    ("min_gain", "gain_min_db", 0.0, "max"),
+    ("bandwidth", "bw_mhz", 300.0, "min"),
+    ("passband_peaking", "peaking_db", 1.0, "max"),
+    ("hp_corner", "f_hp_mhz", 2.0, "max"),
+    ("supply_current", "idd_ma", 1.0, "max"),
+    ("vce (op and dc sweep)", "vce_max_v", 1.4, "max"),
+)
+
+
+class ComparisonError(ValueError):
+    pass
+
+
+def within(module, simulated, low, high):
+    """True when simulated/module lies in [low, high]; a zero or negative figure cannot be compared."""
+    for name, value in (("module", module), ("simulated", simulated)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ComparisonError(f"the {name} figure {value!r} cannot be compared as a ratio")
+    return low <= simulated / module <= high
+
+
+def near(module, simulated, tolerance):
+    """True when the two figures differ by at most tolerance, in their own unit."""
+    for name, value in (("module", module), ("simulated", simulated)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ComparisonError(f"the {name} figure {value!r} is not a number")
+    return abs(simulated - module) <= tolerance
+
+
+def worst(rows, figure, kind):
+    """Corner and value of the worst figure over the corners: least for a lower bound, greatest for an upper."""
+    if not rows:
+        raise ComparisonError("no corner to choose from")
+    pick = min if kind == "min" else max
+    name = pick(rows, key=lambda corner: rows[corner][figure])
+    return name, rows[name][figure]
+
+
+def patched(patch):
+    folder = tempfile.mkdtemp(prefix="lewtile-report-")
+    shutil.copy(DESIGN4, folder)
+    with open(os.path.join(HERE, "patches", patch + ".patch")) as handle:
+        subprocess.run(["patch", "-s", "-p1", "-d", folder], stdin=handle, check=True)
+    design = sizing.read_design(os.path.join(folder, "design4.spice"))
+    shutil.rmtree(folder)
+    return design
+
+
+def comparisons(results, kit=None):
+    """Each kind of figure of lewtile.sizing beside the study's simulation of it.
+
+    Rows are (figure, where, module, simulated, test, band); test is "ratio" for
+    simulated/module in band, or "difference" for |simulated - module| <= band.
+    """
+    kit = kit or sizing.read_kit()
+    design = sizing.read_design(DESIGN4)
+    corners = {corner.name: corner for corner in spice.read_corners(LIMITS)}
+    typical, slow = corners["tt"], corners["slow"]
+    spread = kit.rsh["rppd"]["wcs"] / kit.rsh["rppd"]["bcs"]
+    rows = []
+
+    bound = sizing.gbw_bound(18.0, 300e6, 1.03e-12, spread)
+    rows.append(("single-pair tail bound (mA)", "all corners", bound * 1e3,
+                 results["single_pair"]["least_tail_ma"], "ratio", (0.8, 1.5)))
+    least = max(sizing.least_tail1(kit, design, corner) for corner in corners.values())
+    rows.append(("least pair A tail of the split (mA)", "all corners", least * 1e3,
+                 results["split"]["least_tail1_ma"], "ratio", (0.75, 1.33)))
+    response = sizing.response(kit, design, typical)
+    simulated = results["design4"]["tt"]
+    rows.append(("gain at 70 MHz (dB)", "tt", response["gain_db"], simulated["gain_max_db"], "difference", 2.0))
+    rows.append(("bandwidth (MHz)", "tt", response["bw_hz"] / 1e6, simulated["bw_mhz"], "ratio", (0.75, 1.33)))
+    loop = sizing.loop_gain(kit, design, typical)
+    rows.append(("loop gain T", "tt", loop["loop_gain"], simulated["loop_dc"], "ratio", (0.7, 1.45)))
+    corner = sizing.highpass_corner(kit, design, typical, loop["loop_gain"])
+    rows.append(("high-pass corner (MHz)", "tt", corner["f_hp_hz"] / 1e6, simulated["f_hp_mhz"], "ratio", (0.6, 1.7)))
+    budget = sizing.offset_budget(kit, design, typical, loop["loop_gain"])
+    offset = results["offset"]
+    rows.append(("output offset, 3 sigma, loop closed (mV)", "tt, 400 seeds", budget["closed_3sigma"] * 1e3,
+                 3 * offset["closed"]["sigma_mv"], "ratio", (0.8, 1.2)))
+    rows.append(("output offset, 1 sigma, loop open (mV)", "tt, 200 seeds", budget["raw_out"] * 1e3,
+                 offset["open"]["sigma_mv"], "ratio", (0.75, 1.33)))
+    fault = sizing.emitter_fault(kit, patched("emitter_halved"), typical)
+    rows.append(("output offset, one side of pair A halved (mV)", "tt, mean of 40 seeds", fault["output"] * 1e3,
+                 offset["emitter_halved"]["mean_mv"], "ratio", (0.7, 1.43)))
+    room = sizing.headroom(kit, design, slow)
+    rows.append(("emitters of sub-stage 2 (V)", "slow", room["emitter2_v"], results["design4"]["slow"]["e2_v"],
+                 "difference", 0.05))
+    rows.append(("supply current (mA)", "tt", sizing.supply_current(design) * 1e3, simulated["idd_ma"],
+                 "ratio", (0.85, 1.15)))
+    return rows
+
+
+def verdict(row):
+    _, _, module, simulated, test, band = row
+    return within(module, simulated, *band) if test == "ratio" else near(module, simulated, band)
+
+
+def table(title, header, lines):
+    out = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + lines:
+        out.append("   * - " + str(row[0]))
+        out += [f"     - {cell}" for cell in row[1:]]
+    return out + [""]
+
+
+def judgement(results, kit=None):
+    """The plan's sizing limits against the study's figures, as lewtile.sizing.misses reads them."""
+    kit = kit or sizing.read_kit()
+    design = sizing.read_design(DESIGN4)
+    corners = {corner.name: corner for corner in spice.read_corners(LIMITS)}
+    d4 = results["design4"]
+    reach = min(sizing.currents(design)["injector"] * sizing.resistance(kit, "rppd", *design.r1, corner.res)
+                for corner in corners.values())
+    figures = {"loop_typical": d4["tt"]["loop_dc"], "loop_least": min(row["loop_dc"] for row in d4.values()),
+               "range_x1": reach, "raw_x1": results["offset"]["open"]["x1_sigma_mv"] * 1e-3,
+               "ea_area_um2": design.ea_pair[0] * design.ea_pair[1],
+               "closed_3sigma": results["offset"]["closed"]["worst_3sigma_mv"] * 1e-3,
+               "tail_margin": min(row["tail_margin_v"] for row in d4.values())}
+    return figures, sizing.misses(figures)
+
+
+def render(results, kit=None):
+    kit = kit or sizing.read_kit()
+    d4 = results["design4"]
+    names = [corner.name for corner in spice.read_corners(LIMITS)]
+    text = ["..", f"   Generated by {RUN} and blocks/vga_stage/study/report.py", "   from build/study/results.json. Do not edit.", ""]
+
+    # design 4 at the corners
+    keys = (("gain_max_db", "max gain (dB)", "{:.2f}"), ("gain_min_db", "min gain (dB)", "{:.2f}"),
+            ("bw_mhz", "bandwidth (MHz)", "{:.0f}"), ("peaking_db", "peaking (dB)", "{:.2f}"),
+            ("f_hp_mhz", "high-pass corner (MHz)", "{:.2f}"), ("idd_ma", "supply current (mA)", "{:.3f}"),
+            ("loop_dc", "loop gain T", "{:.1f}"), ("phase_margin_deg", "loop phase margin (deg)", "{:.0f}"),
+            ("vce_max_v", "largest Vce (V)", "{:.2f}"), ("tail_margin_v", "least tail margin (V)", "{:.3f}"),
+            ("e2_v", "emitters of sub-stage 2 (V)", "{:.3f}"), ("control_ratio_min", "k at the min-gain end", "{:.3f}"))
+    text += table("Design 4 on the schematic", ["figure"] + names,
+                  [[label] + [form.format(d4[name][key]) for name in names] for key, label, form in keys])
+
+    first = results["first_cut"]
+    text += table("Design 4, first cut with the sizes of the plan", ["figure"] + names,
+                  [[label] + [form.format(first[name][key]) for name in names] for key, label, form in keys])
+
+    # margins on the rows
+    lines = []
+    for row, key, bound, kind in ROWS:
+        corner, value = worst(d4, key, kind)
+        margin = value - bound if kind == "min" else bound - value
+        lines.append([row, f"{'at least' if kind == 'min' else 'at most'} {bound:g}", f"{value:.3f}", corner,
+                      f"{margin:.3f}"])
+    closed = results["offset"]["closed"]
+    lines.append(["output_offset (3 sigma, 400 seeds)", "within 10 mV", f"{closed['worst_3sigma_mv']:.2f}", "tt",
+                  f"{10 - closed['worst_3sigma_mv']:.2f}"])
+    corner, value = worst({name: row for name, row in d4.items()}, "loop_dc", "min")
+    lines.append(["loop gain T, worst corner (study)", "at least 7", f"{value:.1f}", corner, f"{value - 7:.1f}"])
+    lines.append(["loop gain T, typical (study)", "at least 10", f"{d4['tt']['loop_dc']:.1f}", "tt",
+                  f"{d4['tt']['loop_dc'] - 10:.1f}"])
+    text += table("Worst figure of design 4 over the five corners", ["row", "limit", "worst", "corner", "margin"], lines)
+
+    # offset
+    lines = []
+    for key, label in (("closed", "loop closed"), ("open", "loop opened"), ("emitter_halved", "pair A side halved")):
+        row = results["offset"][key]
+        lines.append([label, row["samples"], f"{row['mean_mv']:.2f}", f"{row['sigma_mv']:.2f}",
+                      f"{row['low_3sigma_mv']:.2f} to {row['high_3sigma_mv']:.2f}", f"{row['x1_sigma_mv']:.2f}"])
+    text += table("Output offset at the typical corner, maximum gain",
+                  ["case", "seeds", "mean (mV)", "sigma (mV)", "mean ± 3 sigma (mV)", "sigma at the R1 nodes (mV)"],
+                  lines)
+
+    # the doubled tails
+    doubled = results["tail_doubled"]["corners"]
+    doubled = {name: doubled[name] for name in names}
+    keys = (("idd_ma", "supply current (mA)", "{:.3f}"), ("gain_max_db", "max gain (dB)", "{:.2f}"),
+            ("gain_min_db", "min gain (dB)", "{:.2f}"), ("bw_mhz", "bandwidth (MHz)", "{:.0f}"),
+            ("vce_max_v", "largest Vce (V)", "{:.2f}"), ("margin_2_v", "sub-stage 2 tail margin (V)", "{:.3f}"))
+    text += table("Sub-stage 1 tails doubled", ["figure"] + list(doubled),
+                  [[label] + [form.format(doubled[name][key]) for name in doubled] for key, label, form in keys])
+    row = results["tail_doubled"]["offset"]
+    text += [f"With the tails doubled, 40 seeds at the typical corner give {row['mean_mv']:.2f} mV mean and "
+             f"{row['low_3sigma_mv']:.2f} to {row['high_3sigma_mv']:.2f} mV at 3 sigma.", ""]
+
+    # temperature
+    lines = []
+    for key, row in results["temperature"].items():
+        reference, temp = key.split("/")
+        lines.append([reference, temp, f"{row['gain_max_db']:.2f}", f"{row['gain_min_db']:.2f}",
+                      f"{row['bw_mhz']:.0f}", f"{row['idd_ma']:.3f}", f"{row['loop_dc']:.1f}"])
+    text += table("Design 4 at the typical corner over temperature",
+                  ["reference", "temperature (C)", "max gain (dB)", "min gain (dB)", "bandwidth (MHz)",
+                   "supply current (mA)", "loop gain T"], lines)
+
+    # design 3
+    d3 = results["design3"]
+    lines = [[name, row["code"], f"{row['load_ohm']:.0f}", f"{row['gain_70_db']:.2f}", f"{row['bw_mhz']:.0f}",
+              f"{row['idd_ma']:.3f}"] for name, row in d3["corners"].items()]
+    text += table(f"Design 3 at its least tail ({d3['least_tail_units']:.1f} units of 10 uA on each side of the "
+                  f"control), loads trimmed to {d3['load_ohm']:g} ohm",
+                  ["corner", "trim code", "load (ohm)", "max gain (dB)", "bandwidth (MHz)", "supply current (mA)"],
+                  lines)
+
+    # single pair and split
+    pair = results["single_pair"]
+    lines = [[name, f"{row['gain_70_db']:.2f}", f"{row['bw_mhz']:.0f}"] for name, row in pair["corners"].items()]
+    text += table(f"One pair of 4 units with an ideal tail of {pair['least_tail_ma']:.3f} mA and "
+                  f"{pair['load_ohm']:.0f} ohm untrimmed loads", ["corner", "gain (dB)", "bandwidth (MHz)"], lines)
+
+    # sweep
+    lines = [[f"{point['vctl']:.3f}", f"{point['gain_db']:.2f}", f"{point['phase_deg']:.1f}"]
+             for point in results["sweep"]]
+    text += table("Gain at 70 MHz over the control range, typical corner", ["vctl (V)", "gain (dB)", "phase (deg)"],
+                  lines)
+
+    # the hand calculation at the corners
+    design = sizing.read_design(DESIGN4)
+    lines = {"gain at 70 MHz (dB)": [], "bandwidth (MHz)": [], "loop gain T": [], "high-pass corner (MHz)": [],
+             "output offset, 3 sigma (mV)": [], "injector range at the R1 nodes (mV)": [],
+             "emitters of sub-stage 2 (V)": [], "bound of sub-stage 2 at its own gain (mA)": []}
+    every = spice.read_corners(LIMITS)
+    low = min(every, key=lambda corner: sizing.gains(kit, design, corner)[1])
+    for corner in every:
+        response = sizing.response(kit, design, corner)
+        loop = sizing.loop_gain(kit, design, corner)["loop_gain"]
+        budget = sizing.offset_budget(kit, design, corner, loop)
+        lines["gain at 70 MHz (dB)"].append(f"{response['gain_db']:.2f}")
+        lines["bandwidth (MHz)"].append(f"{response['bw_hz'] / 1e6:.0f}")
+        lines["loop gain T"].append(f"{loop:.1f}")
+        lines["high-pass corner (MHz)"].append(f"{sizing.highpass_corner(kit, design, corner, loop)['f_hp_hz'] / 1e6:.2f}")
+        lines["output offset, 3 sigma (mV)"].append(f"{budget['closed_3sigma'] * 1e3:.2f}")
+        lines["injector range at the R1 nodes (mV)"].append(f"{budget['range_x1'] * 1e3:.1f}")
+        lines["emitters of sub-stage 2 (V)"].append(f"{sizing.headroom(kit, design, corner)['emitter2_v']:.3f}")
+        bound = sizing.stage2_bound(kit, design, low, corner)["stage2_least_tail"]
+        lines["bound of sub-stage 2 at its own gain (mA)"].append(f"{bound * 1e3:.3f}")
+    text += table("Design 4 by lewtile.sizing", ["figure"] + names, [[key] + values for key, values in lines.items()])
+
+    # the plan's sizing limits
+    figures, found = judgement(results, kit)
+    text += table("The plan's sizing limits against the study's figures", ["figure", "value", "limit"], [
+        ["loop gain T at tt", f"{figures['loop_typical']:.1f}", f"at least {sizing.LOOP_GAIN_TYPICAL_MIN:g}"],
+        ["loop gain T, worst corner", f"{figures['loop_least']:.1f}", f"at least {sizing.LOOP_GAIN_CORNER_MIN:g}"],
+        ["injector range at the R1 nodes, least corner (mV)", f"{figures['range_x1'] * 1e3:.1f}",
+         f"at least {sizing.RANGE_OVER_OFFSET_MIN:g} x 3 sigma = "
+         f"{sizing.RANGE_OVER_OFFSET_MIN * 3 * figures['raw_x1'] * 1e3:.1f}"],
+        ["error amplifier input device (um2)", f"{figures['ea_area_um2']:.0f}", f"at least {sizing.ERROR_AMP_AREA_MIN_UM2:g}"],
+        ["output offset, worst of mean ± 3 sigma (mV)", f"{figures['closed_3sigma'] * 1e3:.2f}",
+         f"at most {sizing.OFFSET_3SIGMA_TARGET_MV:g}"],
+        ["least tail margin over Vdsat (V)", f"{figures['tail_margin']:.3f}", "above 0"]])
+    text += [("Every sizing limit is met." if not found else "Missed: " + " ".join(line + "." for line in found)), ""]
+
+    # module against simulation
+    lines = []
+    for row in comparisons(results, kit):
+        figure, where, module, simulated, test, band = row
+        accepted = (f"{band[0]:g} to {band[1]:g} times" if test == "ratio" else f"within {band:g}")
+        lines.append([figure, where, f"{module:.3g}", f"{simulated:.3g}", accepted,
+                      "agrees" if verdict(row) else "DISAGREES"])
+    text += table("lewtile.sizing against the study's simulations",
+                  ["figure", "where", "lewtile.sizing", "simulation", "accepted", "result"], lines)
+    return "\n".join(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the tables of the sizing study.")
+    parser.add_argument("--results", default="build/study/results.json")
+    parser.add_argument("--out", default="doc/sizing_figures.rst")
+    arguments = parser.parse_args(argv)
+    try:
+        with open(arguments.results) as handle:
+            results = json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        print(f"report: cannot read {arguments.results}: {error}")
+        return 1
+    with open(arguments.out, "w") as handle:
+        handle.write(render(results))
+    print(f"report: wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,259 @@
+import math
+import os
+import shutil
+
+import pytest
+
+from lewtile import sizing
+from lewtile.spice import read_corners
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DESIGN4 = os.path.join(ROOT, "blocks", "vga_stage", "study", "design4.spice")
+LIMITS = os.path.join(ROOT, "signoff", "vga_stage.limits.toml")
+KIT_FILES = ("cornerRES.lib", "resistors_mod_mismatch.lib", "sg13g2_hbt_mod_mismatch.lib", "sg13g2_hbt_mod.lib",
+             "cornerHBT.lib", "sg13g2_moshv_mismatch.lib", "cornerCAP.lib", "capacitors_mod.lib")
+
+
+@pytest.fixture(scope="module")
+def constants():
+    return sizing.read_kit()
+
+
+@pytest.fixture(scope="module")
+def design():
+    return sizing.read_design(DESIGN4)
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return {corner.name: corner for corner in read_corners(LIMITS)}
+
+
+# Thesis relations
+
+def test_thesis_three_stage_current():
+    print("sizing: Eq. 9.23 with A = 10, 70 MHz, 1 pF, 0.2 V")
+    current = sizing.thesis_vga_current(10, 70e6, 1e-12, 0.2)
+    assert current == pytest.approx(5.28e-3, rel=0.005)
+
+
+def test_thesis_gain_relation_inverts_the_current():
+    gm = 10 * 2 * math.pi * 70e6 * 1e-12
+    assert sizing.thesis_gain(gm) == pytest.approx(10)
+
+
+def test_bound_of_one_pair():
+    print("sizing: gain-bandwidth bound, 18 dB, 300 MHz, 1.03 pF, 286/234")
+    bound = sizing.gbw_bound(18, 300e6, 1.03e-12, 286 / 234)
+    assert bound == pytest.approx(0.975e-3, rel=0.01)
+
+
+def test_bound_by_hand():
+    vt = sizing.thermal_voltage()
+    assert vt == pytest.approx(25.87e-3, rel=1e-3)
+    assert sizing.gbw_bound(0, 1e9, 1e-12, 1) == pytest.approx(2 * vt * 2 * math.pi * 1e-3)
+
+
+@pytest.mark.parametrize("args, name", [
+    ((18, 300e6, 1.03e-12, 0.999), "spread"),
+    ((18, 0, 1.03e-12, 1.22), "bandwidth"),
+    ((18, 300e6, -1e-12, 1.22), "c_out"),
+    (("18", 300e6, 1.03e-12, 1.22), "gain_db"),
+    ((float("nan"), 300e6, 1.03e-12, 1.22), "gain_db"),
+])
+def test_bound_rejects_bad_inputs(args, name):
+    with pytest.raises(sizing.SizingError, match=name):
+        sizing.gbw_bound(*args)
+
+
+def test_thesis_current_rejects_bad_inputs():
+    with pytest.raises(sizing.SizingError, match="c_load"):
+        sizing.thesis_vga_current(10, 70e6, 0, 0.2)
+
+
+# Kit constants
+
+def test_kit_constants(constants):
+    print("sizing: kit constants from the model files")
+    assert constants.rsh["rppd"] == {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+    assert constants.npn_area_sigma == pytest.approx(0.1)
+    assert constants.hv_nmos_vt_mismatch == pytest.approx(0.007)
+    assert constants.cmim_area["typ"] == pytest.approx(1.5e-15)
+
+
+def test_resistance_by_hand(constants):
+    # 260 ohm/sq over 7.47 um by 1.012 um, plus two 35 ohm heads
+    assert sizing.resistance(constants, "rppd", 1, 7.47) == pytest.approx(260 * 7.47 / 1.012 + 70)
+    assert sizing.resistance(constants, "rppd", 1, 7.47, "wcs") > sizing.resistance(constants, "rppd", 1, 7.47, "bcs")
+    with pytest.raises(sizing.SizingError, match="corner"):
+        sizing.resistance(constants, "rppd", 1, 7.47, "nokit")
+
+
+def kit_copy(tmp_path):
+    folder = tmp_path / "models"
+    folder.mkdir()
+    for name in KIT_FILES:
+        shutil.copy(os.path.join(sizing.models_folder(), name), folder)
+    return folder
+
+
+def test_missing_model_file_fails(tmp_path):
+    folder = kit_copy(tmp_path)
+    (folder / "cornerRES.lib").unlink()
+    with pytest.raises(sizing.SizingError, match="cornerRES.lib"):
+        sizing.read_kit(str(folder))
+
+
+def test_garbled_model_file_fails(tmp_path):
+    folder = kit_copy(tmp_path)
+    path = folder / "sg13g2_hbt_mod_mismatch.lib"
+    path.write_text(path.read_text(encoding="latin-1").replace("agauss(1, 0.1", "agauss(1, x"), encoding="latin-1")
+    with pytest.raises(sizing.SizingError, match="area mismatch"):
+        sizing.read_kit(str(folder))
+
+
+def test_missing_corner_section_fails(tmp_path):
+    folder = kit_copy(tmp_path)
+    path = folder / "cornerRES.lib"
+    path.write_text(path.read_text(encoding="latin-1").replace(".LIB res_wcs\n", ".LIB res_worst\n"), encoding="latin-1")
+    with pytest.raises(sizing.SizingError, match="res_wcs"):
+        sizing.read_kit(str(folder))
+
+
+# The design deck
+
+def test_design_read_from_the_deck(design):
+    print("sizing: design 4 as the study deck draws it")
+    assert design.pair_a == ((4, 2), (4, 2))
+    assert design.pair_b == ((2, 2), (2, 2))
+    assert design.stage2 == ((2, 2), (2, 2))
+    assert design.ea_pair[0] * design.ea_pair[1] >= 68
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="cannot read"):
+        sizing.read_design(str(tmp_path / "none.spice"))
+
+
+def test_garbled_instance_fails(tmp_path):
+    path = tmp_path / "deck.spice"
+    path.write_text(open(DESIGN4).read().replace("XR1P vdd x1p vss rppd w=1u l=7.47u", "XR1P vdd x1p vss rppd w=1u l=7,47u"))
+    with pytest.raises(sizing.SizingError, match="not a number"):
+        sizing.read_design(str(path))
+
+
+def test_mixed_units_on_one_side_fail(tmp_path):
+    path = tmp_path / "deck.spice"
+    path.write_text(open(DESIGN4).read().replace("XQA5 x1p inn ea vss npn13G2 Nx=2", "XQA5 x1p inn ea vss npn13G2 Nx=1"))
+    with pytest.raises(sizing.SizingError, match="mix Nx"):
+        sizing.read_design(str(path))
+
+
+def test_unequal_loads_fail(tmp_path):
+    path = tmp_path / "deck.spice"
+    path.write_text(open(DESIGN4).read().replace("XR1N vdd x1n vss rppd w=1u l=7.47u", "XR1N vdd x1n vss rppd w=1u l=7.5u"))
+    with pytest.raises(sizing.SizingError, match="XR1P"):
+        sizing.read_design(str(path))
+
+
+# Gains, poles, offset and headroom
+
+def test_two_equal_poles_by_hand():
+    assert sizing.two_pole_bandwidth(1e9, 1e9) == pytest.approx(1e9 * math.sqrt(math.sqrt(2) - 1))
+    assert sizing.two_pole_bandwidth(1e9, 1e15) == pytest.approx(1e9, rel=1e-6)
+
+
+def test_gain_by_hand(constants, design, corners):
+    a1, a2 = sizing.gains(constants, design, corners["tt"])
+    vt = constants.npn_nf * sizing.thermal_voltage()
+    r2 = sizing.resistance(constants, "rppd", *design.r2)
+    gm = 130e-6 / vt
+    assert a2 == pytest.approx(gm / (1 + gm * 7.13 * 4 / 2 / 2) * r2)
+    assert a1 > 5 * a2
+
+
+def test_pair_offset_by_hand(constants):
+    vt = sizing.thermal_voltage()
+    assert sizing.pair_offset_sigma(constants, ((2, 2), (2, 2))) == pytest.approx(vt * 0.1 * math.sqrt(2 / 2))
+    assert sizing.pair_offset_sigma(constants, ((4, 2), (4, 2))) * 1e3 == pytest.approx(1.83, abs=0.01)
+
+
+def test_emitter_fault_by_hand(constants, design, corners):
+    halved = sizing.Design(**{**design.__dict__, "pair_a": ((4, 2), (4, 1))})
+    fault = sizing.emitter_fault(constants, halved, corners["tt"])
+    assert fault["input_offset"] == pytest.approx(constants.npn_nf * sizing.thermal_voltage() * math.log(2))
+    assert fault["saturated"] and fault["output"] > 0
+    mirrored = sizing.Design(**{**design.__dict__, "pair_a": ((4, 1), (4, 2))})
+    assert sizing.emitter_fault(constants, mirrored, corners["tt"])["output"] < 0
+
+
+def test_headroom_by_hand(constants, design, corners):
+    slow = corners["slow"]
+    room = sizing.headroom(constants, design, slow)
+    r1 = sizing.resistance(constants, "rppd", *design.r1, "wcs")
+    assert room["x1_v"] == pytest.approx(slow.vdd - (240e-6 + 50e-6) / 2 * r1)
+    assert 0.2 < room["emitter2_v"] < room["x1_v"] - 0.6
+
+
+def test_supply_current_by_hand(design):
+    assert sizing.supply_current(design) == pytest.approx((10 + 30 + 240 + 260 + 50 + 10) * 1e-6)
+
+
+# Judgement of the sizing limits
+
+GOOD = {"loop_typical": 10.0, "loop_least": 7.0, "range_x1": 0.0945, "raw_x1": 0.021, "ea_area_um2": 68.0,
+        "closed_3sigma": 8.3e-3, "tail_margin": 0.001}
+
+
+def test_limits_met_at_their_edges():
+    assert sizing.misses(GOOD) == []
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("loop_typical", 9.99, "typical corner"),
+    ("loop_least", 6.99, "worst corner"),
+    ("range_x1", 0.0944, "injector range"),
+    ("ea_area_um2", 67.99, "error amplifier"),
+    ("closed_3sigma", 8.31e-3, "3 sigma"),
+    ("tail_margin", 0.0, "saturation"),
+])
+def test_limit_just_past(name, value, words):
+    print(f"sizing: {name} = {value} must miss")
+    found = sizing.misses({**GOOD, name: value})
+    assert len(found) == 1 and words in found[0]
+
+
+def test_missing_figure_fails():
+    figures = dict(GOOD)
+    del figures["raw_x1"]
+    with pytest.raises(sizing.SizingError, match="raw_x1"):
+        sizing.misses(figures)
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(sizing.SizingError, match="loop_least"):
+        sizing.misses({**GOOD, "loop_least": "7"})
+
+
+def test_least_tail_finds_the_gain(constants, design, corners):
+    corner = corners["res_low"]
+    least = sizing.least_tail1(constants, design, corner)
+    scale = least / sizing.currents(design)["pair_a_max"]
+    assert sizing.response(constants, design, corner, tail_scale=scale)["gain_db"] == pytest.approx(18, abs=0.01)
+
+
+def test_stage2_bound_by_hand(constants, design, corners):
+    low, high = corners["res_low"], corners["slow"]
+    bound = sizing.stage2_bound(constants, design, low, high)
+    r1 = sizing.resistance(constants, "rppd", *design.r1, "wcs")
+    first = 1 / (2 * math.pi * r1 * 80e-15)
+    assert bound["stage2_bandwidth_hz"] == pytest.approx(1 / math.sqrt(1 / 300e6 ** 2 - 1 / first ** 2))
+    spread = sizing.resistance(constants, "rppd", *design.r2, "wcs") / sizing.resistance(constants, "rppd", *design.r2, "bcs")
+    assert bound["stage2_least_tail"] == pytest.approx(
+        sizing.gbw_bound(bound["stage2_gain_db"], bound["stage2_bandwidth_hz"], 1.03e-12, spread))
+    assert bound["stage2_least_tail"] < sizing.currents(design)["stage2"]
+
+
+def test_stage2_bound_fails_when_the_first_pole_is_too_low(constants, design, corners):
+    with pytest.raises(sizing.SizingError, match="pole of R1"):
+        sizing.stage2_bound(constants, design, corners["res_low"], corners["slow"], c_x1=400e-15)

@@ -1,0 +1,236 @@
+import json
+import os
+import re
+import sys
+
+import pytest
+
+from lewtile import spice
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STUDY = os.path.join(ROOT, "blocks", "vga_stage", "study")
+sys.path.insert(0, STUDY)
+
+import report  # noqa: E402
+import study  # noqa: E402
+
+RESULTS = os.environ.get("LEWTILE_STUDY_RESULTS", os.path.join(ROOT, "build", "study", "results.json"))
+FIGURES = os.path.join(ROOT, "doc", "sizing_figures.rst")
+
+
+# ngspice output
+
+def test_figures_are_read_and_the_last_wins():
+    text = "gain_70_db = 1.0\nv(outp) = 3\n  gain_70_db          =  2.5e+01 at= 7e7\n"
+    assert spice.parse_figures(text) == {"gain_70_db": 25.0}
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(spice.SpiceError, match="not a number"):
+        spice.parse_figures("gain_70_db = 1.0.0\n")
+
+
+def test_nan_figure_fails():
+    with pytest.raises(spice.SpiceError, match="nan"):
+        spice.parse_figures("gain_70_db = nan\n")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  bw  :  out of interval",
+    " meas ac bw when gain=1 failed!",
+    "Warning from checkvalid: vector bw is not available or has zero length.",
+    "doAnalyses: OP:  Timestep too small; trouble with q.xdut.xqa1",
+    "op simulation(s) aborted",
+])
+def test_printed_failure_voids_the_run(line):
+    with pytest.raises(spice.SpiceError, match="ngspice reported"):
+        spice.check_output(f"bw = 1\n{line}\n", ("bw",))
+
+
+def test_gmin_stepping_note_is_not_a_failure():
+    text = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nbw = 1\n"
+    assert spice.check_output(text, ("bw",)) == {"bw": 1.0}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(spice.SpiceError, match="printed no bw_mhz"):
+        spice.check_output("gain_70_db = 1\n", ("gain_70_db", "bw_mhz"))
+
+
+def test_corners_of_the_locked_limits():
+    corners = spice.read_corners(os.path.join(ROOT, "signoff", "vga_stage.limits.toml"))
+    assert [corner.name for corner in corners] == ["tt", "slow", "fast", "res_low", "res_high"]
+    assert corners[3].res == "bcs" and corners[3].hbt == "wcs" and corners[3].vdd == 1.425
+
+
+@pytest.mark.parametrize("text, words", [
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.5\n', "no temp"),
+    ('[[corner]]\nname = "tt"\nprocess = "nokit"\nvdd = 1.5\ntemp = 27\n', "process"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = "1.5"\ntemp = 27\n', "vdd"),
+    ('kind = "analog"\n', "no [[corner]]"),
+    ('[[corner]\n', "cannot be read"),
+])
+def test_bad_corners_fail(tmp_path, text, words):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(spice.SpiceError, match=re.escape(words)):
+        spice.read_corners(str(path))
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no limits file"):
+        spice.read_corners(str(tmp_path / "none.toml"))
+
+
+# Study helpers
+
+def points(gains, phases=None):
+    phases = phases or [-13.0] * len(gains)
+    return [{"vctl": 0.1 * index, "gain_db": gain, "phase_deg": phase}
+            for index, (gain, phase) in enumerate(zip(gains, phases))]
+
+
+def test_monotonic_sweep_passes():
+    assert study.sweep_misses(points([-5, 0, 10, 20, 20])) == []
+
+
+def test_gain_that_falls_fails():
+    print("study: a sweep whose gain falls by 0.01 dB must fail")
+    found = study.sweep_misses(points([-5, 0, 10, 9.99, 20]))
+    assert len(found) == 1 and "falls" in found[0]
+
+
+def test_phase_flip_fails():
+    print("study: a sweep whose phase turns by 180 degrees at the low end must fail")
+    found = study.sweep_misses(points([-5, 0, 10, 20], [167, 170, -13, -13]))
+    assert len(found) == 2 and all("degrees" in line for line in found)
+
+
+def test_phase_just_inside_passes_and_just_past_fails():
+    assert study.sweep_misses(points([0, 10], [76.9, -13])) == []
+    assert len(study.sweep_misses(points([0, 10], [77.1, -13]))) == 1
+
+
+def test_short_sweep_fails():
+    with pytest.raises(ValueError, match="two points"):
+        study.sweep_misses(points([1]))
+
+
+def test_bisection_finds_the_least_value():
+    least = study.bisect(0.0, 10.0, lambda value: value >= 3.3, steps=20)
+    assert least == pytest.approx(3.3, abs=1e-4) and least >= 3.3
+    assert study.bisect(0.0, 1.0, lambda value: value >= 3.3) is None
+
+
+# Comparison of the sizing module with the simulations
+
+def test_ratio_band_edges():
+    assert report.within(1.0, 1.5, 0.8, 1.5)
+    assert not report.within(1.0, 1.5001, 0.8, 1.5)
+    assert not report.within(1.0, 0.7999, 0.8, 1.5)
+    assert report.within(2.0, 1.0, 0.5, 1.0)
+
+
+def test_a_factor_of_two_is_caught_by_every_band():
+    rows = report.comparisons(load_results())
+    for figure, _, module, simulated, test, band in rows:
+        if test == "ratio":
+            assert band[0] > 0.5 and band[1] < 2.0, figure
+        elif "(dB)" in figure:
+            assert band < 6.02, figure
+        else:
+            assert band < abs(module) / 2, figure
+
+
+@pytest.mark.parametrize("module, simulated", [(0, 1.0), (1.0, -1.0), ("1", 1.0), (1.0, float("nan"))])
+def test_ratio_of_bad_figures_fails(module, simulated):
+    with pytest.raises(report.ComparisonError):
+        report.within(module, simulated, 0.8, 1.2)
+
+
+def test_difference_band():
+    assert report.near(18.0, 20.0, 2.0)
+    assert not report.near(18.0, 20.01, 2.0)
+    assert not report.near(20.01, 18.0, 2.0)
+    with pytest.raises(report.ComparisonError):
+        report.near(18.0, None, 2.0)
+
+
+def test_worst_picks_least_and_greatest_in_both_orders():
+    first = {"a": {"x": 1.0}, "b": {"x": 2.0}}
+    second = {"b": {"x": 2.0}, "a": {"x": 1.0}}
+    for rows in (first, second):
+        assert report.worst(rows, "x", "min") == ("a", 1.0)
+        assert report.worst(rows, "x", "max") == ("b", 2.0)
+    with pytest.raises(report.ComparisonError):
+        report.worst({}, "x", "min")
+
+
+def load_results():
+    if not os.path.isfile(RESULTS):
+        pytest.fail(f"no study results at {RESULTS}; run make study first")
+    with open(RESULTS) as handle:
+        return json.load(handle)
+
+
+def test_study_results_hold_every_part():
+    results = load_results()
+    for key in ("design4", "first_cut", "sweep", "offset", "tail_doubled", "temperature", "design3", "single_pair", "split"):
+        assert key in results, key
+    assert results["offset"]["closed"]["samples"] >= 400
+    assert results["sweep_misses"] == []
+
+
+@pytest.mark.parametrize("index", range(11))
+def test_sizing_module_agrees_with_the_simulation(index):
+    rows = report.comparisons(load_results())
+    assert len(rows) == 11
+    row = rows[index]
+    print(f"study: {row[0]} at {row[1]}: module {row[2]:.4g}, simulation {row[3]:.4g}")
+    assert report.verdict(row)
+
+
+def numbers(text):
+    return [float(token) for token in re.findall(r"-?\d+\.\d+|-?\d+(?=\s|$)", text)]
+
+
+def test_committed_figures_match_the_run():
+    print("study: doc/sizing_figures.rst against the tables of this run")
+    rendered = report.render(load_results())
+    with open(FIGURES) as handle:
+        committed = handle.read()
+    assert re.sub(r"[-0-9.]+", "#", rendered) == re.sub(r"[-0-9.]+", "#", committed)
+    for built, kept in zip(numbers(rendered), numbers(committed)):
+        assert built == pytest.approx(kept, rel=1e-3, abs=0.011)
+
+
+def test_design4_meets_the_sizing_limits():
+    figures, found = report.judgement(load_results())
+    print(f"study: sizing limits against {figures}")
+    assert found == []
+
+
+def fake_runs(first, second):
+    """Runs of one corner whose two ends of vctl hold the figures first and second."""
+    corner = spice.Corner("tt", "tt", 1.5, 27)
+    runs = {}
+    for end, figures in (("max", first), ("min", second)):
+        op = {key: 0.5 for key in ("out_cm_v", "x1_cm_v", "e1_v", "e2_v", "ei_v", "vref_v", "cs_v", "tail_2_ua",
+                                   "tail_i_ua", "margin_pt_v", "margin_i_v")}
+        op.update({"tail_a_ua": 240.0, "tail_b_ua": 220.0}, **figures)
+        runs[f"x/op_{end}/tt"] = op
+        runs[f"x/gain_{end}/tt"] = {"gain_70_db": 1.0, "phase_70_deg": -13.0}
+    runs["x/ac/tt"] = {"gain_70_db": 20.0, "bw_mhz": 400.0, "peaking_db": 0.5, "f_hp_mhz": 1.0}
+    runs["x/loop/tt"] = {key: 1.0 for key in ("loop_dc", "f_unity_mhz", "phase_margin_deg", "ea_gain_dc",
+                                              "injector_gain_dc", "stage2_gain_dc")}
+    return study.collect("x", runs, [corner])["tt"]
+
+
+def test_collect_takes_the_worst_of_both_ends_in_both_orders():
+    low = {"idd_ma": 0.5, "vce_a_v": 0.9, "margin_2_v": 0.30}
+    high = {"idd_ma": 0.6, "vce_a_v": 1.1, "margin_2_v": 0.10}
+    for first, second in ((low, high), (high, low)):
+        row = fake_runs(first, second)
+        assert row["idd_ma"] == 0.6
+        assert row["vce_max_v"] == 1.1
+        assert row["tail_margin_v"] == 0.10
