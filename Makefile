@@ -5,6 +5,7 @@ VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
+XSCHEM ?= xschem
 JOBS ?= $(shell nproc)
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -14,7 +15,7 @@ LIBRARY := $(wildcard lewtile/*.py lewtile/primitives/*.py)
 STUDY := $(wildcard blocks/vga_stage/study/*.sp blocks/vga_stage/study/*.spice blocks/vga_stage/study/*.py \
 	blocks/vga_stage/study/patches/*.patch) lewtile/spice.py lewtile/sizing.py signoff/vga_stage.limits.toml
 
-.PHONY: all layouts netlists study figures signoff test pytest venv clean
+.PHONY: all layouts netlists stage-netlist study figures signoff test pytest venv clean
 
 all: layouts netlists study signoff
 
@@ -25,11 +26,21 @@ build/gds/.stamp: $(LIBRARY)
 	$(KLAYOUT) -zz -r lewtile/sweep.py
 	@touch $@
 
-# write the reference netlists from the parameters
-netlists: build/netlist/.stamp
+# write the reference netlists from the parameters, and the stage's from its schematic
+netlists: build/netlist/.stamp stage-netlist
 build/netlist/.stamp: lewtile/netlist.py lewtile/sweep.py
 	$(PYTHON) -m lewtile.netlist --out build/netlist
 	@touch $@
+
+# The kit's xschemrc writes into simulations/ and comments out the .subckt line
+# unless -o and top_is_subckt are given.
+stage-netlist: build/netlist/vga_stage.spice
+build/netlist/vga_stage.spice: blocks/vga_stage/vga_stage.sch blocks/vga_stage/vga_stage.sym
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
+	@mkdir -p build/netlist "$(HOME)/.xschem"
+	$(XSCHEM) --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
+		--tcl "set top_is_subckt 1; set undo_type memory" -n -s -q -x -o build/netlist $<
+	@grep -q "^\.subckt vga_stage " $@ || { echo "make: xschem wrote no .subckt vga_stage"; exit 1; }
 
 # run the sizing study of the VGA stage on the kit's models
 study: build/study/results.json
@@ -41,9 +52,10 @@ build/study/results.json: $(STUDY)
 figures: build/study/results.json
 	$(PYTHON) blocks/vga_stage/study/report.py --results build/study/results.json --out doc/sizing_figures.rst
 
-# sign off the primitives
+# sign off the primitives, then the stage
 signoff: layouts netlists
 	$(SIGNOFF) run signoff/primitives.toml
+	$(SIGNOFF) run signoff/vga_stage.toml
 
 # set up the virtual environment
 venv: $(VENV)/.stamp
@@ -57,10 +69,15 @@ pytest: venv layouts netlists
 	$(MAKE) --no-print-directory study PYTHON=$(VENV_PYTHON)
 	$(VENV_PYTHON) -m pytest
 
+# Both sign-off runs go ahead even when the first fails, and the target fails
+# when either does.
 test: pytest
 	@echo "make: pending items of signoff/pending"
 	@cat signoff/pending
-	$(MAKE) --no-print-directory signoff PYTHON=$(VENV_PYTHON)
+	@status=0; \
+	$(SIGNOFF) run signoff/primitives.toml || status=1; \
+	$(SIGNOFF) run signoff/vga_stage.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

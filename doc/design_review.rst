@@ -37,10 +37,10 @@ exist today, and not yet built when they wait for the part named.
      - Pair A always receives half of the tail current and the control steers
        the other half, so k runs from 1 to 0.
      - The ``vctl`` sweep of the sizing study at tt, which fails on a phase
-       flip or a falling gain (``make study``), and design 4 at both ends of
-       ``vctl`` at the five corners. The ``dc`` and ``ac`` benches of
-       ``signoff/vga_stage.toml`` will carry it on the stage.
-     - built in the study, stage benches not yet built
+       flip or a falling gain, and the ``dc`` and ``ac`` benches of
+       ``signoff/vga_stage.toml`` at both ends of ``vctl`` at the five corners
+       (min_gain/schematic at most -2.4 dB).
+     - built on the schematic
    * - R2
      - An nmos control pair cannot feed nmos mirror inputs.
      - Both sink current, so the 1:32 mirror inputs settle at 0 V and each
@@ -52,11 +52,11 @@ exist today, and not yet built when they wait for the part named.
        reference, and its two diodes feed 1:12 and 1:11 nmos tail mirrors. The
        ends of ``vctl`` (0.15 V and 1.2 V) and the ``iref`` pin stay at least
        0.1 V inside the rails.
-     - Design 4 of the sizing study at both ends of ``vctl`` at the five
-       corners, which prints both tail currents and k at the minimum-gain end
-       (0.033 to 0.075). The ``dc`` bench of ``signoff/vga_stage.toml`` will
-       carry it on the stage.
-     - built in the study, stage benches not yet built
+     - The ``dc`` and ``ac`` benches of ``signoff/vga_stage.toml`` at both ends
+       of ``vctl`` at the five corners, and design 4 of the sizing study, which
+       prints both tail currents and k at the minimum-gain end (0.033 to
+       0.075).
+     - built on the schematic
    * - R3
      - xschem writes no ``.subckt`` line.
      - ``xschem -n -s -q -x`` with the kit's xschemrc writes
@@ -66,9 +66,10 @@ exist today, and not yet built when they wait for the part named.
      - serious
      - Netlist with ``--tcl "set top_is_subckt 1"`` and
        ``-o build/netlist``, with ``lvs_netlist`` off.
-     - A pytest that the built stage netlist holds ``.subckt vga_stage`` with
-       the symbol's ports.
-     - not yet built
+     - ``tests/test_vga_stage.py`` holds the built netlist to ``.subckt
+       vga_stage`` with the symbol's ports, and the stage's netlist rule in the
+       ``Makefile`` stops when xschem writes no such line.
+     - built
    * - R4
      - A bare guard ring cannot pass LVS.
      - A ``guard_ring`` around an empty box holds no device, because signoff
@@ -111,10 +112,11 @@ exist today, and not yet built when they wait for the part named.
        which meets "at most 0.2 dB".
      - serious
      - ``gain_delta_db`` and ``gain_error_db`` are printed as magnitudes.
-     - The ``tran`` and ``model`` benches, and two planted cases. A transient
-       input attenuated by 3 dB must fail ``spec:gain_agreement``, and a model
-       offset by 2 dB must fail ``spec:model_agreement``.
-     - not yet built
+     - The ``tran`` bench prints ``gain_delta_db`` as a magnitude, and the
+       ``[[fault]]`` tran_attenuated (a transient input 3 dB low) fails
+       gain_agreement/schematic. The ``model`` bench and its planted case come
+       with the Verilog-A model.
+     - built for ``tran``, ``model`` not yet built
    * - R8
      - The supply current budget does not add up.
      - A 0.93 mA tail with untrimmed loads gave 16.92 dB at res_low and
@@ -135,11 +137,11 @@ exist today, and not yet built when they wait for the part named.
      - serious
      - The fault halves ``Nx`` in every unit of one side, giving 17.9 mV at
        the input and a correction near 165 mV, so the loop saturates.
-     - The sizing study runs the patch on the schematic deck: 40 seeds give a
-       mean of +59.4 mV against a hand prediction of 82 mV with the loop
-       saturated. The ``[[fault]]`` of ``signoff/vga_stage.toml`` comes with
-       the stage schematic.
-     - built in the study, ``[[fault]]`` not yet built
+     - The ``[[fault]]`` emitter_halved of ``signoff/vga_stage.toml`` fails
+       output_offset/schematic, and the sizing study runs the same patch on its
+       deck (mean +59.4 mV against a hand prediction of 82 mV with the loop
+       saturated).
+     - built on the schematic
    * - R10
      - The offset budget is optimistic.
      - Error amplifier devices of 40 µm² give 1.57 mV (1σ), not 1.2 mV, and
@@ -173,8 +175,10 @@ exist today, and not yet built when they wait for the part named.
      - minor
      - The script prints ``vce_max_v`` and exits non-zero only when it cannot
        read the run.
-     - The Vce ``post`` script of the stage benches and its tests.
-     - not yet built
+     - ``lewtile/checks/vce.py``, the ``post`` step of every stage bench, and
+       ``tests/test_vce.py`` (1.4001 V is printed with status 0, a missing or
+       garbled run exits 1).
+     - built
    * - R13
      - Reference netlists written from the placement agree with themselves.
      - A 1:4 ``mos_mirror`` that draws three output fingers writes m=3 into
@@ -240,10 +244,11 @@ exist today, and not yet built when they wait for the part named.
        supply current stays at 0.766 to 0.838 mA, and the min_gain row fails
        at four corners (+0.4 to +3.0 dB), because k at the minimum-gain end
        does not change.
-     - The patch ``tail_doubled`` of the sizing study. The ``[[fault]]`` of
-       ``signoff/vga_stage.toml`` will name ``spec:min_gain`` and list the
-       supply current row as a miss.
-     - built in the study, ``[[fault]]`` not yet built
+     - The ``[[fault]]`` tail_ratio_min_gain fails min_gain/schematic. The
+       ``[[fault]]`` tail_ratio_supply is not caught and stands on the pending
+       list as a listed miss, with the sizing study's run of the same patch as
+       its reason.
+     - built
    * - R19
      - The split probe never reads Vce.
      - The probe printed Vce in the ac plot after an op analysis and reported
@@ -252,9 +257,11 @@ exist today, and not yet built when they wait for the part named.
      - The study prints every collector-emitter voltage from the operating
        point and from a DC sweep of the input, and a run that does not print
        them fails.
-     - ``lewtile.spice.check_output`` and its tests. The Vce step of the
-       stage benches is not yet built.
-     - built in the study, Vce step not yet built
+     - ``lewtile/checks/vce.py`` reads every collector-emitter voltage of every
+       raw file that a bench writes, and fails when a node or file is missing.
+       ``tests/test_vce.py`` compares its figure on the stage's operating point
+       with the hand calculation of outp minus the emitters of sub-stage 2.
+     - built
    * - R20
      - Load modulation of R1 costs gain at balance.
      - About 20% less R1 at balance costs 1.9 dB at res_low.

@@ -193,8 +193,9 @@ What the study leaves out
 The wiring is an estimate (40 fF and 30 fF per node) until the layout is
 extracted. The offset runs at tt only, as the specification's row does, and the
 loop gain is swept over the five corners instead. The stretch rows (noise
-figure and IIP3) and the agreement of .ac with a transient wait for the stage's
-benches. The drawn area waits for the layout.
+figure and IIP3) and the agreement of .ac with a transient are measured by the
+stage's benches in ``signoff/vga_stage.toml``, not by the study. The drawn area
+waits for the layout.
 
 Tables
 ------

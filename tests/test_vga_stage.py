@@ -1,0 +1,71 @@
+import os
+import re
+import subprocess
+
+import pytest
+
+from lewtile import sizing
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STAGE = os.path.join(ROOT, "blocks", "vga_stage")
+NETLIST = os.path.join(ROOT, "build", "netlist", "vga_stage.spice")
+STUDY = os.path.join(STAGE, "study", "design4.spice")
+
+
+def symbol_ports():
+    with open(os.path.join(STAGE, "vga_stage.sym")) as handle:
+        return re.findall(r"^B 5 .*\{name=(\w+) dir=\w+\}", handle.read(), re.M)
+
+
+def netlist():
+    if not os.path.isfile(NETLIST):
+        pytest.fail(f"no stage netlist at {NETLIST}; run make netlists first")
+    with open(NETLIST) as handle:
+        return handle.read()
+
+
+def test_netlist_holds_the_subcircuit_with_the_symbol_ports():
+    print("stage: .subckt vga_stage with the symbol's ports, in order")
+    ports = symbol_ports()
+    assert ports == ["vdd", "vss", "inp", "inn", "outp", "outn", "vctl", "iref"]
+    line = re.search(r"^\.subckt vga_stage (.*)$", netlist(), re.M)
+    assert line, "the netlist has no .subckt vga_stage line"
+    assert line.group(1).split() == ports
+
+
+def test_schematic_draws_the_chosen_design():
+    print("stage: every device of the schematic against design 4 of the sizing study")
+    drawn = sizing.read_deck(NETLIST)
+    chosen = sizing.read_deck(STUDY)
+    rename = {"gatep": "sensep", "gaten": "sensen"}
+    assert sorted(drawn) == sorted(chosen)
+    for name, device in chosen.items():
+        nodes = tuple(rename.get(node, node) for node in device.nodes)
+        assert drawn[name].model == device.model, name
+        assert drawn[name].nodes == nodes, name
+        for key, value in device.params.items():
+            assert drawn[name].params.get(key, 1) == pytest.approx(value), (name, key)
+
+
+def test_no_ideal_element_in_the_stage():
+    for line in netlist().splitlines():
+        if line and line[0].upper() in "RCLVIEGFHB":
+            pytest.fail(f"ideal element in the stage: {line}")
+
+
+def test_symbol_netlists_in_a_bench(tmp_path):
+    print("stage: the symbol netlisted in a bench of tests/cases")
+    (tmp_path / ".xschem").mkdir()
+    result = subprocess.run(
+        ["xschem", "--rcfile", os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "xschem", "xschemrc"),
+         "--tcl", f"set undo_type memory; append XSCHEM_LIBRARY_PATH :{STAGE}", "-n", "-s", "-q", "-x",
+         "-o", str(tmp_path), os.path.join(ROOT, "tests", "cases", "vga_stage_symbol.sch")],
+        capture_output=True, text=True, env=dict(os.environ, HOME=str(tmp_path)))
+
+    # xschem 3.4.7 exits with 10 after netlisting a schematic that holds a
+    # subcircuit symbol, so the netlist itself is read instead of the status.
+    path = tmp_path / "vga_stage_symbol.spice"
+    assert path.is_file(), f"xschem wrote no netlist (status {result.returncode}): {result.stderr}"
+    text = path.read_text()
+    assert ".subckt vga_stage vdd vss inp inn outp outn vctl iref" in text
+    assert re.search(r"^x1 supply 0 in_p in_n out_p out_n control reference vga_stage$", text, re.M), text
