@@ -15,9 +15,9 @@ LIBRARY := $(wildcard lewtile/*.py lewtile/primitives/*.py)
 STUDY := $(wildcard blocks/vga_stage/study/*.sp blocks/vga_stage/study/*.spice blocks/vga_stage/study/*.py \
 	blocks/vga_stage/study/patches/*.patch) lewtile/spice.py lewtile/sizing.py signoff/vga_stage.limits.toml
 
-.PHONY: all layouts netlists stage-netlist study figures signoff test pytest venv clean
+.PHONY: all layouts netlists stage-netlist checks study figures signoff test pytest venv clean
 
-all: layouts netlists study signoff
+all: layouts netlists checks study signoff
 
 # draw the primitive sweep
 layouts: build/gds/.stamp
@@ -41,6 +41,11 @@ build/netlist/vga_stage.spice: blocks/vga_stage/vga_stage.sch blocks/vga_stage/v
 	$(XSCHEM) --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
 		--tcl "set top_is_subckt 1; set undo_type memory" -n -s -q -x -o build/netlist $<
 	@grep -q "^\.subckt vga_stage " $@ || { echo "make: xschem wrote no .subckt vga_stage"; exit 1; }
+
+# judge every swept cell from its GDS alone
+checks: layouts
+	$(PYTHON) -m lewtile.checks.centroid build/gds/*.gds
+	$(PYTHON) -m lewtile.checks.guard_ring build/gds/*.gds
 
 # run the sizing study of the VGA stage on the kit's models
 study: build/study/results.json
@@ -66,6 +71,7 @@ $(VENV)/.stamp: pyproject.toml
 	@touch $@
 
 pytest: venv layouts netlists
+	$(MAKE) --no-print-directory checks PYTHON=$(VENV_PYTHON)
 	$(MAKE) --no-print-directory study PYTHON=$(VENV_PYTHON)
 	$(VENV_PYTHON) -m pytest
 

@@ -77,10 +77,12 @@ exist today, and not yet built when they wait for the part named.
      - serious
      - Every swept pair is drawn inside a ``guard_ring``, and the ring variant
        ``guard_ring_w1p2_hbt_pair_2d_u2_nx2`` is swept too.
-     - ``signoff run signoff/primitives.toml`` (drc, lvs and pex of the five
-       swept cells). Ring closure will be judged by the guard ring check of
-       ``lewtile/checks``.
-     - built, ring check not yet built
+     - ``signoff run signoff/primitives.toml`` (drc, lvs and pex of the nine
+       swept cells, each inside a ring), and ``lewtile/checks/guard_ring.py``,
+       which ``make checks`` runs on every swept cell. The ``[[fault]]``
+       entries ring_deleted (signoff's lvs) and ring_deleted_check (the own
+       check) catch a pair whose ring is deleted.
+     - built
    * - R5
      - No extractor fallback inside one sign-off run.
      - klayout-pex writes a netlist with 40% of Magic's wiring capacitance, or
@@ -186,10 +188,10 @@ exist today, and not yet built when they wait for the part named.
      - minor
      - ``lewtile.netlist`` writes the ``hbt_pair`` reference netlist from the
        parameters alone and shares no code with the placement.
-     - ``tests/test_netlist.py`` (device count of each group) and the lvs of
-       ``signoff run signoff/primitives.toml``. The ``mos_mirror`` case will
-       be carried by that primitive and its LVS.
-     - built for ``hbt_pair``, ``mos_mirror`` not yet built
+     - ``tests/test_netlist.py`` and ``tests/test_mos_mirror.py`` (device count of
+       each group, 1:1, 1:4 and 1:32 among them) and the lvs of
+       ``signoff run signoff/primitives.toml`` on the four swept mirrors.
+     - built
    * - R14
      - The offset row runs only at the typical corner.
      - T ≥ 5 at every corner is checked nowhere, and T falls to about 0.7 of

@@ -5,6 +5,8 @@ import os
 import sys
 
 PAIR_PORTS = ("c1", "c2", "b1", "b2", "e", "sub")
+MIRROR_PORTS = ("din", "dout", "g", "s", "sub")
+MIRROR_MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
 
 def hbt_pair_devices(nx, units):
@@ -23,6 +25,30 @@ def hbt_pair_devices(nx, units):
     return lines
 
 
+def mirror_devices(kind, w, l, fingers, ratio):
+    """Device lines of a mos_mirror: the input and output groups, each as one device with m units.
+
+    Two odd counts cannot be placed symmetrically in one row, so the mirror then
+    draws twice as many units of each group. Dummies are left out, because LVS
+    drops them as shorted devices. A pmos body is its source.
+    """
+    if kind not in MIRROR_MODELS:
+        raise ValueError(f"kind = {kind!r} must be nmos or pmos")
+    parts = str(ratio).split(":")
+    if len(parts) != 2 or not all(part.strip().isdigit() for part in parts):
+        raise ValueError(f"ratio = {ratio!r} must be p:q in whole numbers")
+    inputs, outputs = (int(part) for part in parts)
+    if inputs < 1 or outputs < 1:
+        raise ValueError(f"ratio = {ratio!r} needs at least one unit on each side")
+    if inputs % 2 and outputs % 2:
+        inputs, outputs = 2 * inputs, 2 * outputs
+    body = "sub" if kind == "nmos" else "s"
+    model = MIRROR_MODELS[kind]
+    size = f"w={w:g}u l={l:g}u ng={fingers}"
+    return [f"XMIN din g s {body} {model} {size} m={inputs}",
+            f"XMOUT dout g s {body} {model} {size} m={outputs}"]
+
+
 def subcircuit(name, ports, lines, title):
     body = [f"* {title}", f".subckt {name} {' '.join(ports)}"] + lines + [f".ends {name}", ""]
     return "\n".join(body)
@@ -31,10 +57,13 @@ def subcircuit(name, ports, lines, title):
 def reference(entry):
     """The reference netlist of one swept cell."""
     kind = entry["primitive"]
+    title = f"{entry['name']}: written by lewtile.netlist from the parameters alone"
     if kind == "hbt_pair":
         lines = hbt_pair_devices(entry["nx"], entry["units"])
-        title = f"{entry['name']}: written by lewtile.netlist from the parameters alone"
         return subcircuit(entry["name"], PAIR_PORTS, lines, title)
+    if kind == "mos_mirror":
+        lines = mirror_devices(entry["kind"], entry["w"], entry["l"], entry["fingers"], entry["ratio"])
+        return subcircuit(entry["name"], MIRROR_PORTS, lines, title)
     raise ValueError(f"no reference netlist is known for the primitive {kind!r}")
 
 

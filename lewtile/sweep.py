@@ -13,6 +13,14 @@ SWEEP = [
     {"name": "hbt_pair_2d_u8_nx4", "primitive": "hbt_pair", "pattern": "2d", "units": 8, "nx": 4, "dummies": 2},
     {"name": "guard_ring_w1p2_hbt_pair_2d_u2_nx2", "primitive": "hbt_pair", "pattern": "2d", "units": 2, "nx": 2,
      "dummies": 1, "ring": {"width": 1.2, "gap": 1.0, "pitch": 0.5}},
+    {"name": "mos_mirror_nmos_1to1", "primitive": "mos_mirror", "kind": "nmos", "w": 10.0, "l": 1.0, "fingers": 2,
+     "ratio": "1:1", "dummies": 1},
+    {"name": "mos_mirror_nmos_1to4", "primitive": "mos_mirror", "kind": "nmos", "w": 10.0, "l": 1.0, "fingers": 2,
+     "ratio": "1:4", "dummies": 1},
+    {"name": "mos_mirror_nmos_1to26", "primitive": "mos_mirror", "kind": "nmos", "w": 10.0, "l": 1.0, "fingers": 2,
+     "ratio": "1:26", "dummies": 1},
+    {"name": "mos_mirror_pmos_1to2", "primitive": "mos_mirror", "kind": "pmos", "w": 20.0, "l": 2.0, "fingers": 2,
+     "ratio": "1:2", "dummies": 1},
 ]
 
 DEFAULT_RING = {"width": 0.6, "gap": 0.6, "pitch": 0.36}
@@ -22,13 +30,34 @@ def draw(kit, layout, entry):
     """Draw one swept cell and return it with its area report."""
     from .primitives.guard_ring import guard_ring
     from .primitives.hbt_pair import hbt_pair
+    from .primitives.mos_mirror import mos_mirror
 
-    if entry["primitive"] != "hbt_pair":
+    if entry["primitive"] == "hbt_pair":
+        core = hbt_pair(kit, layout, nx=entry["nx"], units=entry["units"], dummies=entry["dummies"],
+                        pattern=entry["pattern"], name=entry["name"] + "_core")
+    elif entry["primitive"] == "mos_mirror":
+        core = mos_mirror(kit, layout, kind=entry["kind"], w=entry["w"], l=entry["l"], fingers=entry["fingers"],
+                          ratio=entry["ratio"], dummies=entry["dummies"], name=entry["name"] + "_core")
+    else:
         raise ValueError(f"the sweep cannot draw {entry['primitive']!r}")
-    core = hbt_pair(kit, layout, nx=entry["nx"], units=entry["units"], dummies=entry["dummies"],
-                    pattern=entry["pattern"], name=entry["name"] + "_core")
     ring = dict(DEFAULT_RING, **entry.get("ring", {}))
     return guard_ring(kit, layout, core, name=entry["name"], **ring)
+
+
+def unit_area(kit, entry):
+    """Matched devices of a swept cell, and the bounding box area of one bare kit PCell of its unit size."""
+    from .kit import new_layout
+    from .primitives.mos_mirror import DEVICES, sequence
+
+    layout = new_layout(kit)
+    if entry["primitive"] == "hbt_pair":
+        devices = 2 * entry["units"]
+        cell = kit.device(layout, "npn13G2", Nx=entry["nx"])
+    else:
+        devices = len(sequence(entry["ratio"]))
+        cell = kit.device(layout, DEVICES[entry["kind"]], w=entry["w"], l=entry["l"], ng=entry["fingers"])
+    box = cell.dbbox()
+    return devices, box.width() * box.height()
 
 
 def main(out="build/gds", names=None):
@@ -46,9 +75,12 @@ def main(out="build/gds", names=None):
         area = drawn.area
         report = {"cell": entry["name"], "left": area.left, "bottom": area.bottom, "right": area.right,
                   "top": area.top, "area_um2": round(drawn.area_um2, 4)}
+        devices, bare = unit_area(kit, entry)
+        report.update(devices=devices, bare_unit_um2=round(bare, 4), area_per_device_um2=round(drawn.area_um2 / devices, 4))
         with open(os.path.join(out, entry["name"] + ".area.json"), "w") as handle:
             json.dump(report, handle, indent=1)
-        print(f"sweep: wrote {path}, {drawn.area_um2:.1f} um2 by its area report")
+        print(f"sweep: wrote {path}, {drawn.area_um2:.1f} um2 by its area report, "
+              f"{drawn.area_um2 / devices:.1f} um2 per device against {bare:.1f} um2 for one bare PCell")
     return 0
 
 

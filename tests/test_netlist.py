@@ -22,8 +22,12 @@ def test_pair_device_count_per_group(units, nx):
 def test_every_swept_cell_has_a_subcircuit_of_its_name():
     for entry in SWEEP:
         text = reference(entry)
-        assert re.search(rf"^\.subckt {entry['name']} c1 c2 b1 b2 e sub$", text, re.M)
-        assert text.count("npn13G2") == 2 * entry["units"]
+        if entry["primitive"] == "hbt_pair":
+            assert re.search(rf"^\.subckt {entry['name']} c1 c2 b1 b2 e sub$", text, re.M)
+            assert text.count("npn13G2") == 2 * entry["units"]
+        else:
+            assert re.search(rf"^\.subckt {entry['name']} din dout g s sub$", text, re.M)
+            assert len(re.findall(r"^XM", text, re.M)) == 2
 
 
 def test_netlist_does_not_read_the_placement():

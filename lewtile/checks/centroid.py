@@ -1,0 +1,128 @@
+"""Centroid check of matched groups"""
+
+import argparse
+import itertools
+import math
+import sys
+
+from .gds import Connectivity, GdsError
+
+LIMIT_NM = 5.0
+
+
+class CentroidError(RuntimeError):
+    pass
+
+
+def polygon_centroid(polygon, dbu):
+    """Area (um2) and centroid (um) of a simple polygon without holes."""
+    points = [(point.x * dbu, point.y * dbu) for point in polygon.each_point_hull()]
+    area = cx = cy = 0.0
+    for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]):
+        cross = x0 * y1 - x1 * y0
+        area += cross
+        cx += (x0 + x1) * cross
+        cy += (y0 + y1) * cross
+    if area == 0:
+        raise CentroidError("a device shape has no area")
+    return abs(area) / 2, (cx / (3 * area), cy / (3 * area))
+
+
+def elements(connectivity):
+    """(group, area, x, y) of every device element of a cell; dummies are left out.
+
+    An npn13G2 is its emitter windows, grouped by the pin its collector reaches.
+    A MOS finger is its gate over active, grouped by the pins its source and drain
+    reach. A device whose terminals reach only sub, or whose source and drain are
+    one net, is a dummy.
+    """
+    dbu = connectivity.layout.dbu
+    found = []
+
+    # npn13G2: each TRANS marker is one device, its "C" text marks the collector
+    collectors = [(x, y) for text, x, y in connectivity.texts("TEXT") if text == "C"]
+    for device in connectivity.polygons(connectivity.layers["TRANS"]):
+        inside = [(x, y) for x, y in collectors if device.inside(connectivity.db.Point(round(x / dbu), round(y / dbu)))]
+        if len(inside) != 1:
+            raise CentroidError(f"an npn13G2 at {device.bbox()} has {len(inside)} collector labels")
+        label = connectivity.label(connectivity.net_at("Metal1", *inside[0]))
+        if label is None:
+            raise CentroidError(f"the collector of the npn13G2 at {inside[0]} reaches no labelled pin")
+        if label == "sub":
+            continue
+        windows = connectivity.layers["EmWind"] & connectivity.db.Region(device)
+        for window in windows.merged().each():
+            area, (x, y) = polygon_centroid(window, dbu)
+            found.append((label, area, x, y))
+
+    # MOS fingers: the diffusion nets on both sides of each gate
+    for gate in connectivity.polygons(connectivity.gate):
+        nets = connectivity.nets_touching(connectivity.diffusion, gate)
+        if len(nets) == 1:
+            continue
+        if len(nets) != 2:
+            raise CentroidError(f"the gate at {gate.bbox()} touches {len(nets)} diffusion nets")
+        labels = [connectivity.label(net) for net in nets]
+        if None in labels:
+            raise CentroidError(f"a terminal of the gate at {gate.bbox()} reaches no labelled pin")
+        if set(labels) <= {"sub"}:
+            continue
+        area, (x, y) = polygon_centroid(gate, dbu)
+        found.append(("+".join(sorted(labels)), area, x, y))
+    return found
+
+
+def centroids(found):
+    """{group: (x, y, area, count)} of area-weighted centroids."""
+    groups = {}
+    for group, area, x, y in found:
+        total, sum_x, sum_y, count = groups.get(group, (0.0, 0.0, 0.0, 0))
+        groups[group] = (total + area, sum_x + area * x, sum_y + area * y, count + 1)
+    return {group: (sum_x / total, sum_y / total, total, count) for group, (total, sum_x, sum_y, count) in groups.items()}
+
+
+def distance_nm(groups):
+    """Largest distance between the centroids of any two groups, in nm."""
+    if len(groups) < 2:
+        raise CentroidError(f"{len(groups)} matched group found, so there is nothing to match")
+    return max(math.hypot(a[0] - b[0], a[1] - b[1]) * 1000 for a, b in itertools.combinations(groups.values(), 2))
+
+
+def check(path, cell_name=None):
+    """(cell, groups, distance in nm, passed) of one GDS cell."""
+    connectivity = Connectivity(path, cell_name)
+    groups = centroids(elements(connectivity))
+
+    # Round away the float noise of the centroid sums, far below the 1 nm database unit.
+    distance = round(distance_nm(groups), 6)
+    return connectivity.name, groups, distance, distance <= LIMIT_NM
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check that the matched groups of each cell share one centroid.")
+    parser.add_argument("gds", nargs="+")
+    arguments = parser.parse_args(argv)
+    failed, worst = 0, None
+    for path in arguments.gds:
+        try:
+            name, groups, distance, passed = check(path)
+        except (CentroidError, GdsError) as error:
+            print(f"centroid: FAIL {path}: {error}")
+            failed += 1
+            continue
+        for group, (x, y, area, count) in sorted(groups.items()):
+            print(f"centroid: {name} group {group}: {count} elements, {area:.3f} um2, centroid ({x:.4f}, {y:.4f}) um")
+        verdict = "pass" if passed else "FAIL"
+        print(f"centroid: {verdict} {name}: largest distance {distance:.2f} nm (limit {LIMIT_NM:g} nm)")
+        if not passed:
+            failed += 1
+        if worst is None or distance > worst[1]:
+            worst = (name, distance)
+    if worst:
+        print(f"centroid: largest distance over the cells {worst[1]:.2f} nm in {worst[0]}")
+    print(f"centroid: {len(arguments.gds) - failed} of {len(arguments.gds)} cells pass")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

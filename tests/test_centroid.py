@@ -1,0 +1,95 @@
+import glob
+import os
+import sys
+
+import pytest
+
+from lewtile.checks import centroid
+from lewtile.checks.gds import GdsError
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases"))
+import layouts  # noqa: E402
+
+
+def move_input_unit(shift_um):
+    """Move the one input unit of the 1:4 mirror along the row."""
+    def change(layout, top, layer):
+        core = layout.cell(next(iter(top.each_child_cell())))
+        units = sorted((instance for instance in core.each_inst() if layout.cell(instance.cell_index).name.startswith("nmosHV")),
+                       key=lambda instance: instance.dcplx_trans.disp.x)
+        middle = units[len(units) // 2]
+        middle.transform(layouts.db.DTrans(layouts.db.DVector(shift_um, 0)))
+    return change
+
+
+def test_every_swept_cell_passes():
+    print("centroid: every swept cell of build/gds")
+    paths = sorted(glob.glob(os.path.join(layouts.BUILT, "*.gds")))
+    assert paths, "no swept cell; run make layouts first"
+    for path in paths:
+        name, groups, distance, passed = centroid.check(path)
+        assert passed, f"{name}: {distance:.2f} nm"
+        assert len(groups) == 2
+
+
+def test_aabb_row_by_hand(tmp_path):
+    print("centroid: an AABB row of 2 um pitch is 4 um off")
+    name, groups, distance, passed = centroid.check(layouts.mos_row(tmp_path, "daabbd", pitch=2.0, name="aabb"))
+    assert distance == pytest.approx(4000.0, abs=0.5)
+    assert not passed
+
+
+def test_abba_row_passes(tmp_path):
+    name, groups, distance, passed = centroid.check(layouts.mos_row(tmp_path, "dabbad", name="abba"))
+    assert passed and distance < 0.01
+
+
+def test_unit_moved_exactly_five_nm_passes(tmp_path):
+    path = layouts.altered("mos_mirror_nmos_1to4", tmp_path, move_input_unit(0.005), "five")
+    name, groups, distance, passed = centroid.check(path)
+    assert distance == pytest.approx(5.0, abs=0.01) and passed
+
+
+def test_unit_moved_just_past_five_nm_fails(tmp_path):
+    print("centroid: the input unit of the 1:4 mirror moved by 6 nm must fail")
+    path = layouts.altered("mos_mirror_nmos_1to4", tmp_path, move_input_unit(0.006), "six")
+    name, groups, distance, passed = centroid.check(path)
+    assert distance == pytest.approx(6.0, abs=0.01) and not passed
+
+
+@pytest.mark.parametrize("order", [("near", "far"), ("far", "near")])
+def test_worst_of_two_cells_in_both_orders(tmp_path, capsys, order):
+    paths = {"near": layouts.mos_row(tmp_path, "dabbad", name="near"),
+             "far": layouts.mos_row(tmp_path, "daabbd", pitch=2.0, name="far")}
+    assert centroid.main([paths[key] for key in order]) == 1
+    output = capsys.readouterr().out
+    assert "largest distance over the cells 4000.00 nm in far" in output
+    assert "1 of 2 cells pass" in output
+
+
+def test_missing_gds_fails(tmp_path, capsys):
+    assert centroid.main([str(tmp_path / "none.gds")]) == 1
+    assert "no GDS" in capsys.readouterr().out
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58 this is not a stream")
+    with pytest.raises(GdsError, match="cannot be read"):
+        centroid.check(str(path))
+
+
+def test_missing_pin_label_fails(tmp_path):
+    def drop_label(layout, top, layer):
+        for cell in layout.each_cell():
+            for shape in list(cell.shapes(layer(10, 25)).each()):
+                if shape.text_string == "din":
+                    cell.shapes(layer(10, 25)).erase(shape)
+    path = layouts.altered("mos_mirror_nmos_1to4", tmp_path, drop_label, "unlabelled")
+    with pytest.raises(centroid.CentroidError, match="no labelled pin"):
+        centroid.check(path)
+
+
+def test_single_group_fails(tmp_path):
+    with pytest.raises(centroid.CentroidError, match="nothing to match"):
+        centroid.check(layouts.mos_row(tmp_path, "dabad".replace("b", "a"), name="single"))

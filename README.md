@@ -40,8 +40,32 @@ These primitives are built today.
 |---|---|---|
 | `hbt_pair` | `nx`, the `Nx` of each npn13G2 unit (even)<br>`units` per side (2, 4 or 8)<br>`dummies` per end (at least 1)<br>`pattern`, `"1d"` (ABBA) or `"2d"` (AB/BA) | `c1`, `c2`, `b1`, `b2`, `e`, `sub` |
 | `guard_ring` | `width`, `gap` and `pitch` (contact pitch) of a p+ ring around an enclosed cell | `sub`, and the enclosed cell's pins lifted |
+| `mos_mirror` | `kind`, `"nmos"` (sg13_hv_nmos) or `"pmos"` (sg13_hv_pmos)<br>`w`, `l` and `fingers` (even) of each unit<br>`ratio` of input to output units, `"p:q"` or a whole number q for 1:q<br>`dummies` per end (at least 1) | `din`, `dout`, `g`, `s`, `sub` |
 
 A size outside the kit's range or grid raises an error that names the parameter. Sizes are never snapped.
+
+A `mos_mirror` places its units in one row that reads the same from both ends, so both groups share the row's centre. Neighbouring units share their source strips, which is why the fingers of a unit must be even. A ratio of two odd numbers, such as 1:1, cannot be placed that way, so every unit is doubled (1:1 is drawn as 2:2). The dummies have their gates, drains and sources on `s`. The gates join a poly bar above the row, the sources a Metal1 bar below it, and the drains two Metal2 tracks across it. A pmos mirror ties its n-well to `s` through n+ taps at both ends of the row.
+
+The sweep prints each cell's area, with its guard ring, per matched device, beside the bounding box of one bare kit PCell of the same unit. The figures below come from `make layouts` on 2026-12-19.
+
+| swept cell | area (µm²) | matched devices | area per device (µm²) | bare PCell (µm²) |
+|---|---|---|---|---|
+| `mos_mirror_nmos_1to1` (w 10 µm, l 1 µm, 2 fingers, drawn 2:2) | 181.8 | 4 | 45.5 | 21.7 |
+| `mos_mirror_nmos_1to4` | 206.6 | 5 | 41.3 | 21.7 |
+| `mos_mirror_nmos_1to26`, the tail of sub-stage 2 | 753.1 | 27 | 27.9 | 21.7 |
+| `mos_mirror_pmos_1to2` (w 20 µm, l 2 µm, 2 fingers) | 415.0 | 3 | 138.3 | 70.8 |
+| `hbt_pair_1d_u4_nx2` | 794.8 | 8 | 99.3 | 60.8 |
+
+## Layout checks
+
+Two checks read each swept GDS and nothing else, and `make checks` runs them on every swept cell. The build fails on any failing cell.
+
+| check | rule |
+|---|---|
+| `python3 -m lewtile.checks.centroid` | Each npn13G2 (its emitter windows) and each MOS finger (its gate over active) is put in a group by the labelled pins that its collector, or its source and drain, reach through drawn metal and vias. Dummies, whose terminals reach only `sub` or whose source and drain are one net, are left out. The area-weighted centroids of the groups must lie within 5 nm of each other. |
+| `python3 -m lewtile.checks.guard_ring` | Every npn13G2 and MOS device lies inside a closed p+ ring that is drawn outside the devices' own cells, has a contact on each of its four sides, and reaches the `sub` pin. |
+
+On 2026-12-19 both passed on all nine swept cells, with 0.00 nm as the largest centroid distance. The mirror_error row, on the extracted `mos_mirror_nmos_1to26` with wire resistance (279 wiring resistors), gave -0.66% to -0.68% in `signoff run signoff/primitives.toml`.
 
 ## The VGA stage
 
