@@ -165,10 +165,10 @@ exist today, and not yet built when they wait for the part named.
      - serious
      - The locked primitives specification holds four binding rows
        (pair_offset, mirror_error, cap_dnl and res_error).
-     - ``signoff run signoff/primitives.toml``, whose pair_offset row is
-       measured by the ``pair_offset`` bench. mirror_error, cap_dnl and
-       res_error stand on the pending list until their primitives exist.
-     - built, three rows pending
+     - ``signoff run signoff/primitives.toml``, whose four rows are measured by
+       the ``pair_offset``, ``mirror_ratio``, ``res_ratio`` and ``cap_ratio``
+       benches on extracted cells; the run ends in SIGNOFF PASS.
+     - built
    * - R12
      - A Vce script that exits non-zero voids the whole run.
      - A ``post`` script that exits non-zero at 1.45 V makes signoff drop the

@@ -106,7 +106,7 @@ class Canvas:
         length = (right - left) if horizontal else (top - bottom)
         count = max(1, int((length - 2 * enclosure - size) // pitch) + 1)
         span = (count - 1) * pitch + size
-        start = (left if horizontal else bottom) + (length - span) / 2
+        start = snap((left if horizontal else bottom) + (length - span) / 2)
         middle = (bottom + top) / 2 if horizontal else (left + right) / 2
         for index in range(count):
             low = start + index * pitch

@@ -49,6 +49,47 @@ def mirror_devices(kind, w, l, fingers, ratio):
             f"XMOUT dout g s {body} {model} {size} m={outputs}"]
 
 
+def resistor_ports(groups, taps):
+    ports = [f"{end}{group}" for group in range(groups) for end in "ab"]
+    return ports + [f"t{group}_{unit}" for group, unit in sorted(taps)] + ["sub"]
+
+
+def resistor_devices(w, l, groups, units, taps=()):
+    """Device lines of a res_array: each group's units in series from a<g> to b<g>, joints named where tapped."""
+    for name, value in (("groups", groups), ("units", units)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise ValueError(f"{name} = {value!r} must be a whole number of at least 1")
+    taps = {tuple(tap) for tap in taps}
+    lines = []
+    for group in range(groups):
+        nodes = [f"a{group}"]
+        for unit in range(1, units):
+            nodes.append(f"t{group}_{unit}" if (group, unit) in taps else f"j{group}_{unit}")
+        nodes.append(f"b{group}")
+        for unit in range(units):
+            lines.append(f"XR{group}_{unit + 1} {nodes[unit]} {nodes[unit + 1]} sub rppd w={w:g}u l={l:g}u")
+    return lines
+
+
+def cap_side(unit_ff, constants):
+    """Side of the square MIM unit for unit_ff at the typical corner, from the model's coefficients, on the 5 nm grid."""
+    import math
+
+    area, perimeter = constants.cmim_area["typ"], constants.cmim_perimeter
+    side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * unit_ff * 1e-15)) / (2 * area)
+    return round(round(side / 0.005) * 0.005, 6)
+
+
+def capacitor_devices(bits, side):
+    """Device lines of a cap_array: bit k is one cap_cmim of 2**k units, top plate first.
+
+    Dummies are left out, because LVS drops them as shorted devices.
+    """
+    if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
+        raise ValueError(f"bits = {bits!r} must be a whole number of at least 1")
+    return [f"XC{bit} top{bit} bot cap_cmim w={side:g}u l={side:g}u m={2 ** bit}" for bit in range(bits)]
+
+
 def subcircuit(name, ports, lines, title):
     body = [f"* {title}", f".subckt {name} {' '.join(ports)}"] + lines + [f".ends {name}", ""]
     return "\n".join(body)
@@ -61,6 +102,16 @@ def reference(entry):
     if kind == "hbt_pair":
         lines = hbt_pair_devices(entry["nx"], entry["units"])
         return subcircuit(entry["name"], PAIR_PORTS, lines, title)
+    if kind == "cap_array":
+        from .sizing import read_kit
+        side = cap_side(entry["unit_ff"], read_kit())
+        lines = capacitor_devices(entry["bits"], side)
+        ports = [f"top{bit}" for bit in range(entry["bits"])] + ["bot"]
+        return subcircuit(entry["name"], ports, lines, title)
+    if kind == "res_array":
+        taps = [tuple(tap) for tap in entry.get("taps", [])]
+        lines = resistor_devices(entry["w"], entry["l"], entry["groups"], entry["units"], taps)
+        return subcircuit(entry["name"], resistor_ports(entry["groups"], taps), lines, title)
     if kind == "mos_mirror":
         lines = mirror_devices(entry["kind"], entry["w"], entry["l"], entry["fingers"], entry["ratio"])
         return subcircuit(entry["name"], MIRROR_PORTS, lines, title)

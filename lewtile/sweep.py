@@ -21,6 +21,15 @@ SWEEP = [
      "ratio": "1:26", "dummies": 1},
     {"name": "mos_mirror_pmos_1to2", "primitive": "mos_mirror", "kind": "pmos", "w": 20.0, "l": 2.0, "fingers": 2,
      "ratio": "1:2", "dummies": 1},
+    {"name": "res_array_w1_l3p6_g2_u2", "primitive": "res_array", "w": 1.0, "l": 3.6, "groups": 2, "units": 2,
+     "dummies": 1},
+    {"name": "res_array_w2_l0p885_g2_u2", "primitive": "res_array", "w": 2.0, "l": 0.885, "groups": 2, "units": 2,
+     "dummies": 1},
+    {"name": "res_array_w0p5_l5_g3_u4_taps", "primitive": "res_array", "w": 0.5, "l": 5.0, "groups": 3, "units": 4,
+     "dummies": 1, "taps": [[0, 2], [1, 2], [2, 2]]},
+    {"name": "cap_array_b5_u100", "primitive": "cap_array", "bits": 5, "unit_ff": 100.0},
+    {"name": "cap_array_b4_u50", "primitive": "cap_array", "bits": 4, "unit_ff": 50.0},
+    {"name": "cap_array_b3_u200", "primitive": "cap_array", "bits": 3, "unit_ff": 200.0},
 ]
 
 DEFAULT_RING = {"width": 0.6, "gap": 0.6, "pitch": 0.36}
@@ -31,10 +40,18 @@ def draw(kit, layout, entry):
     from .primitives.guard_ring import guard_ring
     from .primitives.hbt_pair import hbt_pair
     from .primitives.mos_mirror import mos_mirror
+    from .primitives.cap_array import cap_array
+    from .primitives.res_array import res_array
 
     if entry["primitive"] == "hbt_pair":
         core = hbt_pair(kit, layout, nx=entry["nx"], units=entry["units"], dummies=entry["dummies"],
                         pattern=entry["pattern"], name=entry["name"] + "_core")
+    elif entry["primitive"] == "cap_array":
+        core = cap_array(kit, layout, bits=entry["bits"], unit_ff=entry["unit_ff"], name=entry["name"] + "_core")
+    elif entry["primitive"] == "res_array":
+        core = res_array(kit, layout, w=entry["w"], l=entry["l"], groups=entry["groups"], units=entry["units"],
+                         dummies=entry["dummies"], taps=[tuple(tap) for tap in entry.get("taps", [])],
+                         name=entry["name"] + "_core")
     elif entry["primitive"] == "mos_mirror":
         core = mos_mirror(kit, layout, kind=entry["kind"], w=entry["w"], l=entry["l"], fingers=entry["fingers"],
                           ratio=entry["ratio"], dummies=entry["dummies"], name=entry["name"] + "_core")
@@ -53,6 +70,16 @@ def unit_area(kit, entry):
     if entry["primitive"] == "hbt_pair":
         devices = 2 * entry["units"]
         cell = kit.device(layout, "npn13G2", Nx=entry["nx"])
+    elif entry["primitive"] == "cap_array":
+        from .primitives.cap_array import unit_side
+        from .sizing import read_kit
+
+        devices = 2 ** entry["bits"] - 1
+        side = unit_side(entry["unit_ff"], read_kit())
+        cell = kit.device(layout, "cmim", w=side, l=side)
+    elif entry["primitive"] == "res_array":
+        devices = entry["groups"] * entry["units"]
+        cell = kit.device(layout, "rppd", w=entry["w"], l=entry["l"])
     else:
         devices = len(sequence(entry["ratio"]))
         cell = kit.device(layout, DEVICES[entry["kind"]], w=entry["w"], l=entry["l"], ng=entry["fingers"])

@@ -29,7 +29,7 @@ def test_every_swept_cell_passes():
     for path in paths:
         name, groups, distance, passed = centroid.check(path)
         assert passed, f"{name}: {distance:.2f} nm"
-        assert len(groups) == 2
+        assert len(groups) >= 2
 
 
 def test_aabb_row_by_hand(tmp_path):
@@ -93,3 +93,29 @@ def test_missing_pin_label_fails(tmp_path):
 def test_single_group_fails(tmp_path):
     with pytest.raises(centroid.CentroidError, match="nothing to match"):
         centroid.check(layouts.mos_row(tmp_path, "dabad".replace("b", "a"), name="single"))
+
+
+def move_instance(prefix, pick, shift_um):
+    """Move one device instance of a swept cell's core, chosen by pick from those named prefix."""
+    def change(layout, top, layer):
+        core = layout.cell(next(iter(top.each_child_cell())))
+        units = sorted((instance for instance in core.each_inst() if layout.cell(instance.cell_index).name.startswith(prefix)),
+                       key=lambda instance: (instance.dcplx_trans.disp.y, instance.dcplx_trans.disp.x))
+        pick(units).transform(layouts.db.DTrans(layouts.db.DVector(shift_um, 0)))
+    return change
+
+
+def test_resistor_unit_moved_fails(tmp_path):
+    print("centroid: one rppd unit of a group of two moved by 12 nm puts its group 6 nm off")
+    path = layouts.altered("res_array_w1_l3p6_g2_u2", tmp_path, move_instance("rppd", lambda units: units[1], 0.012))
+    name, groups, distance, passed = centroid.check(path)
+    assert distance == pytest.approx(6.0, abs=0.01) and not passed
+
+
+def test_capacitor_unit_moved_fails(tmp_path):
+    print("centroid: the one unit of bit 0 of the 5-bit array moved by 6 nm")
+    def centre(units):
+        return units[len(units) // 2]
+    path = layouts.altered("cap_array_b5_u100", tmp_path, move_instance("cmim", centre, 0.006))
+    name, groups, distance, passed = centroid.check(path)
+    assert distance == pytest.approx(6.0, abs=0.01) and not passed

@@ -89,5 +89,15 @@ def test_cell_without_devices_fails(tmp_path):
     layout.create_cell("empty").shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, 1, 1))
     path = str(tmp_path / "empty.gds")
     layout.write(path)
-    with pytest.raises(guard_ring.RingError, match="no npn13G2 or MOS"):
+    with pytest.raises(guard_ring.RingError, match="no npn13G2, MOS, rppd or MIM"):
         guard_ring.check(path)
+
+
+@pytest.mark.parametrize("cell, kind", [("res_array_w1_l3p6_g2_u2", "rppd body"), ("cap_array_b4_u50", "MIM plate")])
+def test_deleted_ring_around_passives_fails(tmp_path, cell, kind):
+    print(f"guard_ring: {cell} with its ring deleted")
+    def delete(layout, top, layer):
+        for number in (1, 14):
+            top.shapes(layer(number)).clear()
+    name, count, problems = guard_ring.check(layouts.altered(cell, tmp_path, delete, "no_ring"))
+    assert problems and all(kind in problem for problem in problems)

@@ -25,9 +25,15 @@ def test_every_swept_cell_has_a_subcircuit_of_its_name():
         if entry["primitive"] == "hbt_pair":
             assert re.search(rf"^\.subckt {entry['name']} c1 c2 b1 b2 e sub$", text, re.M)
             assert text.count("npn13G2") == 2 * entry["units"]
-        else:
+        elif entry["primitive"] == "mos_mirror":
             assert re.search(rf"^\.subckt {entry['name']} din dout g s sub$", text, re.M)
             assert len(re.findall(r"^XM", text, re.M)) == 2
+        elif entry["primitive"] == "res_array":
+            assert re.search(rf"^\.subckt {entry['name']} a0 b0 ", text, re.M)
+            assert len(re.findall(r"^XR", text, re.M)) == entry["groups"] * entry["units"]
+        else:
+            assert re.search(rf"^\.subckt {entry['name']} top0 ", text, re.M)
+            assert len(re.findall(r"^XC", text, re.M)) == entry["bits"]
 
 
 def test_netlist_does_not_read_the_placement():

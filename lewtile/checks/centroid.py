@@ -33,8 +33,9 @@ def elements(connectivity):
 
     An npn13G2 is its emitter windows, grouped by the pin its collector reaches.
     A MOS finger is its gate over active, grouped by the pins its source and drain
-    reach. A device whose terminals reach only sub, or whose source and drain are
-    one net, is a dummy.
+    reach. An rppd body is grouped by the pins that its chain of series units
+    reaches, and a MIM plate by the pin of its top plate. A device whose terminals
+    reach only sub, or whose two terminals are one net, is a dummy.
     """
     dbu = connectivity.layout.dbu
     found = []
@@ -69,6 +70,77 @@ def elements(connectivity):
             continue
         area, (x, y) = polygon_centroid(gate, dbu)
         found.append(("+".join(sorted(labels)), area, x, y))
+    found += resistor_elements(connectivity)
+    found += capacitor_elements(connectivity)
+    return found
+
+
+def resistor_elements(connectivity):
+    """rppd bodies, grouped by the labels of the nets that their series chain joins."""
+    db, dbu = connectivity.db, connectivity.layout.dbu
+    bodies = connectivity.polygons(connectivity.layers["PolyRes"])
+    terminals = []
+    for body in bodies:
+        heads = (connectivity.layers["GatPoly"] & db.Region(body).sized(2)).merged()
+        nets = []
+        for head in heads.each():
+            centre = head.bbox().center()
+            net = connectivity.net_at("GatPoly", centre.x * dbu, centre.y * dbu)
+            if net is not None:
+                nets.append(net)
+        if len(nets) != 2:
+            raise CentroidError(f"the rppd body at {body.bbox()} has {len(nets)} heads")
+        terminals.append(nets)
+
+    # join the two terminal nets of every body that is not shorted
+    parent = {}
+
+    def root(net):
+        key = net.cluster_id
+        parent.setdefault(key, key)
+        while parent[key] != key:
+            parent[key] = parent[parent[key]]
+            key = parent[key]
+        return key
+
+    for first, second in terminals:
+        if first.cluster_id != second.cluster_id:
+            parent[root(first)] = root(second)
+    labels = {}
+    for first, second in terminals:
+        for net in (first, second):
+            label = connectivity.label(net)
+            if label:
+                labels.setdefault(root(net), set()).add(label)
+
+    found = []
+    for body, (first, second) in zip(bodies, terminals):
+        if first.cluster_id == second.cluster_id:
+            continue
+        group = labels.get(root(first), set())
+        if not group:
+            raise CentroidError(f"the chain of the rppd body at {body.bbox()} reaches no labelled pin")
+        if group <= {"sub"}:
+            continue
+        area, (x, y) = polygon_centroid(body, dbu)
+        found.append(("+".join(sorted(group)), area, x, y))
+    return found
+
+
+def capacitor_elements(connectivity):
+    """MIM plates, grouped by the label of their top plate; a plate tied to its bottom plate is a dummy."""
+    db, dbu = connectivity.db, connectivity.layout.dbu
+    found = []
+    for plate in connectivity.polygons(connectivity.layers["MIM"]):
+        centre = plate.bbox().center()
+        top = connectivity.label(connectivity.net_at("MIM", centre.x * dbu, centre.y * dbu))
+        bottom = connectivity.label(connectivity.net_at("Metal5", centre.x * dbu, centre.y * dbu))
+        if top is None or bottom is None:
+            raise CentroidError(f"a plate of the MIM at {plate.bbox()} reaches no labelled pin")
+        if top == bottom:
+            continue
+        area, (x, y) = polygon_centroid(plate, dbu)
+        found.append((top, area, x, y))
     return found
 
 

@@ -4,8 +4,8 @@ import os
 
 from ..kit import Kit
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
-VIAS = ("Via1", "Via2", "Via3", "Via4")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
 
 
 class GdsError(RuntimeError):
@@ -66,7 +66,7 @@ class Connectivity:
 
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         self.layers = {}
-        for name in ("Activ", "GatPoly", "Cont", "pSD", "NWell", "EmWind", "TRANS") + METALS + VIAS:
+        for name in ("Activ", "GatPoly", "Cont", "pSD", "NWell", "EmWind", "TRANS", "PolyRes", "MIM", "Vmim") + METALS + VIAS:
             self.layers[name] = l2n.make_layer(index(name), name)
         layers = self.layers
         self.diffusion = layers["Activ"] - layers["GatPoly"]
@@ -82,6 +82,11 @@ class Connectivity:
         for lower, via, upper in zip(METALS, VIAS, METALS[1:]):
             l2n.connect(layers[lower], layers[via])
             l2n.connect(layers[via], layers[upper])
+
+        # a MIM plate reaches TopMetal1 through its own vias
+        l2n.connect(layers["MIM"])
+        l2n.connect(layers["MIM"], layers["Vmim"])
+        l2n.connect(layers["Vmim"], layers["TopMetal1"])
         for metal in METALS:
             l2n.connect(layers[metal], l2n.make_text_layer(index(metal, "text"), metal + "_text"))
         l2n.extract_netlist()
@@ -96,7 +101,7 @@ class Connectivity:
         found = set()
         for index in cell.called_cells():
             child = self.layout.cell(index)
-            for name in ("EmWind", "GatPoly"):
+            for name in ("EmWind", "GatPoly", "PolyRes", "MIM"):
                 if not child.shapes(self.index(name)).is_empty():
                     found.add(index)
         return found

@@ -40,9 +40,11 @@ def side_boxes(polygon, hole):
 
 
 def devices(connectivity):
-    """(kind, bounding box) of every npn13G2 and MOS device, dummies included."""
+    """(kind, bounding box) of every npn13G2, MOS, rppd and MIM device, dummies included."""
     found = [("npn13G2", polygon.bbox()) for polygon in connectivity.polygons(connectivity.layers["TRANS"])]
     found += [("MOS gate", polygon.bbox()) for polygon in connectivity.polygons(connectivity.gate)]
+    found += [("rppd body", polygon.bbox()) for polygon in connectivity.polygons(connectivity.layers["PolyRes"])]
+    found += [("MIM plate", polygon.bbox()) for polygon in connectivity.polygons(connectivity.layers["MIM"])]
     return found
 
 
@@ -51,7 +53,7 @@ def misses(connectivity):
     db = connectivity.db
     found = devices(connectivity)
     if not found:
-        raise RingError("the cell holds no npn13G2 or MOS device")
+        raise RingError("the cell holds no npn13G2, MOS, rppd or MIM device")
     closed = rings(connectivity)
     problems = []
     guarding = {}

@@ -1,0 +1,20 @@
+* res_ratio: ratio of the two groups of res_array_w1_l3p6_g2_u2 against the drawn ratio of 1
+
+* each group from {vdd} through its own meter, its far end grounded
+Vdd vdd 0 {vdd}
+V0 vdd a0 0
+V1 vdd a1 0
+Vend0 b0 0 0
+Vend1 b1 0 0
+Vsub sub 0 0
+
+Xdut a0 b0 a1 b1 sub res_array_w1_l3p6_g2_u2
+
+.control
+op
+let r_group0_ohm = v(vdd)/i(v0)
+let r_group1_ohm = v(vdd)/i(v1)
+let error_pct = (r_group0_ohm/r_group1_ohm - 1)*100
+print error_pct r_group0_ohm r_group1_ohm
+.endc
+.end

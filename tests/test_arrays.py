@@ -1,0 +1,162 @@
+import math
+import os
+import subprocess
+
+import pytest
+
+from lewtile import sizing
+from lewtile.kit import ParameterError
+from lewtile.netlist import capacitor_devices, cap_side, resistor_devices, resistor_ports
+from lewtile.primitives.cap_array import assignment, cap_array, grid, unit_side
+from lewtile.primitives.res_array import assign_tracks, chain, check_taps, res_array, sequence
+from lewtile.spice import model_lines, read_corners, write_spiceinit
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches", "primitives")
+NETLISTS = os.path.join(ROOT, "build", "netlist")
+
+
+# rppd array
+
+@pytest.mark.parametrize("groups, units", [(2, 2), (2, 4), (3, 2), (3, 4), (4, 6)])
+def test_resistor_row_shares_one_centre(groups, units):
+    print(f"res_array: {groups} groups of {units} units")
+    row = sequence(groups, units)
+    assert row == row[::-1]
+    centres = set()
+    for letter in set(row):
+        places = [index for index, value in enumerate(row) if value == letter]
+        assert len(places) == units
+        centres.add(sum(places) / units)
+    assert len(centres) == 1
+
+
+def test_chain_alternates_ends():
+    assert chain([5, 1, 3]) == [(1, "bottom", "top"), (3, "top", "bottom"), (5, "bottom", "top")]
+
+
+def test_tracks_never_overlap():
+    spans = [(0, 10), (5, 15), (11, 20), (0, 3)]
+    tracks = assign_tracks(spans)
+    for first in range(len(spans)):
+        for second in range(first + 1, len(spans)):
+            if tracks[first] == tracks[second]:
+                (a, b), (c, d) = sorted([spans[first], spans[second]])
+                assert b < c
+
+
+@pytest.mark.parametrize("arguments, name", [
+    ({"units": 3}, "units"), ({"units": 0}, "units"), ({"groups": 1}, "groups"), ({"groups": 9}, "groups"),
+    ({"w": 0.495}, "w"), ({"l": 0.495}, "l"), ({"dummies": 0}, "dummies"), ({"taps": [(0, 2)]}, "taps"),
+    ({"taps": [(2, 1)]}, "taps"), ({"taps": ["x"]}, "taps"),
+])
+def test_bad_resistor_parameters_fail(kit, layout, arguments, name):
+    with pytest.raises(ParameterError, match=name):
+        res_array(kit, layout, **arguments)
+
+
+def test_resistor_area_report_matches_bounding_box(kit, layout):
+    drawn = res_array(kit, layout, w=1, l=3.6, groups=3, units=4, taps=[(1, 2)])
+    box = drawn.cell.dbbox()
+    for side, value in (("left", box.left), ("bottom", box.bottom), ("right", box.right), ("top", box.top)):
+        assert getattr(drawn.area, side) == pytest.approx(value, abs=0.005), side
+    assert set(drawn.pins) == {"a0", "b0", "a1", "b1", "a2", "b2", "t1_2"}
+
+
+def test_resistor_reference_netlist_counts():
+    lines = resistor_devices(1, 3.6, 3, 4, [(1, 2)])
+    for group in range(3):
+        assert len([line for line in lines if line.startswith(f"XR{group}_")]) == 4
+    assert "XR1_2 j1_1 t1_2 sub rppd w=1u l=3.6u" in lines
+    assert resistor_ports(3, [(1, 2)]) == ["a0", "b0", "a1", "b1", "a2", "b2", "t1_2", "sub"]
+    with pytest.raises(ValueError):
+        resistor_devices(1, 3.6, 0, 2)
+
+
+# cap_cmim array
+
+def test_unit_side_by_hand():
+    print("cap_array: the 100 fF unit against 1.5 fF/um2 and 0.04 fF/um from the model")
+    constants = sizing.read_kit()
+    side = unit_side(100.0, constants)
+    capacitance = 1.5 * side ** 2 + 0.04 * 4 * side
+    assert capacitance == pytest.approx(100.0, abs=0.15)
+    assert side == pytest.approx(8.11, abs=0.005)
+    assert cap_side(100.0, constants) == side
+
+
+@pytest.mark.parametrize("unit_ff", [0, -1, float("nan"), "100", True])
+def test_bad_unit_fails(unit_ff):
+    with pytest.raises(ParameterError, match="unit_ff"):
+        unit_side(unit_ff, sizing.read_kit())
+
+
+@pytest.mark.parametrize("bits", [1, 8, 2.5, True])
+def test_bad_bits_fail(bits):
+    with pytest.raises(ParameterError, match="bits"):
+        grid(bits)
+
+
+@pytest.mark.parametrize("bits", [2, 3, 4, 5, 6])
+def test_every_bit_shares_the_centre(bits):
+    print(f"cap_array: {bits} bits")
+    places, rows, columns = assignment(bits)
+    assert rows % 2 and columns % 2
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    for bit in range(bits):
+        mine = [place for place, value in places.items() if value == bit]
+        assert len(mine) == 2 ** bit
+        assert sum(row for row, _ in mine) / len(mine) == pytest.approx(centre[0])
+        assert sum(column for _, column in mine) / len(mine) == pytest.approx(centre[1])
+
+
+def test_capacitor_reference_netlist_counts():
+    lines = capacitor_devices(5, 8.11)
+    assert lines[0] == "XC0 top0 bot cap_cmim w=8.11u l=8.11u m=1"
+    assert [int(line.split("m=")[1]) for line in lines] == [1, 2, 4, 8, 16]
+    with pytest.raises(ValueError):
+        capacitor_devices(0, 8.11)
+
+
+def test_capacitor_area_report_matches_bounding_box(kit, layout):
+    drawn = cap_array(kit, layout, bits=3, unit_ff=50.0)
+    box = drawn.cell.dbbox()
+    for side, value in (("left", box.left), ("bottom", box.bottom), ("right", box.right), ("top", box.top)):
+        assert getattr(drawn.area, side) == pytest.approx(value, abs=0.005), side
+
+
+# the benches against hand calculations, on the reference netlists
+
+def run_bench(tmp_path, bench, cell):
+    netlist = os.path.join(NETLISTS, cell + ".spice")
+    if not os.path.isfile(netlist):
+        pytest.fail(f"no reference netlist {netlist}; run make netlists first")
+    corner = read_corners(os.path.join(ROOT, "signoff", "primitives.limits.toml"))[0]
+    title, _, body = open(os.path.join(BENCHES, bench + ".sp")).read().partition("\n")
+    deck = "\n".join([title, *model_lines(corner), ".temp 27", f".param vdd={corner.vdd}", f".include {netlist}", body])
+    (tmp_path / "deck.sp").write_text(deck)
+    write_spiceinit(str(tmp_path))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    assert result.returncode == 0, result.stdout[-2000:]
+    from lewtile.spice import check_output
+    return check_output(result.stdout, ())
+
+
+def test_res_ratio_against_the_drawn_squares(tmp_path):
+    print("res_ratio: each group against 2 x (260 ohm/sq x 3.6 um / 1.012 um + 2 x 35 ohm)")
+    figures = run_bench(tmp_path, "res_ratio", "res_array_w1_l3p6_g2_u2")
+    constants = sizing.read_kit()
+    hand = 2 * sizing.resistance(constants, "rppd", 1.0, 3.6)
+    assert hand == pytest.approx(2 * (260 * 3.6 / 1.012 + 70))
+    assert figures["r_group0_ohm"] == pytest.approx(hand, rel=0.02)
+    assert abs(figures["error_pct"]) < 0.01
+
+
+def test_cap_ratio_against_the_model(tmp_path):
+    print("cap_ratio: bit 4 against 16 units of 1.5 fF/um2 and 0.04 fF/um")
+    figures = run_bench(tmp_path, "cap_ratio", "cap_array_b5_u100")
+    side = unit_side(100.0, sizing.read_kit())
+    hand = 16 * (1.5 * side ** 2 + 0.04 * 4 * side)
+    assert figures["c_bit4_ff"] == pytest.approx(hand, rel=0.02)
+    assert abs(figures["dnl_lsb"]) < 0.01

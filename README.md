@@ -41,8 +41,14 @@ These primitives are built today.
 | `hbt_pair` | `nx`, the `Nx` of each npn13G2 unit (even)<br>`units` per side (2, 4 or 8)<br>`dummies` per end (at least 1)<br>`pattern`, `"1d"` (ABBA) or `"2d"` (AB/BA) | `c1`, `c2`, `b1`, `b2`, `e`, `sub` |
 | `guard_ring` | `width`, `gap` and `pitch` (contact pitch) of a p+ ring around an enclosed cell | `sub`, and the enclosed cell's pins lifted |
 | `mos_mirror` | `kind`, `"nmos"` (sg13_hv_nmos) or `"pmos"` (sg13_hv_pmos)<br>`w`, `l` and `fingers` (even) of each unit<br>`ratio` of input to output units, `"p:q"` or a whole number q for 1:q<br>`dummies` per end (at least 1) | `din`, `dout`, `g`, `s`, `sub` |
+| `res_array` | `w`, `l` of each rppd unit<br>`groups` (2 to 8) of `units` (even) in series<br>`dummies` per end (at least 1)<br>`taps`, joints to pin out, as (group, unit) after that unit of the chain | `a<g>`, `b<g>` at the ends of group g, `t<g>_<u>` at each tap, `sub` |
+| `cap_array` | `bits` (2 to 7, default 5)<br>`unit_ff`, the unit capacitance at the typical corner (default 100 fF) | `top0` to `top<bits-1>`, `bot`, `sub` |
 
 A size outside the kit's range or grid raises an error that names the parameter. Sizes are never snapped.
+
+A `res_array` places its units in one row that reads the same from both ends, with every group's units spread over both halves. The units of a group are joined in series by Metal3 tracks above and below the row, and each dummy is shorted over its own body.
+
+A `cap_array` sizes its square MIM unit from the kit's cap_cmim model (1.5 fF/µm² and 0.04 fF/µm at the typical corner), so 100 fF gives an 8.11 µm side. The core has an odd number of rows and columns: bit 0 takes the centre, and every other bit takes whole pairs of places that mirror each other through the centre, handed out from the centre outwards, so every bit's centroid is the centre. A ring of dummy units surrounds the core, and the dummies' top plates are tied to `bot`. Each top plate leaves its unit through a TopMetal1 tab into the channel beside its column, drops to a Metal3 track of its bit, and the tracks meet on a Metal4 bus per bit at the left edge. The bottom plates join on Metal5.
 
 A `mos_mirror` places its units in one row that reads the same from both ends, so both groups share the row's centre. Neighbouring units share their source strips, which is why the fingers of a unit must be even. A ratio of two odd numbers, such as 1:1, cannot be placed that way, so every unit is doubled (1:1 is drawn as 2:2). The dummies have their gates, drains and sources on `s`. The gates join a poly bar above the row, the sources a Metal1 bar below it, and the drains two Metal2 tracks across it. A pmos mirror ties its n-well to `s` through n+ taps at both ends of the row.
 
@@ -55,6 +61,12 @@ The sweep prints each cell's area, with its guard ring, per matched device, besi
 | `mos_mirror_nmos_1to26`, the tail of sub-stage 2 | 753.1 | 27 | 27.9 | 21.7 |
 | `mos_mirror_pmos_1to2` (w 20 µm, l 2 µm, 2 fingers) | 415.0 | 3 | 138.3 | 70.8 |
 | `hbt_pair_1d_u4_nx2` | 794.8 | 8 | 99.3 | 60.8 |
+| `res_array_w1_l3p6_g2_u2`, the stage's load R1 as 2 x 2 units | 127.7 | 4 | 31.9 | 6.7 |
+| `res_array_w2_l0p885_g2_u2` | 126.8 | 4 | 31.7 | 5.1 |
+| `res_array_w0p5_l5_g3_u4_taps` | 310.0 | 12 | 25.8 | 5.6 |
+| `cap_array_b5_u100`, the thesis's 5-bit array | 8490.2 | 31 | 273.9 | 86.7 |
+| `cap_array_b4_u50` | 3049.0 | 15 | 203.3 | 47.9 |
+| `cap_array_b3_u200` | 6096.9 | 7 | 871.0 | 161.2 |
 
 ## Layout checks
 
@@ -62,10 +74,23 @@ Two checks read each swept GDS and nothing else, and `make checks` runs them on 
 
 | check | rule |
 |---|---|
-| `python3 -m lewtile.checks.centroid` | Each npn13G2 (its emitter windows) and each MOS finger (its gate over active) is put in a group by the labelled pins that its collector, or its source and drain, reach through drawn metal and vias. Dummies, whose terminals reach only `sub` or whose source and drain are one net, are left out. The area-weighted centroids of the groups must lie within 5 nm of each other. |
-| `python3 -m lewtile.checks.guard_ring` | Every npn13G2 and MOS device lies inside a closed p+ ring that is drawn outside the devices' own cells, has a contact on each of its four sides, and reaches the `sub` pin. |
+| `python3 -m lewtile.checks.centroid` | Each npn13G2 (its emitter windows), MOS finger (its gate over active), rppd body and MIM plate is put in a group by the labelled pins that its collector, its source and drain, its chain of series units or its top plate reach through drawn metal and vias. Dummies, whose terminals reach only `sub` or whose two terminals are one net, are left out. The area-weighted centroids of the groups must lie within 5 nm of each other. |
+| `python3 -m lewtile.checks.guard_ring` | Every npn13G2, MOS, rppd and MIM device lies inside a closed p+ ring that is drawn outside the devices' own cells, has a contact on each of its four sides, and reaches the `sub` pin. |
 
-On 2026-12-19 both passed on all nine swept cells, with 0.00 nm as the largest centroid distance. The mirror_error row, on the extracted `mos_mirror_nmos_1to26` with wire resistance (279 wiring resistors), gave -0.66% to -0.68% in `signoff run signoff/primitives.toml`.
+On 2026-12-19 both passed on all fifteen swept cells, with 0.00 nm as the largest centroid distance.
+
+## Matching rows
+
+`signoff run signoff/primitives.toml` measures one representative cell of each matched primitive after extraction, with mismatch off. On 2026-12-19 it ended in SIGNOFF PASS with these figures over its three corners:
+
+| row | cell | extraction | figure | limit |
+|---|---|---|---|---|
+| pair_offset | `hbt_pair_1d_u4_nx2` | capacitance | 2.0e-05 to 2.6e-05 mV | within ±0.1 mV |
+| mirror_error | `mos_mirror_nmos_1to26` | with 279 wiring resistors | -0.656 to -0.678% | within ±1% |
+| res_error | `res_array_w1_l3p6_g2_u2` | with 27 wiring resistors | +0.032 to +0.038% | within ±0.5% |
+| cap_dnl | `cap_array_b5_u100` | capacitance | -0.100 to -0.122 LSB | within ±0.25 LSB |
+
+The mirror's error comes mostly from its source bar, whose drop lowers the gate drive of the outer output units. The capacitor array's comes from the wiring of each bit's top plate, which adds most to the largest bit.
 
 ## The VGA stage
 
