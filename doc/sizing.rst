@@ -36,9 +36,10 @@ pair A halved, sub-stage 1's tails doubled, ideal tails for the split search)
 are patches in ``blocks/vga_stage/study/patches/`` that the study applies to a
 copy of the deck.
 
-``lewtile/sizing.py`` computes the same figures by hand from the kit's model
-files (sheet resistances, the npn13G2 card, and the mismatch constants of the
-npn13G2 area, the sg13_hv_nmos threshold, rppd and rhigh). Its tests hold the
+``lewtile/sizing.py`` computes the same figures from closed-form expressions
+and the kit's model files (sheet resistances, the npn13G2 card, and the
+mismatch constants of the npn13G2 area, the sg13_hv_nmos threshold, rppd and
+rhigh). Its tests hold the
 thesis's three-stage current to 5.28 mA and the single-pair bound to
 0.975 mA, and compare each kind of figure once with the study's simulation.
 The last table of ``doc/sizing_figures.rst`` lists those comparisons.
