@@ -13,7 +13,8 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 LIBRARY := $(wildcard lewtile/*.py lewtile/primitives/*.py)
 STUDY := $(wildcard blocks/vga_stage/study/*.sp blocks/vga_stage/study/*.spice blocks/vga_stage/study/*.py \
-	blocks/vga_stage/study/patches/*.patch) lewtile/spice.py lewtile/sizing.py signoff/vga_stage.limits.toml
+	blocks/vga_stage/study/patches/*.patch) blocks/vga_stage/sizing.py lewtile/kit.py lewtile/models.py \
+	lewtile/spice.py signoff/vga_stage.limits.toml
 
 .PHONY: all layouts netlists stage-netlist checks study figures signoff test pytest venv clean
 
@@ -28,7 +29,7 @@ build/gds/.stamp: $(LIBRARY)
 
 # write the reference netlists from the parameters, and the stage's from its schematic
 netlists: build/netlist/.stamp stage-netlist
-build/netlist/.stamp: lewtile/netlist.py lewtile/sweep.py
+build/netlist/.stamp: $(LIBRARY)
 	$(PYTHON) -m lewtile.netlist --out build/netlist
 	@touch $@
 
@@ -42,20 +43,21 @@ build/netlist/vga_stage.spice: blocks/vga_stage/vga_stage.sch blocks/vga_stage/v
 		--tcl "set top_is_subckt 1; set undo_type memory" -n -s -q -x -o build/netlist $<
 	@grep -q "^\.subckt vga_stage " $@ || { echo "make: xschem wrote no .subckt vga_stage"; exit 1; }
 
-# judge every swept cell from its GDS alone
+# judge every swept cell from its GDS alone, and its area report against its bounding box
 checks: layouts
 	$(PYTHON) -m lewtile.checks.centroid build/gds/*.gds
 	$(PYTHON) -m lewtile.checks.guard_ring build/gds/*.gds
+	$(PYTHON) -m lewtile.checks.area build/gds/*.gds
 
-# run the sizing study of the VGA stage on the kit's models
+# run the sizing study of the VGA stage on the kit's models, in the venv for SciPy
 study: build/study/results.json
-build/study/results.json: $(STUDY)
+build/study/results.json: $(STUDY) | $(VENV)/.stamp
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
-	$(PYTHON) blocks/vga_stage/study/study.py --out build/study --jobs $(JOBS)
+	$(VENV_PYTHON) blocks/vga_stage/study/study.py --out build/study --jobs $(JOBS)
 
 # rewrite the committed tables of the study from its last run
 figures: build/study/results.json
-	$(PYTHON) blocks/vga_stage/study/report.py --results build/study/results.json --out doc/sizing_figures.rst
+	$(VENV_PYTHON) blocks/vga_stage/study/report.py --results build/study/results.json --out doc/sizing_figures.rst
 
 # sign off the primitives, then the stage
 signoff: layouts netlists
@@ -67,7 +69,7 @@ venv: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV_PYTHON) -m pip install --quiet --upgrade pip
-	$(VENV_PYTHON) -m pip install --quiet -e ".[test]"
+	$(VENV_PYTHON) -m pip install --quiet -e ".[test,blocks]"
 	@touch $@
 
 pytest: venv layouts netlists

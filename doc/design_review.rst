@@ -76,9 +76,9 @@ exist today, and not yet built when they wait for the part named.
        treats ptap1 as a wire. LVS fails with "the schematic holds no device".
      - serious
      - Every swept pair is drawn inside a ``guard_ring``, and the ring variant
-       ``guard_ring_w1p2_hbt_pair_2d_u2_nx2`` is swept too.
-     - ``signoff run signoff/primitives.toml`` (drc, lvs and pex of the nine
-       swept cells, each inside a ring), and ``lewtile/checks/guard_ring.py``,
+       ``guard_ring_hbt_pair_2d_u2_nx2_d1_w1p2_g1_p0p5`` is swept too.
+     - ``signoff run signoff/primitives.toml`` (drc, lvs and pex of every
+       swept cell, each inside a ring), and ``lewtile/checks/guard_ring.py``,
        which ``make checks`` runs on every swept cell. The ``[[fault]]``
        entries ring_deleted (signoff's lvs) and ring_deleted_check (the own
        check) catch a pair whose ring is deleted.
@@ -127,9 +127,9 @@ exist today, and not yet built when they wait for the part named.
      - serious
      - The bound is 0.975 mA, and three designs are compared on the
        schematic.
-     - ``tests/test_sizing.py`` holds the bound within 1% and compares it with
-       a single-pair deck (1.138 mA). The sizing study carries design 3 and
-       design 4 through the five corners.
+     - ``tests/test_vga_stage_sizing.py`` holds the bound within 1%, and the
+       study compares it with a single-pair deck (1.137 mA). The sizing study
+       carries design 3 and design 4 through the five corners.
      - built
    * - R9
      - The planted emitter fault sits inside the correction range.
@@ -150,11 +150,11 @@ exist today, and not yet built when they wait for the part named.
        the raw output σ is 16 to 17 mV, not 15 mV. Four blocks of 40 seeds
        estimated σ from 12.9 to 18.4 mV.
      - serious
-     - The design aims at a true 3σ of 8.3 mV, with T ≥ 7 at tt, a correction
-       range of 1.5 times the raw 3σ and error amplifier devices of at least
-       68 µm².
-     - The offset budget of ``lewtile/sizing.py`` (6.03 mV at 3 sigma) against
-       400 seeds of the study (6.12 mV), held within 20% by
+     - The design aims at a true 3σ of 8.3 mV, with T ≥ 10 at tt and T ≥ 7 at
+       every corner, a correction range of 1.5 times the raw 3σ and error
+       amplifier devices of at least 68 µm².
+     - The offset budget of ``blocks/vga_stage/sizing.py`` (6.03 mV at 3 sigma)
+       against 400 seeds of the study (6.12 mV), held within 20% by
        ``tests/test_study.py``.
      - built
    * - R11
@@ -234,7 +234,7 @@ exist today, and not yet built when they wait for the part named.
        nodes by about 90 mV at its least corner.
      - The study's 200 seeds with the loop opened (16.8 mV at the R1 nodes)
        and 400 with it closed (-6.23 to +6.00 mV), and the range check of
-       ``lewtile.sizing.misses`` with its tests.
+       ``blocks.vga_stage.sizing.misses`` with its tests.
      - built
    * - R18
      - The doubled-tail fault raises the gain, so the gain rows cannot catch
@@ -249,7 +249,13 @@ exist today, and not yet built when they wait for the part named.
      - The ``[[fault]]`` tail_ratio_min_gain fails min_gain/schematic. The
        ``[[fault]]`` tail_ratio_supply is not caught and stands on the pending
        list as a listed miss, with the sizing study's run of the same patch as
-       its reason.
+       its reason. The ``[[fault]]`` tail_ratio_bank doubles ``m`` of every
+       output on the ``iref`` gate (MT2, MTA, MTI, MTE and MCN) and fails
+       supply_current/schematic. On a copy of the project with that patch,
+       ``signoff sim signoff/vga_stage.toml dc --schematic --corner C`` gives
+       1.0954 mA at tt, 0.98618 mA at slow, 1.1544 mA at fast, 1.0746 mA at
+       res_low and 1.1056 mA at res_high, so the row fails at every corner but
+       slow.
      - built
    * - R19
      - The split probe never reads Vce.
@@ -301,10 +307,11 @@ gives. The layout will be drawn for design 4.
      - design 3, one pair of 8 units per side, loads trimmed to 470 ohm,
        load modulation
      - At its least tail for 18 dB at every corner the supply current is
-       1.009 to 1.070 mA, so the supply current row is missed. One pair with an
-       ideal tail needs 1.138 mA for 18 dB, against the bound of 0.975 mA.
+       1.008 to 1.068 mA, so the supply current row is missed. One pair with an
+       ideal tail needs 1.137 mA for 18 dB, against the bound of 0.975 mA.
    * - 2
-     - design 4, first cut with the sizes of the plan
+     - design 4, first cut (R2 of 300 ohm at 22 tail units, ``Nx`` = 2 injector
+       units, the narrower pmos control pair and mirror)
      - 17.23 dB at res_low misses the max_gain row, and the pmos control tail
        has no margin at the slow corner.
    * - 3

@@ -25,22 +25,31 @@ to 400.
 How the study runs
 ------------------
 
-The decks under ``blocks/vga_stage/study/`` hold kit devices only. The tails
-are sg13_hv_nmos mirrors of a 10 µA reference, and the reference current is
-counted in the supply current. The benches drive the inputs at the stage's own
-output common mode, add 40 fF of wiring to each output of sub-stage 1 and
-30 fF to each output, and load each output with 1 pF. The two ends of ``vctl``
-are 0.15 V (minimum gain) and 1.2 V (maximum gain), at least 0.1 V inside the
-rails at every corner. The variants of design 4 (loop opened, one side of
-pair A halved, sub-stage 1's tails doubled, ideal tails for the split search)
-are patches in ``blocks/vga_stage/study/patches/`` that the study applies to a
-copy of the deck.
+The decks under ``blocks/vga_stage/study/`` hold kit devices only, except for
+the ideal tails of the split search. The tails are sg13_hv_nmos mirrors of a
+10 µA reference, and the reference current is counted in the supply current.
+The benches drive the inputs at the stage's own output common mode, add 40 fF
+of wiring to each output of sub-stage 1 and 30 fF to each output, and load
+each output with 1 pF. The two ends of ``vctl`` are 0.15 V (minimum gain) and
+1.2 V (maximum gain), at least 0.1 V inside the rails at every corner.
 
-``lewtile/sizing.py`` computes the same figures from closed-form expressions
-and the kit's model files (sheet resistances, the npn13G2 card, and the
-mismatch constants of the npn13G2 area, the sg13_hv_nmos threshold, rppd and
-rhigh). Its tests hold the
-thesis's three-stage current to 5.28 mA and the single-pair bound to
+The first cut and the split search are parameters of the design 4 deck. Its
+``.param`` lines hold the sizes of design 4, and the study overrides them. The
+split search sets ``ideal_tails``, which swaps the tails of pair A and of
+sub-stage 2 for ideal current sources through an ngspice ``.if``, because a
+parameter alone cannot remove a device. The other variants (loop opened, one
+side of pair A halved, sub-stage 1's tails doubled) are patches in
+``blocks/vga_stage/study/patches/`` that the study applies to a copy of the
+deck. The open loop moves an injector base to another net, and the two faults
+change the design itself, as the faults of the sign-off do. Each least tail is
+found by Brent's method (SciPy's ``brentq``) on the least gain over the five
+corners, in a fixed number of steps, and the study reports the least run that
+reaches 18 dB.
+
+``blocks/vga_stage/sizing.py`` computes the same figures from closed-form
+expressions and the kit's model files (sheet resistances, the npn13G2 card, and
+the mismatch constants of the npn13G2 area, the sg13_hv_nmos threshold, rppd
+and rhigh). Its tests hold the thesis's three-stage current to 5.28 mA and the single-pair bound to
 0.975 mA, and compare each kind of figure once with the study's simulation.
 The last table of ``doc/sizing_figures.rst`` lists those comparisons.
 
@@ -59,7 +68,7 @@ Designs compared
        every corner
      - load modulation by sg13_hv_pmos across the top segment of each load
      - misses the supply current row. Its least tail for 18 dB at every corner
-       gives 1.009 to 1.070 mA of supply current.
+       gives 1.008 to 1.068 mA of supply current.
    * - 4
      - two sub-stages, untrimmed loads
      - the thesis's injector, 50 µA
@@ -68,9 +77,9 @@ Designs compared
 Design 3 was carried as far as gain, bandwidth and supply current. Its trim
 code is chosen at each corner from the load drop measured at two codes, as a
 production tester would, and the trim switches are left out of the deck, which
-favours design 3. The search settled at 51.1 units of 10 µA on each half of the
+favours design 3. The search settled at 51.0 units of 10 µA on each half of the
 control, and the bandwidth then lies between 306 and 315 MHz. One pair of
-4 units with an ideal tail and untrimmed 471 ohm loads needs 1.138 mA of tail
+4 units with an ideal tail and untrimmed 471 ohm loads needs 1.137 mA of tail
 for 18 dB at every corner, against the gain-bandwidth bound of 0.975 mA.
 A single pair therefore lands on the 1.0 mA row or beyond it, whatever its
 offset correction.
@@ -78,13 +87,15 @@ offset correction.
 Design 4
 --------
 
-The first cut, with the sizes of the plan (R2 of 300 ohm at 22 tail units, a
-2 kohm R1, an injector of ``Nx`` = 2 units whose bases hung on the bare error
-amplifier outputs, and a narrower pmos control pair and mirror), gave 17.23 dB
-at res_low and left the pmos control tail at the edge of triode (0.000 V of
-margin) at the slow corner. Its figures are in the table "Design 4, first cut
-with the sizes of the plan", and the patch ``first_cut`` of the study rebuilds
-it. Three changes made the chosen design:
+The first cut took R2 of 300 ohm at 22 tail units and a 2 kohm R1, the split
+that a first probe of two sub-stages had found with margin at every corner,
+with an injector of ``Nx`` = 2 units whose bases hung on the bare error
+amplifier outputs and a narrower pmos control pair and mirror. It gave
+17.23 dB at res_low and left the pmos control tail at the edge of triode
+(0.000 V of margin) at the slow corner. Its figures are in the table
+"Design 4, first cut", and the study rebuilds it by setting the sizes of
+``FIRST_CUT`` in ``study.py`` as parameters of the design 4 deck. Three changes
+made the chosen design:
 
 - Sub-stage 2's tail rose from 22 to 26 units (about 0.25 mA), which raises its
   gain and leaves the bandwidth alone, because R2 against 1.03 pF sets it.
@@ -118,7 +129,7 @@ Planted faults
 --------------
 
 Halving ``Nx`` in every unit of the inn side of pair A gives an input offset of
-18.3 mV (``nf`` V\ :sub:`T` ln 2). ``lewtile.sizing`` predicts 157 mV at the
+18.3 mV (``nf`` V\ :sub:`T` ln 2). ``blocks.vga_stage.sizing`` predicts 157 mV at the
 R1 nodes against a range of 99 mV, so the loop saturates, and 82 mV at the
 outputs. 40 seeds give a mean of +59.4 mV, so the output offset row fails.
 

@@ -8,6 +8,12 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
         ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}
 
+# Half size of a via pad, which holds the cut and its end caps (V1_c1, Vn_c1)
+VIA_PAD = 0.15
+
+# Side of a metal pad between stacked vias, above the least metal area (Mn_d)
+STACK_PAD = 0.4
+
 
 class Box:
     """An axis-aligned rectangle in um."""
@@ -46,7 +52,7 @@ class Canvas:
         self.kit = kit
         self.layout = layout
         self.cell = cell
-        self.rules = _Rules(kit)
+        self.rule = kit.rule
 
     def layer_index(self, name, purpose="drawing"):
         layer, datatype = self.kit.layer(name, purpose)
@@ -67,14 +73,27 @@ class Canvas:
         if box is not None:
             self.rect(metal, box.left, box.bottom, box.right, box.top, purpose="pin")
 
-    def via(self, lower, upper, x, y, columns=1, rows=1, pad=(0.15, 0.15)):
-        """A via array from one metal to the next, with pads of the given half size around the array.
+    def cut(self, name):
+        """Size and space of a via cut, by the kit's rules."""
+        prefix = "V1" if name == "Via1" else "Vn"
+        return self.rule(f"{prefix}_a"), self.rule(f"{prefix}_b")
 
-        The default pad of 0.3 um square meets the end-cap rules on every side,
-        but is below the minimum metal area on its own, so it must land on a wire.
+    def enclosure(self, cut):
+        """Least enclosure of a cut by the metals below and above it."""
+        lower = self.rule("V1_c" if cut == "Via1" else "Vn_c")
+        return max(lower, self.rule("Mn_c"))
+
+    def via(self, lower, upper, x, y, columns=1, rows=1, pad=None, narrow=None):
+        """A via array from one metal to the next, with equal pads on both metals.
+
+        The pads reach VIA_PAD from the centre, which meets the end-cap rules on
+        every side. Along a narrow axis ("x" or "y") they keep only the least
+        enclosure, to land on a narrow strip. A pad alone is below the least metal
+        area, so it must land on a wire.
         """
         cut = VIAS[(lower, upper)]
-        size, space = self.rules.via(cut)
+        size, space = self.cut(cut)
+        enclosure = self.enclosure(cut)
         width = columns * size + (columns - 1) * space
         height = rows * size + (rows - 1) * space
         left, bottom = snap(x - width / 2), snap(y - height / 2)
@@ -83,24 +102,30 @@ class Canvas:
                 cut_left = left + column * (size + space)
                 cut_bottom = bottom + row * (size + space)
                 self.rect(cut, cut_left, cut_bottom, cut_left + size, cut_bottom + size)
-        half_x = max(pad[0], width / 2 + 0.005)
-        half_y = max(pad[1], height / 2 + 0.005)
+        if pad is None:
+            least = size / 2 + enclosure
+            pad = (least if narrow == "x" else VIA_PAD, least if narrow == "y" else VIA_PAD)
+        half_x = max(pad[0], width / 2 + enclosure)
+        half_y = max(pad[1], height / 2 + enclosure)
         for metal in (lower, upper):
             self.rect(metal, x - half_x, y - half_y, x + half_x, y + half_y)
         return Box(x - half_x, y - half_y, x + half_x, y + half_y)
 
     def via_stack(self, lower, upper, x, y):
-        """Stacked single vias; the metals between get pads of the minimum area."""
+        """Stacked single vias; the metals between get pads above the least metal area."""
         start, stop = METALS.index(lower), METALS.index(upper)
         for index in range(start, stop):
             self.via(METALS[index], METALS[index + 1], x, y)
-        half = self.rules.min_pad / 2
         for index in range(start + 1, stop):
-            self.rect(METALS[index], x - half, y - half, x + half, y + half)
+            self.rect(METALS[index], x - STACK_PAD / 2, y - STACK_PAD / 2, x + STACK_PAD / 2, y + STACK_PAD / 2)
+
+    def contact_rules(self):
+        """Size and space of a contact, and its enclosure by Activ."""
+        return self.rule("Cnt_a"), self.rule("Cnt_b"), self.rule("Cnt_c")
 
     def contacts(self, left, bottom, right, top, pitch=None):
         """A row or column of contacts along the longer side of a box on Activ, with Metal1 over them."""
-        size, space, enclosure = self.rules.contact()
+        size, space, enclosure = self.contact_rules()
         pitch = pitch or size + space
         horizontal = (right - left) >= (top - bottom)
         length = (right - left) if horizontal else (top - bottom)
@@ -115,22 +140,3 @@ class Canvas:
             else:
                 self.rect("Cont", middle - size / 2, low, middle + size / 2, low + size)
         return count
-
-
-class _Rules:
-    """Cut sizes, spacings and enclosures from the kit's technology file."""
-
-    def __init__(self, kit):
-        tech = kit.tech
-        self.tech = tech
-        self.min_pad = 0.4
-
-    def via(self, cut):
-        tech = self.tech
-        if cut == "Via1":
-            return float(tech["V1_a"]), float(tech["V1_b"])
-        return float(tech["Vn_a"]), float(tech["Vn_b"])
-
-    def contact(self):
-        tech = self.tech
-        return float(tech["Cnt_a"]), float(tech["Cnt_b"]), float(tech["Cnt_c"])

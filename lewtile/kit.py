@@ -53,24 +53,32 @@ def snap(value_um, grid_um=GRID_UM):
     return round(round(value_um / grid_um) * grid_um, 6)
 
 
+def kit_root(name=KIT_NAME, pdk_root=None):
+    """The kit's folder under PDK_ROOT; every other kit path starts here."""
+    if name != KIT_NAME:
+        raise KitError(f"unknown kit {name!r}: Lewtile draws for {KIT_NAME} only")
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set, so the kit cannot be found")
+    root = os.path.join(pdk_root, KIT_NAME)
+    if not os.path.isdir(root):
+        raise KitError(f"PDK_ROOT {pdk_root} holds no {KIT_NAME}")
+    return root
+
+
 class Kit:
-    """Paths, layers and device ranges of the SG13G2 kit under PDK_ROOT."""
+    """Paths, layers, rules and device ranges of the SG13G2 kit under PDK_ROOT."""
 
     def __init__(self, name=KIT_NAME, pdk_root=None):
-        if name != KIT_NAME:
-            raise KitError(f"unknown kit {name!r}: Lewtile draws for {KIT_NAME} only")
-        pdk_root = pdk_root or os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise KitError("PDK_ROOT is not set, so the kit cannot be found")
+        self.root = kit_root(name, pdk_root)
         self.name = name
-        self.root = os.path.join(pdk_root, KIT_NAME)
         self.klayout_path = os.path.join(self.root, "libs.tech", "klayout")
         self.pycell_path = os.path.join(self.klayout_path, "python")
         self.layer_properties = os.path.join(self.klayout_path, "tech", "sg13g2.lyp")
         self.tech_json = os.path.join(self.pycell_path, "sg13g2_pycell_lib", "sg13g2_tech.json")
         for path in (self.layer_properties, self.tech_json):
             if not os.path.isfile(path):
-                raise KitError(f"the kit under {pdk_root} has no {os.path.relpath(path, self.root)}")
+                raise KitError(f"the kit at {self.root} has no {os.path.relpath(path, self.root)}")
         self.layers = read_layer_map(self.layer_properties)
         with open(self.tech_json) as handle:
             self.tech = json.load(handle)["techParams"]
@@ -84,6 +92,18 @@ class Kit:
         if key not in self.layers:
             raise KitError(f"the kit's layer map has no {key}")
         return self.layers[key]
+
+    # Rules
+
+    def rule(self, name):
+        """A layout rule of the kit's rule set by its name, such as rule('TM1_a'), in um."""
+        if name not in self.tech:
+            raise KitError(f"the kit's rule set has no rule {name!r}")
+        value = self.tech[name]
+        try:
+            return to_um(value, name)
+        except ParameterError:
+            raise KitError(f"the kit's rule {name} = {value!r} is not a length") from None
 
     # Device ranges
 

@@ -9,6 +9,8 @@ import shutil
 import subprocess
 import tomllib
 
+from .kit import KitError, kit_root
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
 
@@ -33,9 +35,6 @@ class Corner:
     res: str = "typ"
     cap: str = "typ"
     hbt: str = "typ"
-
-    def but(self, **changes):
-        return dataclasses.replace(self, **changes)
 
 
 def read_corners(path):
@@ -71,10 +70,10 @@ def read_corners(path):
 
 
 def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set, so the kit's models cannot be found")
-    folder = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice")
+    try:
+        folder = os.path.join(kit_root(), "libs.tech", "ngspice")
+    except KitError as error:
+        raise SpiceError(f"the kit's models cannot be found: {error}") from None
     if not os.path.isdir(os.path.join(folder, "models")):
         raise SpiceError(f"no ngspice models under {folder}")
     return folder
@@ -100,10 +99,12 @@ def header(corner, seed=None, temp=None, params=None, includes=()):
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
     lines.append(f".temp {corner.temp if temp is None else temp}")
+
+    # The last .param of a name wins, so the parameters follow the defaults of the included decks.
+    lines += [f".include {os.path.abspath(path)}" for path in includes]
     lines.append(f".param vdd={corner.vdd}")
     for name, value in (params or {}).items():
         lines.append(f".param {name}={value}")
-    lines += [f".include {os.path.abspath(path)}" for path in includes]
     return "\n".join(lines) + "\n"
 
 

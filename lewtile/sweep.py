@@ -1,110 +1,121 @@
 """Primitive sweep"""
 
+import dataclasses
 import json
 import os
 import sys
-
-# Each entry is one signed-off cell. Pairs are swept inside a guard ring,
-# because a ring holds no device of its own and LVS cannot judge it bare.
-SWEEP = [
-    {"name": "hbt_pair_1d_u2_nx2", "primitive": "hbt_pair", "pattern": "1d", "units": 2, "nx": 2, "dummies": 1},
-    {"name": "hbt_pair_1d_u4_nx2", "primitive": "hbt_pair", "pattern": "1d", "units": 4, "nx": 2, "dummies": 1},
-    {"name": "hbt_pair_2d_u4_nx2", "primitive": "hbt_pair", "pattern": "2d", "units": 4, "nx": 2, "dummies": 1},
-    {"name": "hbt_pair_2d_u8_nx4", "primitive": "hbt_pair", "pattern": "2d", "units": 8, "nx": 4, "dummies": 2},
-    {"name": "guard_ring_w1p2_hbt_pair_2d_u2_nx2", "primitive": "hbt_pair", "pattern": "2d", "units": 2, "nx": 2,
-     "dummies": 1, "ring": {"width": 1.2, "gap": 1.0, "pitch": 0.5}},
-    {"name": "mos_mirror_nmos_1to1", "primitive": "mos_mirror", "kind": "nmos", "w": 10.0, "l": 1.0, "fingers": 2,
-     "ratio": "1:1", "dummies": 1},
-    {"name": "mos_mirror_nmos_1to4", "primitive": "mos_mirror", "kind": "nmos", "w": 10.0, "l": 1.0, "fingers": 2,
-     "ratio": "1:4", "dummies": 1},
-    {"name": "mos_mirror_nmos_1to26", "primitive": "mos_mirror", "kind": "nmos", "w": 10.0, "l": 1.0, "fingers": 2,
-     "ratio": "1:26", "dummies": 1},
-    {"name": "mos_mirror_pmos_1to2", "primitive": "mos_mirror", "kind": "pmos", "w": 20.0, "l": 2.0, "fingers": 2,
-     "ratio": "1:2", "dummies": 1},
-    {"name": "res_array_w1_l3p6_g2_u2", "primitive": "res_array", "w": 1.0, "l": 3.6, "groups": 2, "units": 2,
-     "dummies": 1},
-    {"name": "res_array_w2_l0p885_g2_u2", "primitive": "res_array", "w": 2.0, "l": 0.885, "groups": 2, "units": 2,
-     "dummies": 1},
-    {"name": "res_array_w0p5_l5_g3_u4_taps", "primitive": "res_array", "w": 0.5, "l": 5.0, "groups": 3, "units": 4,
-     "dummies": 1, "taps": [[0, 2], [1, 2], [2, 2]]},
-    {"name": "cap_array_b5_u100", "primitive": "cap_array", "bits": 5, "unit_ff": 100.0},
-    {"name": "cap_array_b4_u50", "primitive": "cap_array", "bits": 4, "unit_ff": 50.0},
-    {"name": "cap_array_b3_u200", "primitive": "cap_array", "bits": 3, "unit_ff": 200.0},
-]
+import types
 
 DEFAULT_RING = {"width": 0.6, "gap": 0.6, "pitch": 0.36}
 
-
-def draw(kit, layout, entry):
-    """Draw one swept cell and return it with its area report."""
-    from .primitives.guard_ring import guard_ring
-    from .primitives.hbt_pair import hbt_pair
-    from .primitives.mos_mirror import mos_mirror
-    from .primitives.cap_array import cap_array
-    from .primitives.res_array import res_array
-
-    if entry["primitive"] == "hbt_pair":
-        core = hbt_pair(kit, layout, nx=entry["nx"], units=entry["units"], dummies=entry["dummies"],
-                        pattern=entry["pattern"], name=entry["name"] + "_core")
-    elif entry["primitive"] == "cap_array":
-        core = cap_array(kit, layout, bits=entry["bits"], unit_ff=entry["unit_ff"], name=entry["name"] + "_core")
-    elif entry["primitive"] == "res_array":
-        core = res_array(kit, layout, w=entry["w"], l=entry["l"], groups=entry["groups"], units=entry["units"],
-                         dummies=entry["dummies"], taps=[tuple(tap) for tap in entry.get("taps", [])],
-                         name=entry["name"] + "_core")
-    elif entry["primitive"] == "mos_mirror":
-        core = mos_mirror(kit, layout, kind=entry["kind"], w=entry["w"], l=entry["l"], fingers=entry["fingers"],
-                          ratio=entry["ratio"], dummies=entry["dummies"], name=entry["name"] + "_core")
-    else:
-        raise ValueError(f"the sweep cannot draw {entry['primitive']!r}")
-    ring = dict(DEFAULT_RING, **entry.get("ring", {}))
-    return guard_ring(kit, layout, core, name=entry["name"], **ring)
+# Models of the reference netlists, and the kit PCell that draws each
+PCELLS = {"npn13G2": "npn13G2", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "rppd": "rppd",
+          "rhigh": "rhigh", "cap_cmim": "cmim"}
 
 
-def unit_area(kit, entry):
-    """Matched devices of a swept cell, and the bounding box area of one bare kit PCell of its unit size."""
-    from .kit import new_layout
-    from .primitives.mos_mirror import DEVICES, sequence
+@dataclasses.dataclass(frozen=True)
+class Swept:
+    """One signed-off cell: a primitive inside a guard ring.
 
-    layout = new_layout(kit)
-    if entry["primitive"] == "hbt_pair":
-        devices = 2 * entry["units"]
-        cell = kit.device(layout, "npn13G2", Nx=entry["nx"])
-    elif entry["primitive"] == "cap_array":
-        from .primitives.cap_array import unit_side
-        from .sizing import read_kit
+    Every swept cell sits in a ring, because a ring holds no device of its own
+    and LVS cannot judge it bare.
+    """
 
-        devices = 2 ** entry["bits"] - 1
-        side = unit_side(entry["unit_ff"], read_kit())
-        cell = kit.device(layout, "cmim", w=side, l=side)
-    elif entry["primitive"] == "res_array":
-        devices = entry["groups"] * entry["units"]
-        cell = kit.device(layout, "rppd", w=entry["w"], l=entry["l"])
-    else:
-        devices = len(sequence(entry["ratio"]))
-        cell = kit.device(layout, DEVICES[entry["kind"]], w=entry["w"], l=entry["l"], ng=entry["fingers"])
-    box = cell.dbbox()
+    primitive: str
+    parameters: dict
+    ring: dict = dataclasses.field(default_factory=lambda: dict(DEFAULT_RING))
+
+
+SWEEP = (
+    Swept("hbt_pair", {"pattern": "1d", "units": 2, "nx": 2}),
+    Swept("hbt_pair", {"pattern": "1d", "units": 4, "nx": 2}),
+    Swept("hbt_pair", {"pattern": "2d", "units": 4, "nx": 2}),
+    Swept("hbt_pair", {"pattern": "2d", "units": 8, "nx": 4, "dummies": 2}),
+    Swept("hbt_pair", {"pattern": "2d", "units": 2, "nx": 2}, ring={"width": 1.2, "gap": 1.0, "pitch": 0.5}),
+    Swept("mos_mirror", {"kind": "nmos", "w": 10.0, "l": 1.0, "fingers": 2, "ratio": "1:1"}),
+    Swept("mos_mirror", {"kind": "nmos", "w": 10.0, "l": 1.0, "fingers": 2, "ratio": "1:4"}),
+    Swept("mos_mirror", {"kind": "nmos", "w": 10.0, "l": 1.0, "fingers": 2, "ratio": "1:26"}),
+    Swept("mos_mirror", {"kind": "pmos", "w": 20.0, "l": 2.0, "fingers": 2, "ratio": "1:2"}),
+    Swept("res_array", {"w": 1.0, "l": 3.6, "groups": 2, "units": 2}),
+    Swept("res_array", {"w": 2.0, "l": 0.885, "groups": 2, "units": 2}),
+    Swept("res_array", {"w": 0.5, "l": 5.0, "groups": 3, "units": 4, "taps": [(0, 2), (1, 2), (2, 2)]}),
+    Swept("cap_array", {"bits": 5, "unit_ff": 100.0}),
+    Swept("cap_array", {"bits": 4, "unit_ff": 50.0}),
+    Swept("cap_array", {"bits": 3, "unit_ff": 200.0}),
+)
+
+
+def names(entry, kit=None):
+    """Names of the swept cell's core and of its ring, the signed-off cell, from every parameter."""
+    from .kit import Kit
+    from .registry import lookup
+
+    kit = kit or Kit()
+    core = lookup(entry.primitive)
+    core_name = core.cell_name(core.validate(kit, entry.parameters))
+    ring = lookup("guard_ring")
+
+    # name the ring before its core is drawn, from a stand-in that carries the core's name
+    enclosed = types.SimpleNamespace(cell=types.SimpleNamespace(name=core_name))
+    return core_name, ring.cell_name(ring.validate(kit, dict(entry.ring, enclosed=enclosed)))
+
+
+def cell_names(kit=None):
+    return [names(entry, kit)[1] for entry in SWEEP]
+
+
+def draw(builder, entry):
+    """Draw one swept cell, the primitive inside its ring."""
+    core = builder.draw(entry.primitive, **entry.parameters)
+    return builder.draw("guard_ring", enclosed=core, **entry.ring)
+
+
+def reference(entry, kit):
+    """The reference netlist of one swept cell: the core's devices under the ring's name."""
+    from .registry import reference as write
+
+    return write(entry.primitive, names(entry, kit)[1], kit, **entry.parameters)
+
+
+def unit_area(kit, layout, entry):
+    """Matched devices of a swept cell, from its reference netlist, and the area of one bare kit PCell of its unit."""
+    from .registry import lookup
+
+    core = lookup(entry.primitive)
+    _, lines = core.reference(**core.validate(kit, entry.parameters))
+    devices, first = 0, None
+    for line in lines:
+        words = line.split()
+        model = next(word for word in words if word in PCELLS)
+        sizes = dict(word.split("=") for word in words if "=" in word)
+        devices += int(sizes.pop("m", 1))
+        first = first or (model, {key: int(value) if key in ("Nx", "ng") else value for key, value in sizes.items()})
+    model, sizes = first
+    box = kit.device(layout, PCELLS[model], **sizes).dbbox()
     return devices, box.width() * box.height()
 
 
-def main(out="build/gds", names=None):
+def main(out="build/gds", only=None):
     from .kit import Kit, new_layout
+    from .registry import Builder
 
     kit = Kit()
     os.makedirs(out, exist_ok=True)
     for entry in SWEEP:
-        if names and entry["name"] not in names:
+        core_name, name = names(entry, kit)
+        if only and name not in only:
             continue
         layout = new_layout(kit)
-        drawn = draw(kit, layout, entry)
-        path = os.path.join(out, entry["name"] + ".gds")
+        drawn = draw(Builder(kit, layout), entry)
+        path = os.path.join(out, name + ".gds")
         layout.write(path)
         area = drawn.area
-        report = {"cell": entry["name"], "left": area.left, "bottom": area.bottom, "right": area.right,
-                  "top": area.top, "area_um2": round(drawn.area_um2, 4)}
-        devices, bare = unit_area(kit, entry)
-        report.update(devices=devices, bare_unit_um2=round(bare, 4), area_per_device_um2=round(drawn.area_um2 / devices, 4))
-        with open(os.path.join(out, entry["name"] + ".area.json"), "w") as handle:
+        report = {"cell": name, "left": area.left, "bottom": area.bottom, "right": area.right, "top": area.top,
+                  "area_um2": round(drawn.area_um2, 4)}
+        devices, bare = unit_area(kit, new_layout(kit), entry)
+        report.update(devices=devices, bare_unit_um2=round(bare, 4),
+                      area_per_device_um2=round(drawn.area_um2 / devices, 4))
+        with open(os.path.join(out, name + ".area.json"), "w") as handle:
             json.dump(report, handle, indent=1)
         print(f"sweep: wrote {path}, {drawn.area_um2:.1f} um2 by its area report, "
               f"{drawn.area_um2 / devices:.1f} um2 per device against {bare:.1f} um2 for one bare PCell")

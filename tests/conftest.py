@@ -20,3 +20,10 @@ def layout(kit):
     from lewtile.kit import new_layout
 
     return new_layout(kit)
+
+
+@pytest.fixture
+def builder(kit, layout):
+    from lewtile.registry import Builder
+
+    return Builder(kit, layout)

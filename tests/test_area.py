@@ -5,7 +5,7 @@ import os
 import pytest
 
 from lewtile.checks.area import AreaCheckError, check, compare, read_report
-from lewtile.sweep import SWEEP
+from lewtile.sweep import cell_names
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILT = os.path.join(ROOT, "build", "gds")
@@ -52,7 +52,7 @@ def test_every_swept_cell_matches_its_report():
     print(f"area: every swept cell in {BUILT}")
     built = sorted(glob.glob(os.path.join(BUILT, "*.gds")))
     names = {os.path.basename(path)[:-4] for path in built}
-    assert names >= {entry["name"] for entry in SWEEP}, "run make layouts first"
+    assert names >= set(cell_names()), "run make layouts first"
     for path in built:
         misses = check(path, path[:-4] + ".area.json")
         print(f"area: {os.path.basename(path)} {'pass' if not misses else misses}")

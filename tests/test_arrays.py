@@ -1,15 +1,19 @@
 import math
 import os
 import subprocess
+import sys
 
 import pytest
 
-from lewtile import sizing
+from lewtile import models
 from lewtile.kit import ParameterError
-from lewtile.netlist import capacitor_devices, cap_side, resistor_devices, resistor_ports
-from lewtile.primitives.cap_array import assignment, cap_array, grid, unit_side
-from lewtile.primitives.res_array import assign_tracks, chain, check_taps, res_array, sequence
+from lewtile.primitives import cap_array, res_array
+from lewtile.primitives.cap_array import assignment, unit_side
+from lewtile.primitives.res_array import assign_tracks, chain, sequence
 from lewtile.spice import model_lines, read_corners, write_spiceinit
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases"))
+import layouts  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches", "primitives")
@@ -50,13 +54,13 @@ def test_tracks_never_overlap():
     ({"w": 0.495}, "w"), ({"l": 0.495}, "l"), ({"dummies": 0}, "dummies"), ({"taps": [(0, 2)]}, "taps"),
     ({"taps": [(2, 1)]}, "taps"), ({"taps": ["x"]}, "taps"),
 ])
-def test_bad_resistor_parameters_fail(kit, layout, arguments, name):
+def test_bad_resistor_parameters_fail(builder, arguments, name):
     with pytest.raises(ParameterError, match=name):
-        res_array(kit, layout, **arguments)
+        builder.draw("res_array", **arguments)
 
 
-def test_resistor_area_report_matches_bounding_box(kit, layout):
-    drawn = res_array(kit, layout, w=1, l=3.6, groups=3, units=4, taps=[(1, 2)])
+def test_resistor_area_report_matches_bounding_box(builder):
+    drawn = builder.draw("res_array", w=1, l=3.6, groups=3, units=4, taps=[(1, 2)])
     box = drawn.cell.dbbox()
     for side, value in (("left", box.left), ("bottom", box.bottom), ("right", box.right), ("top", box.top)):
         assert getattr(drawn.area, side) == pytest.approx(value, abs=0.005), side
@@ -64,37 +68,43 @@ def test_resistor_area_report_matches_bounding_box(kit, layout):
 
 
 def test_resistor_reference_netlist_counts():
-    lines = resistor_devices(1, 3.6, 3, 4, [(1, 2)])
+    ports, lines = res_array.reference(1.0, 3.6, 3, 4, 1, ((1, 2),))
     for group in range(3):
         assert len([line for line in lines if line.startswith(f"XR{group}_")]) == 4
     assert "XR1_2 j1_1 t1_2 sub rppd w=1u l=3.6u" in lines
-    assert resistor_ports(3, [(1, 2)]) == ["a0", "b0", "a1", "b1", "a2", "b2", "t1_2", "sub"]
-    with pytest.raises(ValueError):
-        resistor_devices(1, 3.6, 0, 2)
+    assert ports == ("a0", "b0", "a1", "b1", "a2", "b2", "t1_2", "sub")
+
+
+def test_resistor_reference_netlist_rejects_what_the_layout_rejects(kit):
+    from lewtile.registry import reference as write
+
+    with pytest.raises(ParameterError, match="groups"):
+        write("res_array", "cell", kit, w=1, l=3.6, groups=0, units=2)
 
 
 # cap_cmim array
 
 def test_unit_side_by_hand():
     print("cap_array: the 100 fF unit against 1.5 fF/um2 and 0.04 fF/um from the model")
-    constants = sizing.read_kit()
+    constants = models.read()
     side = unit_side(100.0, constants)
     capacitance = 1.5 * side ** 2 + 0.04 * 4 * side
     assert capacitance == pytest.approx(100.0, abs=0.15)
     assert side == pytest.approx(8.11, abs=0.005)
-    assert cap_side(100.0, constants) == side
+    _, lines = cap_array.reference(5, 100.0)
+    assert lines[0] == f"XC0 top0 bot cap_cmim w={side:g}u l={side:g}u m=1"
 
 
 @pytest.mark.parametrize("unit_ff", [0, -1, float("nan"), "100", True])
-def test_bad_unit_fails(unit_ff):
+def test_bad_unit_fails(builder, unit_ff):
     with pytest.raises(ParameterError, match="unit_ff"):
-        unit_side(unit_ff, sizing.read_kit())
+        builder.draw("cap_array", unit_ff=unit_ff)
 
 
 @pytest.mark.parametrize("bits", [1, 8, 2.5, True])
-def test_bad_bits_fail(bits):
+def test_bad_bits_fail(builder, bits):
     with pytest.raises(ParameterError, match="bits"):
-        grid(bits)
+        builder.draw("cap_array", bits=bits)
 
 
 @pytest.mark.parametrize("bits", [2, 3, 4, 5, 6])
@@ -111,15 +121,14 @@ def test_every_bit_shares_the_centre(bits):
 
 
 def test_capacitor_reference_netlist_counts():
-    lines = capacitor_devices(5, 8.11)
+    ports, lines = cap_array.reference(5, 100.0)
     assert lines[0] == "XC0 top0 bot cap_cmim w=8.11u l=8.11u m=1"
     assert [int(line.split("m=")[1]) for line in lines] == [1, 2, 4, 8, 16]
-    with pytest.raises(ValueError):
-        capacitor_devices(0, 8.11)
+    assert ports == ("top0", "top1", "top2", "top3", "top4", "bot")
 
 
-def test_capacitor_area_report_matches_bounding_box(kit, layout):
-    drawn = cap_array(kit, layout, bits=3, unit_ff=50.0)
+def test_capacitor_area_report_matches_bounding_box(builder):
+    drawn = builder.draw("cap_array", bits=3, unit_ff=50.0)
     box = drawn.cell.dbbox()
     for side, value in (("left", box.left), ("bottom", box.bottom), ("right", box.right), ("top", box.top)):
         assert getattr(drawn.area, side) == pytest.approx(value, abs=0.005), side
@@ -145,9 +154,9 @@ def run_bench(tmp_path, bench, cell):
 
 def test_res_ratio_against_the_drawn_squares(tmp_path):
     print("res_ratio: each group against 2 x (260 ohm/sq x 3.6 um / 1.012 um + 2 x 35 ohm)")
-    figures = run_bench(tmp_path, "res_ratio", "res_array_w1_l3p6_g2_u2")
-    constants = sizing.read_kit()
-    hand = 2 * sizing.resistance(constants, "rppd", 1.0, 3.6)
+    figures = run_bench(tmp_path, "res_ratio", layouts.swept("res_array", w=1.0, l=3.6))
+    constants = models.read()
+    hand = 2 * models.resistance(constants, "rppd", 1.0, 3.6)
     assert hand == pytest.approx(2 * (260 * 3.6 / 1.012 + 70))
     assert figures["r_group0_ohm"] == pytest.approx(hand, rel=0.02)
     assert abs(figures["error_pct"]) < 0.01
@@ -155,8 +164,8 @@ def test_res_ratio_against_the_drawn_squares(tmp_path):
 
 def test_cap_ratio_against_the_model(tmp_path):
     print("cap_ratio: bit 4 against 16 units of 1.5 fF/um2 and 0.04 fF/um")
-    figures = run_bench(tmp_path, "cap_ratio", "cap_array_b5_u100")
-    side = unit_side(100.0, sizing.read_kit())
+    figures = run_bench(tmp_path, "cap_ratio", layouts.swept("cap_array", bits=5))
+    side = unit_side(100.0, models.read())
     hand = 16 * (1.5 * side ** 2 + 0.04 * 4 * side)
     assert figures["c_bit4_ff"] == pytest.approx(hand, rel=0.02)
     assert abs(figures["dnl_lsb"]) < 0.01

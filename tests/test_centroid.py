@@ -45,14 +45,14 @@ def test_abba_row_passes(tmp_path):
 
 
 def test_unit_moved_exactly_five_nm_passes(tmp_path):
-    path = layouts.altered("mos_mirror_nmos_1to4", tmp_path, move_input_unit(0.005), "five")
+    path = layouts.altered(layouts.swept("mos_mirror", ratio="1:4"), tmp_path, move_input_unit(0.005), "five")
     name, groups, distance, passed = centroid.check(path)
     assert distance == pytest.approx(5.0, abs=0.01) and passed
 
 
 def test_unit_moved_just_past_five_nm_fails(tmp_path):
     print("centroid: the input unit of the 1:4 mirror moved by 6 nm must fail")
-    path = layouts.altered("mos_mirror_nmos_1to4", tmp_path, move_input_unit(0.006), "six")
+    path = layouts.altered(layouts.swept("mos_mirror", ratio="1:4"), tmp_path, move_input_unit(0.006), "six")
     name, groups, distance, passed = centroid.check(path)
     assert distance == pytest.approx(6.0, abs=0.01) and not passed
 
@@ -85,7 +85,7 @@ def test_missing_pin_label_fails(tmp_path):
             for shape in list(cell.shapes(layer(10, 25)).each()):
                 if shape.text_string == "din":
                     cell.shapes(layer(10, 25)).erase(shape)
-    path = layouts.altered("mos_mirror_nmos_1to4", tmp_path, drop_label, "unlabelled")
+    path = layouts.altered(layouts.swept("mos_mirror", ratio="1:4"), tmp_path, drop_label, "unlabelled")
     with pytest.raises(centroid.CentroidError, match="no labelled pin"):
         centroid.check(path)
 
@@ -107,7 +107,7 @@ def move_instance(prefix, pick, shift_um):
 
 def test_resistor_unit_moved_fails(tmp_path):
     print("centroid: one rppd unit of a group of two moved by 12 nm puts its group 6 nm off")
-    path = layouts.altered("res_array_w1_l3p6_g2_u2", tmp_path, move_instance("rppd", lambda units: units[1], 0.012))
+    path = layouts.altered(layouts.swept("res_array", w=1.0, l=3.6), tmp_path, move_instance("rppd", lambda units: units[1], 0.012))
     name, groups, distance, passed = centroid.check(path)
     assert distance == pytest.approx(6.0, abs=0.01) and not passed
 
@@ -116,6 +116,6 @@ def test_capacitor_unit_moved_fails(tmp_path):
     print("centroid: the one unit of bit 0 of the 5-bit array moved by 6 nm")
     def centre(units):
         return units[len(units) // 2]
-    path = layouts.altered("cap_array_b5_u100", tmp_path, move_instance("cmim", centre, 0.006))
+    path = layouts.altered(layouts.swept("cap_array", bits=5), tmp_path, move_instance("cmim", centre, 0.006))
     name, groups, distance, passed = centroid.check(path)
     assert distance == pytest.approx(6.0, abs=0.01) and not passed

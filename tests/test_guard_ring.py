@@ -11,7 +11,7 @@ from lewtile.checks.gds import GdsError
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases"))
 import layouts  # noqa: E402
 
-CELL = "hbt_pair_1d_u4_nx2"
+CELL = layouts.swept("hbt_pair", pattern="1d", units=4)
 
 
 def ring_sides(layout, top, layer):
@@ -93,7 +93,7 @@ def test_cell_without_devices_fails(tmp_path):
         guard_ring.check(path)
 
 
-@pytest.mark.parametrize("cell, kind", [("res_array_w1_l3p6_g2_u2", "rppd body"), ("cap_array_b4_u50", "MIM plate")])
+@pytest.mark.parametrize("cell, kind", [(layouts.swept("res_array", w=1.0, l=3.6), "rppd body"), (layouts.swept("cap_array", bits=4), "MIM plate")])
 def test_deleted_ring_around_passives_fails(tmp_path, cell, kind):
     print(f"guard_ring: {cell} with its ring deleted")
     def delete(layout, top, layer):

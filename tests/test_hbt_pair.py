@@ -1,8 +1,7 @@
 import pytest
 
 from lewtile.kit import ParameterError
-from lewtile.primitives.guard_ring import guard_ring
-from lewtile.primitives.hbt_pair import hbt_pair, sequence
+from lewtile.primitives.hbt_pair import sequence
 
 
 def centroid(rows, side):
@@ -24,30 +23,30 @@ def test_sequence_is_common_centroid(pattern, units):
     ({"units": 3}, "units"),
     ({"units": 16}, "units"),
     ({"pattern": "3d"}, "pattern"),
-    ({"nx": 1}, "even"),
-    ({"nx": 3}, "even"),
+    ({"nx": 1}, "nx"),
+    ({"nx": 3}, "nx"),
     ({"nx": 12}, "Nx"),
     ({"dummies": 0}, "dummies"),
 ])
-def test_bad_parameters_fail(kit, layout, arguments, name):
+def test_bad_parameters_fail(builder, arguments, name):
     print(f"hbt_pair: {arguments} must fail")
     with pytest.raises(ParameterError, match=name):
-        hbt_pair(kit, layout, **arguments)
+        builder.draw("hbt_pair", **arguments)
 
 
 @pytest.mark.parametrize("pattern", ["1d", "2d"])
-def test_area_report_matches_bounding_box(kit, layout, pattern):
+def test_area_report_matches_bounding_box(builder, pattern):
     print(f"hbt_pair: area report of a {pattern} pair of 4 units against its bounding box")
-    drawn = hbt_pair(kit, layout, nx=2, units=4, dummies=1, pattern=pattern)
+    drawn = builder.draw("hbt_pair", nx=2, units=4, dummies=1, pattern=pattern)
     box = drawn.cell.dbbox()
     for reported, measured in ((drawn.area.left, box.left), (drawn.area.bottom, box.bottom),
                                (drawn.area.right, box.right), (drawn.area.top, box.top)):
         assert abs(reported - measured) <= 0.005 + 1e-9
 
 
-def test_ring_area_report_matches_bounding_box(kit, layout):
-    pair = hbt_pair(kit, layout, nx=2, units=2, pattern="1d")
-    ring = guard_ring(kit, layout, pair)
+def test_ring_area_report_matches_bounding_box(builder):
+    pair = builder.draw("hbt_pair", nx=2, units=2, pattern="1d")
+    ring = builder.draw("guard_ring", enclosed=pair)
     box = ring.cell.dbbox()
     assert abs(ring.area.left - box.left) <= 0.005 + 1e-9
     assert abs(ring.area.top - box.top) <= 0.005 + 1e-9
@@ -59,16 +58,17 @@ def test_ring_area_report_matches_bounding_box(kit, layout):
     ({"pitch": 0.3}, "pitch"),
     ({"gap": 0.35}, "gap"),
     ({"width": "wide"}, "width"),
+    ({"enclosed": None}, "enclosed"),
 ])
-def test_ring_bad_parameters_fail(kit, layout, arguments, name):
-    pair = hbt_pair(kit, layout, nx=2, units=2)
+def test_ring_bad_parameters_fail(builder, arguments, name):
+    pair = builder.draw("hbt_pair", nx=2, units=2)
     with pytest.raises(ParameterError, match=name):
-        guard_ring(kit, layout, pair, **arguments)
+        builder.draw("guard_ring", **dict({"enclosed": pair}, **arguments))
 
 
-def test_pins_are_labelled_in_the_top_cell(kit, layout):
-    pair = hbt_pair(kit, layout, nx=2, units=2)
-    ring = guard_ring(kit, layout, pair)
+def test_pins_are_labelled_in_the_top_cell(kit, layout, builder):
+    pair = builder.draw("hbt_pair", nx=2, units=2)
+    ring = builder.draw("guard_ring", enclosed=pair)
     labels = set()
     for metal in ("Metal1", "Metal3", "Metal4"):
         index = layout.layer(*kit.layer(metal, "text"))

@@ -116,10 +116,63 @@ def test_short_sweep_fails():
         study.sweep_misses(points([1]))
 
 
-def test_bisection_finds_the_least_value():
-    least = study.bisect(0.0, 10.0, lambda value: value >= 3.3, steps=20)
+def test_search_finds_the_least_value():
+    least = study.least(lambda value: value, 3.3, 0.0, 10.0, 1e-4)
     assert least == pytest.approx(3.3, abs=1e-4) and least >= 3.3
-    assert study.bisect(0.0, 1.0, lambda value: value >= 3.3) is None
+    assert study.least(lambda value: value, 3.3, 0.0, 1.0, 1e-4) is None
+
+
+def test_search_returns_a_run_that_reaches_the_target():
+    print("study: a step in the figure, as a trim code gives, is found from above")
+    runs = []
+
+    def figure(value):
+        runs.append(value)
+        return 18.5 if value >= 3.3 else 17.0
+
+    least = study.least(figure, 18.0, 0.0, 10.0, 1e-4)
+    assert least in runs and least >= 3.3 and least == pytest.approx(3.3, abs=1e-4)
+
+
+def test_search_at_its_low_end():
+    assert study.least(lambda value: value, 3.3, 4.0, 10.0, 1e-4) == 4.0
+
+
+def test_search_out_of_steps_fails():
+    with pytest.raises(ValueError, match="2 steps"):
+        study.least(lambda value: 18.5 if value >= 3.3 else 17.0, 18.0, 0.0, 10.0, 1e-4, steps=2)
+
+
+# Limits read from the specification
+
+def test_limits_of_the_specification():
+    assert study.GAIN_TARGET_DB == 18
+    assert study.BANDWIDTH_TARGET == 300e6
+    assert study.limit("output_offset", "min", "mV") == -10
+
+
+@pytest.mark.parametrize("text, words", [
+    ('[[spec]]\nname = "max_gain"\nmin = 18\nunit = "mV"\n', "not in dB"),
+    ('[[spec]]\nname = "max_gain"\nmax = 18\nunit = "dB"\n', "no min"),
+    ('[[spec]]\nname = "bandwidth"\nmin = 300\nunit = "MHz"\n', "no row max_gain"),
+    ('[[spec]]\nname = "max_gain"\nmin = "18"\nunit = "dB"\n', "min = '18'"),
+    ('[[spec]\n', "cannot read"),
+])
+def test_bad_limits_fail(tmp_path, text, words):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(study.LimitError, match=re.escape(words)):
+        study.limit("max_gain", "min", "dB", str(path))
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(study.LimitError, match="cannot read"):
+        study.limit("max_gain", "min", "dB", str(tmp_path / "none.toml"))
+
+
+def test_row_with_two_bounds_is_not_one_sided():
+    with pytest.raises(study.LimitError, match="min and max"):
+        report.one_sided("output_offset", "mV")
 
 
 # Comparison of the sizing module with the simulations

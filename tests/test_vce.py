@@ -4,7 +4,8 @@ import subprocess
 
 import pytest
 
-from lewtile import sizing
+from blocks.vga_stage import sizing
+from lewtile import models
 from lewtile.checks import vce
 from lewtile.spice import read_corners
 
@@ -129,7 +130,7 @@ def test_no_folder_fails(monkeypatch):
 
 
 def test_against_a_hand_calculation_on_the_stage(tmp_path):
-    """Vce of sub-stage 2 at balance, from the operating point, against lewtile.sizing."""
+    """Vce of sub-stage 2 at balance, from the operating point, against the stage's sizing."""
     print("vce: the stage's operating point at tt against the hand calculation of outp - e2")
     if not os.path.isfile(NETLIST):
         pytest.fail(f"no stage netlist at {NETLIST}; run make netlists first")
@@ -146,7 +147,7 @@ def test_against_a_hand_calculation_on_the_stage(tmp_path):
     assert result.returncode == 0, result.stdout[-2000:]
     value, device, _ = vce.largest(str(tmp_path))
 
-    kit = sizing.read_kit()
+    kit = models.read()
     design = sizing.read_design(os.path.join(ROOT, "blocks", "vga_stage", "study", "design4.spice"))
     room = sizing.headroom(kit, design, corner)
     hand = room["out_v"] - room["emitter2_v"]

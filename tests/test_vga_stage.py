@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from lewtile import sizing
+from blocks.vga_stage import sizing
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STAGE = os.path.join(ROOT, "blocks", "vga_stage")

@@ -1,4 +1,4 @@
-* cap_ratio: worst differential nonlinearity over all codes of cap_array_b5_u100
+* cap_ratio: worst differential nonlinearity over all codes of guard_ring_cap_array_b5_u100_w0p6_g0p6_p0p36
 
 * a 1 V ac drive on the bottom plate, biased at {vdd}; each top plate to ground through its own meter
 Vbot bot 0 dc {vdd} ac 1
@@ -8,7 +8,7 @@ V2 top2 0 0
 V3 top3 0 0
 V4 top4 0 0
 
-Xdut top0 top1 top2 top3 top4 bot cap_array_b5_u100
+Xdut top0 top1 top2 top3 top4 bot guard_ring_cap_array_b5_u100_w0p6_g0p6_p0p36
 
 .control
 ac lin 1 1meg 1meg

@@ -1,4 +1,4 @@
-* mirror_ratio: output current of mos_mirror_nmos_1to26 against its drawn ratio of 26
+* mirror_ratio: output current of guard_ring_mos_mirror_nmos_w10_l1_f2_r1to26_d1_w0p6_g0p6_p0p36 against its drawn ratio of 26
 
 * 10 uA into the diode side, the output drain held at the input drain voltage
 Vdd vdd 0 {vdd}
@@ -9,7 +9,7 @@ Vout held dout 0
 Vsource s 0 0
 Vsub sub 0 0
 
-Xdut din dout g s sub mos_mirror_nmos_1to26
+Xdut din dout g s sub guard_ring_mos_mirror_nmos_w10_l1_f2_r1to26_d1_w0p6_g0p6_p0p36
 
 .control
 op

@@ -5,8 +5,6 @@ import sys
 
 from .gds import Connectivity, GdsError
 
-SIDES = ("left", "bottom", "right", "top")
-
 
 class RingError(RuntimeError):
     pass

@@ -12,12 +12,13 @@ class Pin:
 
 @dataclass
 class Drawn:
-    """A drawn primitive: its cell, the box its floorplan arithmetic predicts, and its pins."""
+    """A drawn primitive: its cell, the box its floorplan arithmetic predicts, its pins and parameters."""
 
     cell: object
     area: object
     pins: dict = field(default_factory=dict)
     parameters: dict = field(default_factory=dict)
+    primitive: str = ""
 
     @property
     def area_um2(self):

@@ -1,30 +1,37 @@
 """Substrate guard ring"""
 
 from ..draw import Box, Canvas
-from ..kit import ParameterError, snap, to_um
+from ..kit import GRID_UM, ParameterError, snap
+from ..registry import Parameter, Primitive, lookup, register
 from . import Drawn, Pin
 
+# Select beyond the ring's diffusion, above the least pSD enclosure (pSD_c)
 SELECT_MARGIN = 0.2
 
+# Least gap to the enclosed cell, which keeps the ring's select clear of the cell's own
+GAP_MIN = 0.4
 
-def guard_ring(kit, layout, enclosed, width=0.6, gap=0.6, pitch=0.36, name=None):
-    """Enclose a drawn primitive in a closed p+ ring, contacted on every side, and lift its pins."""
-    width, gap, pitch = (to_um(value, label) for value, label in ((width, "width"), (gap, "gap"), (pitch, "pitch")))
-    size, space, enclosure = Canvas(kit, layout, enclosed.cell).rules.contact()
-    if width < size + 2 * enclosure:
-        raise ParameterError(f"guard_ring: width = {width:g} um cannot hold a contact; {size + 2 * enclosure:g} um is the least")
-    if pitch < size + space:
-        raise ParameterError(f"guard_ring: pitch = {pitch:g} um is below the contact pitch {size + space:g} um")
-    if gap < 0.4:
-        raise ParameterError(f"guard_ring: gap = {gap:g} um leaves the select layers too close; 0.4 um is the least")
+PARAMETERS = (
+    Parameter("enclosed", "cell", about="the drawn primitive inside the ring"),
+    Parameter("width", "length", 0.6, grid=GRID_UM, key="w", about="width of the ring's diffusion"),
+    Parameter("gap", "length", 0.6, low=GAP_MIN, grid=GRID_UM, key="g", about="space from the enclosed cell's extent"),
+    Parameter("pitch", "length", 0.36, grid=GRID_UM, key="p", about="pitch of the ring's contacts"),
+)
 
-    name = name or f"{enclosed.cell.name}_ring"
-    cell = layout.create_cell(name)
-    canvas = Canvas(kit, layout, cell)
-    canvas.place(enclosed.cell, 0, 0)
 
-    # ring floorplan around the enclosed box
-    inner = enclosed.area
+def check(kit, values):
+    size, space, enclosure = kit.rule("Cnt_a"), kit.rule("Cnt_b"), kit.rule("Cnt_c")
+    if values["width"] < size + 2 * enclosure - 1e-9:
+        raise ParameterError(f"guard_ring: width = {values['width']:g} um cannot hold a contact; "
+                             f"{size + 2 * enclosure:g} um is the least")
+    if values["pitch"] < size + space - 1e-9:
+        raise ParameterError(f"guard_ring: pitch = {values['pitch']:g} um is below the contact pitch {size + space:g} um")
+    if SELECT_MARGIN < kit.rule("pSD_c"):
+        raise ParameterError("guard_ring: the select margin is below the kit's pSD enclosure")
+
+
+def sides_of(inner, width, gap):
+    """The ring's outer box and its four sides, corners on the bottom and top sides."""
     left, bottom = snap(inner.left - gap - width), snap(inner.bottom - gap - width)
     right, top = snap(inner.right + gap + width), snap(inner.top + gap + width)
     sides = {
@@ -33,9 +40,20 @@ def guard_ring(kit, layout, enclosed, width=0.6, gap=0.6, pitch=0.36, name=None)
         "left": Box(left, bottom + width, left + width, top - width),
         "right": Box(right - width, bottom + width, right, top - width),
     }
-    area = Box(left - SELECT_MARGIN, bottom - SELECT_MARGIN, right + SELECT_MARGIN, top + SELECT_MARGIN)
+    return Box(left, bottom, right, top), sides
 
-    # diffusion, select, contacts and metal on each side
+
+def guard_ring(kit, layout, name, enclosed, width, gap, pitch):
+    """Enclose a drawn primitive in a closed p+ ring, contacted on every side, and lift its pins."""
+    cell = layout.create_cell(name)
+    canvas = Canvas(kit, layout, cell)
+    canvas.place(enclosed.cell, 0, 0)
+    outer, sides = sides_of(enclosed.area, width, gap)
+    area = Box(outer.left - SELECT_MARGIN, outer.bottom - SELECT_MARGIN,
+               outer.right + SELECT_MARGIN, outer.top + SELECT_MARGIN)
+
+    # diffusion, contacts and metal on each side
+    space = canvas.rule("Cnt_b")
     for side, box in sides.items():
         canvas.rect("Activ", box.left, box.bottom, box.right, box.top)
         canvas.rect("Metal1", box.left, box.bottom, box.right, box.top)
@@ -43,10 +61,13 @@ def guard_ring(kit, layout, enclosed, width=0.6, gap=0.6, pitch=0.36, name=None)
             canvas.contacts(box.left, box.bottom, box.right, box.top, pitch=pitch)
         else:
             canvas.contacts(box.left, box.bottom + space, box.right, box.top - space, pitch=pitch)
-    canvas.rect("pSD", area.left, area.bottom, area.right, bottom + width + SELECT_MARGIN)
-    canvas.rect("pSD", area.left, top - width - SELECT_MARGIN, area.right, area.top)
-    canvas.rect("pSD", area.left, area.bottom, left + width + SELECT_MARGIN, area.top)
-    canvas.rect("pSD", right - width - SELECT_MARGIN, area.bottom, area.right, area.top)
+
+    # select over each side
+    inner_bottom, inner_top = outer.bottom + width + SELECT_MARGIN, outer.top - width - SELECT_MARGIN
+    canvas.rect("pSD", area.left, area.bottom, area.right, inner_bottom)
+    canvas.rect("pSD", area.left, inner_top, area.right, area.top)
+    canvas.rect("pSD", area.left, area.bottom, outer.left + width + SELECT_MARGIN, area.top)
+    canvas.rect("pSD", outer.right - width - SELECT_MARGIN, area.bottom, area.right, area.top)
 
     # lift the enclosed pins and label the ring
     pins = {}
@@ -59,5 +80,13 @@ def guard_ring(kit, layout, enclosed, width=0.6, gap=0.6, pitch=0.36, name=None)
     canvas.label("sub", "Metal1", *ring_pin.center, box=ring_pin)
     pins["sub"] = Pin("sub", "Metal1", ring_pin)
 
-    parameters = dict(enclosed.parameters, ring_width=width, ring_gap=gap, ring_pitch=pitch)
+    parameters = {"enclosed": enclosed, "width": width, "gap": gap, "pitch": pitch}
     return Drawn(cell=cell, area=area, pins=pins, parameters=parameters)
+
+
+def reference(enclosed, width, gap, pitch):
+    """A ring adds no device, so its netlist is that of the enclosed primitive."""
+    return lookup(enclosed.primitive).reference(**enclosed.parameters)
+
+
+register(Primitive("guard_ring", PARAMETERS, guard_ring, reference, check))

@@ -1,27 +1,69 @@
 """Common-centroid npn13G2 pair"""
 
+import dataclasses
+
 import klayout.db as db
 
-from ..draw import Box, Canvas
+from ..draw import STACK_PAD, Box, Canvas
 from ..kit import ParameterError, snap
+from ..registry import Parameter, Primitive, register
 from . import Drawn, Pin
 
-PATTERNS = ("1d", "2d")
-UNITS = (2, 4, 8)
+# Collector and base tracks on Metal3, and the wire of the row joins on Metal4
 WIRE = 0.4
 SPACE = 0.3
+
+# Clearance of a track from the unit's collector or base strip beneath it
+TRACK_CLEARANCE = 0.2
+
+# Half width of the Metal1 strap over each contacted ring segment, and of a dummy's tie
+RING_STRAP = 0.15
+DUMMY_TIE = 0.2
+
+# Half width of the Metal2 drop from a terminal strip to its track
+DROP = 0.15
+
+PARAMETERS = (
+    Parameter("pattern", "choice", "1d", choices=("1d", "2d"), about="ABBA in one row, or AB/BA in two"),
+    Parameter("units", "choice", 4, choices=(2, 4, 8), key="u", about="npn13G2 units per side"),
+    Parameter("nx", "int", 2, step=2, key="nx", device=("npn13G2", "Nx"),
+              about="emitters of each unit, even so that a halved emitter stays a legal device"),
+    Parameter("dummies", "int", 1, low=1, key="d", about="dummy units at each end of a row"),
+)
+
+
+@dataclasses.dataclass
+class Unit:
+    """One placed npn13G2: its side ('A', 'B' or 'D' for a dummy), place and terminal strips."""
+
+    side: str
+    row: int
+    column: int
+    x: float
+    y: float
+    mirror: bool
+    collector: Box
+    base: Box
+    emitter: Box
+    ring: Box
+    hole: Box
+
+
+@dataclasses.dataclass
+class Row:
+    """The routed tracks of one row: the y of each net's track, its Metal3 bar, and the emitter strap."""
+
+    track_y: dict
+    bars: dict
+    strap: Box
 
 
 def sequence(units, pattern):
     """Rows of unit sides, 'A' or 'B', for one pair; dummies are added by the caller."""
-    if units not in UNITS:
-        raise ParameterError(f"hbt_pair: units = {units!r} per side must be one of {UNITS}")
     if pattern == "1d":
         return [list("ABBA" * (units // 2))]
-    if pattern == "2d":
-        row = list("AB" * (units // 2))
-        return [row, [("B" if side == "A" else "A") for side in row]]
-    raise ParameterError(f"hbt_pair: pattern = {pattern!r} must be one of {PATTERNS}")
+    row = list("AB" * (units // 2))
+    return [row, [("B" if side == "A" else "A") for side in row]]
 
 
 class UnitGeometry:
@@ -51,36 +93,29 @@ class UnitGeometry:
         if not self.fingers:
             raise ParameterError("hbt_pair: the npn13G2 PCell has no emitter window")
 
+    def placed(self, side, row, column, x, y, mirror):
+        def flip(box):
+            if mirror:
+                box = Box(box.left, -box.top, box.right, -box.bottom)
+            return box.moved(x, y)
 
-def _flip(box, mirror_x, dx, dy):
-    if mirror_x:
-        box = Box(box.left, -box.top, box.right, -box.bottom)
-    return box.moved(dx, dy)
+        return Unit(side, row, column, x, y, mirror, flip(self.collector), flip(self.base), flip(self.emitter),
+                    flip(self.ring), flip(self.hole))
 
 
-def hbt_pair(kit, layout, nx=2, units=4, dummies=1, pattern="1d", name=None):
-    """Draw an npn13G2 pair with `units` devices of `nx` emitters per side, in common centroid."""
-    rows = sequence(units, pattern)
-    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
-        raise ParameterError(f"hbt_pair: dummies = {dummies!r} per end must be a whole number of at least 1")
-    kit.check("npn13G2", Nx=nx)
-    if nx % 2:
-        raise ParameterError(f"hbt_pair: Nx = {nx} per unit must be even, so that a halved emitter stays a legal device")
-    name = name or f"hbt_pair_{pattern}_u{units}_nx{nx}_d{dummies}"
-    cell = layout.create_cell(name)
-    canvas = Canvas(kit, layout, cell)
-    unit = kit.device(layout, "npn13G2", Nx=nx)
-    geometry = UnitGeometry(canvas, unit)
-
-    # floorplan
+def floorplan(geometry, rows, dummies):
+    """Column pitch, row pitch, column count and the extent of the array."""
     pitch_x = snap(geometry.ring.width - geometry.thickness)
     row_pitch = snap(2 * geometry.ring.top - (geometry.ring.top - geometry.hole.top))
     columns = len(rows[0]) + 2 * dummies
     area = Box(geometry.box.left, geometry.box.bottom,
                geometry.box.right + (columns - 1) * pitch_x,
                geometry.box.top if len(rows) == 1 else row_pitch - geometry.box.bottom)
+    return pitch_x, row_pitch, columns, area
 
-    # place units and dummies
+
+def place(canvas, cell, geometry, rows, dummies, pitch_x, row_pitch, columns):
+    """Place the units and dummies; the second row is mirrored about its own axis."""
     placed = []
     for row_index, row in enumerate(rows):
         mirror = row_index == 1
@@ -88,131 +123,157 @@ def hbt_pair(kit, layout, nx=2, units=4, dummies=1, pattern="1d", name=None):
         for column in range(columns):
             side = row[column - dummies] if dummies <= column < columns - dummies else "D"
             x = column * pitch_x
-            canvas.place(unit, x, y, mirror_x=mirror)
-            placed.append({
-                "side": side, "row": row_index, "column": column, "x": x, "y": y, "mirror": mirror,
-                "collector": _flip(geometry.collector, mirror, x, y),
-                "base": _flip(geometry.base, mirror, x, y),
-                "emitter": _flip(geometry.emitter, mirror, x, y),
-                "ring": _flip(geometry.ring, mirror, x, y),
-                "hole": _flip(geometry.hole, mirror, x, y),
-            })
+            canvas.place(cell, x, y, mirror_x=mirror)
+            placed.append(geometry.placed(side, row_index, column, x, y, mirror))
+    return placed
 
-    # contact every upright ring segment for the substrate
-    rings = []
-    for row_index in range(len(rows)):
-        in_row = [device for device in placed if device["row"] == row_index]
-        hole = in_row[0]["hole"]
-        edges = [device["ring"].left for device in in_row] + [in_row[-1]["ring"].right - geometry.thickness]
+
+def contact_rings(canvas, geometry, placed, row_count):
+    """Contact every upright segment of the units' substrate rings; returns their Metal1 straps."""
+    size = canvas.rule("Cnt_a")
+    straps = []
+    for row_index in range(row_count):
+        in_row = [unit for unit in placed if unit.row == row_index]
+        hole = in_row[0].hole
+        edges = [unit.ring.left for unit in in_row] + [in_row[-1].ring.right - geometry.thickness]
         for left in edges:
-            right = left + geometry.thickness
-            middle = (left + right) / 2
-            canvas.contacts(middle - 0.08, hole.bottom, middle + 0.08, hole.top)
-            rings.append(canvas.rect("Metal1", middle - 0.15, hole.bottom, middle + 0.15, hole.top))
+            middle = left + geometry.thickness / 2
+            canvas.contacts(middle - size / 2, hole.bottom, middle + size / 2, hole.top)
+            straps.append(canvas.rect("Metal1", middle - RING_STRAP, hole.bottom, middle + RING_STRAP, hole.top))
+    return straps
 
-    # tie dummies to the substrate on their outer side
-    for device in placed:
-        if device["side"] != "D":
+
+def tie_dummies(canvas, geometry, placed, dummies):
+    """Tie each dummy's collector, base and emitter to the substrate ring on its outer side."""
+    for unit in placed:
+        if unit.side != "D":
             continue
-        outer_left = device["column"] < dummies
-        ring = device["ring"]
-        tie = ring.left + geometry.thickness / 2 if outer_left else ring.right - geometry.thickness / 2
-        for strip in (device["collector"], device["base"]):
+        outer_left = unit.column < dummies
+        tie = unit.ring.left + geometry.thickness / 2 if outer_left else unit.ring.right - geometry.thickness / 2
+        for strip in (unit.collector, unit.base):
             end = strip.left if outer_left else strip.right
             canvas.rect("Metal1", tie, strip.bottom, end, strip.top)
-        finger = device["x"] + (geometry.fingers[0] if outer_left else geometry.fingers[-1])
-        middle = device["emitter"].center[1]
-        canvas.rect("Metal1", tie, middle - 0.2, finger, middle + 0.2)
+        finger = unit.x + (geometry.fingers[0] if outer_left else geometry.fingers[-1])
+        middle = unit.emitter.center[1]
+        canvas.rect("Metal1", tie, middle - DUMMY_TIE, finger, middle + DUMMY_TIE)
 
-    # route each row
+
+def feed_emitters(canvas, active):
+    """A Metal2 emitter bar along the row, fed through a Metal4 strap between each A-B neighbour pair.
+
+    The feed sits halfway between the two units of the pair, so that the tail
+    current reaches an A and a B unit through equal lengths of bar.
+    """
+    first, last = active[0], active[-1]
+    top, bottom = first.emitter.top, first.emitter.bottom
+    bar = canvas.rect("Metal2", first.emitter.left, bottom, last.emitter.right, top)
+    feeds = []
+    for index in range(0, len(active), 2):
+        left_unit, right_unit = active[index], active[index + 1]
+        if {left_unit.side, right_unit.side} != {"A", "B"}:
+            raise ParameterError("hbt_pair: the pattern does not pair each A unit with a B neighbour")
+        feeds.append((left_unit.emitter.center[0] + right_unit.emitter.center[0]) / 2)
+    for x in feeds:
+        canvas.via_stack("Metal2", "Metal4", x, bar.center[1])
+    return canvas.rect("Metal4", feeds[0] - STACK_PAD / 2, bottom, feeds[-1] + STACK_PAD / 2, top)
+
+
+def route_row(canvas, geometry, placed, row_index):
+    """Collector and base tracks of one row on Metal3, inside the units' own rings, with each unit dropped on them."""
+    active = [unit for unit in placed if unit.row == row_index and unit.side != "D"]
+    strap = feed_emitters(canvas, active)
+    first = active[0]
+    away = -1 if first.mirror else 1
+    collector, base = first.collector, first.base
+    near_c = (collector.bottom if first.mirror else collector.top) + away * (TRACK_CLEARANCE + WIRE / 2)
+    near_b = (base.top if first.mirror else base.bottom) - away * (TRACK_CLEARANCE + WIRE / 2)
+    track_y = {"c1": near_c, "c2": near_c + away * (WIRE + SPACE),
+               "b1": near_b, "b2": near_b - away * (WIRE + SPACE)}
+    for y in track_y.values():
+        if not first.hole.bottom <= y - WIRE / 2 and y + WIRE / 2 <= first.hole.top:
+            raise ParameterError("hbt_pair: the tracks do not fit inside the unit's ring")
+    left = placed[0].x + geometry.hole.left
+    right = placed[-1].x + geometry.hole.right
+    bars = {net: canvas.rect("Metal3", left, y - WIRE / 2, right, y + WIRE / 2) for net, y in track_y.items()}
+
+    # drop each unit onto its tracks
+    for unit in active:
+        suffix = "1" if unit.side == "A" else "2"
+        for terminal, strip in (("c", unit.collector), ("b", unit.base)):
+            x, y = strip.center
+            target = track_y[terminal + suffix]
+            canvas.via("Metal1", "Metal2", x, y, narrow="y")
+            canvas.rect("Metal2", x - DROP, min(y, target), x + DROP, max(y, target))
+            canvas.via("Metal2", "Metal3", x, target)
+    return Row(track_y, bars, strap)
+
+
+def join_rows(canvas, placed, routed):
+    """Join the two rows of a 2-D pair at both ends on Metal4."""
+    row0 = [unit for unit in placed if unit.row == 0 and unit.side != "D"]
+    inner_right = row0[-1].emitter.right + SPACE + WIRE / 2
+    inner_left = row0[0].emitter.left - SPACE - WIRE / 2
+    for index, net in enumerate(["e", "c1", "c2", "b1", "b2"]):
+        for x in (inner_right + index * (WIRE + SPACE), inner_left - index * (WIRE + SPACE)):
+            ends = []
+            for row in routed:
+                if net == "e":
+                    strap = row.strap
+                    y = strap.center[1]
+                    canvas.rect("Metal4", min(x, strap.left), strap.bottom, max(x, strap.right), strap.top)
+                else:
+                    y = row.track_y[net]
+                    canvas.via("Metal3", "Metal4", x, y)
+                ends.append(y)
+            canvas.rect("Metal4", x - WIRE / 2, min(ends), x + WIRE / 2, max(ends))
+
+
+def label_pins(canvas, first_row, ring_strap):
+    """Pins on the first row: collectors and bases on Metal3, the emitter on Metal4, sub on a ring strap."""
     pins = {}
-    tracks = []
-    for row_index in range(len(rows)):
-        active = [device for device in placed if device["row"] == row_index and device["side"] != "D"]
-        mirror = active[0]["mirror"]
-        away = -1 if mirror else 1
-        first, last = active[0], active[-1]
-
-        # emitter bar on Metal2
-        top_e, bottom_e = first["emitter"].top, first["emitter"].bottom
-        emitter_bar = canvas.rect("Metal2", first["emitter"].left, bottom_e, last["emitter"].right, top_e)
-
-        # Feed the emitter bar halfway between the units of each A-B neighbour pair, so that
-        # the tail current reaches an A and a B unit through equal lengths of bar.
-        feeds = []
-        for index in range(0, len(active), 2):
-            left_unit, right_unit = active[index], active[index + 1]
-            if {left_unit["side"], right_unit["side"]} != {"A", "B"}:
-                raise ParameterError("hbt_pair: the pattern does not pair each A unit with a B neighbour")
-            feeds.append((left_unit["emitter"].center[0] + right_unit["emitter"].center[0]) / 2)
-        for x in feeds:
-            canvas.via_stack("Metal2", "Metal4", x, emitter_bar.center[1])
-        strap = canvas.rect("Metal4", feeds[0] - 0.2, bottom_e, feeds[-1] + 0.2, top_e)
-
-        # collector and base tracks on Metal3, inside the units' own rings
-        collector = first["collector"]
-        base = first["base"]
-        near_c = (collector.top if not mirror else collector.bottom) + away * (0.2 + WIRE / 2)
-        near_b = (base.bottom if not mirror else base.top) - away * (0.2 + WIRE / 2)
-        track_y = {
-            "c1": near_c, "c2": near_c + away * (WIRE + SPACE),
-            "b1": near_b, "b2": near_b - away * (WIRE + SPACE),
-        }
-        limit = active[0]["hole"]
-        for y in track_y.values():
-            if not limit.bottom <= y - WIRE / 2 and y + WIRE / 2 <= limit.top:
-                raise ParameterError("hbt_pair: the tracks do not fit inside the unit's ring")
-        left = placed[0]["x"] + geometry.hole.left
-        right = placed[-1]["x"] + geometry.hole.right
-        bars = {}
-        for net, y in track_y.items():
-            bars[net] = canvas.rect("Metal3", left, y - WIRE / 2, right, y + WIRE / 2)
-        tracks.append((track_y, bars, strap))
-
-        # drop each unit onto its tracks
-        for device in active:
-            suffix = "1" if device["side"] == "A" else "2"
-            for terminal, strip in (("c", device["collector"]), ("b", device["base"])):
-                x = strip.center[0]
-                y = strip.center[1]
-                target = track_y[terminal + suffix]
-                canvas.via("Metal1", "Metal2", x, y, pad=(0.15, 0.105))
-                canvas.rect("Metal2", x - 0.15, min(y, target), x + 0.15, max(y, target))
-                canvas.via("Metal2", "Metal3", x, target)
-
-    # join the two rows at both ends on Metal4
-    if len(rows) == 2:
-        row0 = [device for device in placed if device["row"] == 0 and device["side"] != "D"]
-        inner_right = row0[-1]["emitter"].right + SPACE + 0.2
-        inner_left = row0[0]["emitter"].left - SPACE - 0.2
-        order = ["e", "c1", "c2", "b1", "b2"]
-        for index, net in enumerate(order):
-            for x in (inner_right + index * (WIRE + SPACE), inner_left - index * (WIRE + SPACE)):
-                ends = []
-                for track_y, bars, strap in tracks:
-                    if net == "e":
-                        y = strap.center[1]
-                        canvas.rect("Metal4", min(x, strap.left), strap.bottom, max(x, strap.right), strap.top)
-                    else:
-                        y = track_y[net]
-                        canvas.via("Metal3", "Metal4", x, y)
-                    ends.append(y)
-                canvas.rect("Metal4", x - WIRE / 2, min(ends), x + WIRE / 2, max(ends))
-
-    # label the pins on the first row
-    track_y, bars, strap = tracks[0]
     for net in ("c1", "c2", "b1", "b2"):
-        bar = bars[net]
+        bar = first_row.bars[net]
         box = Box(bar.left, bar.bottom, bar.left + WIRE, bar.top)
         canvas.label(net, "Metal3", *box.center, box=box)
         pins[net] = Pin(net, "Metal3", box)
+    strap = first_row.strap
     middle = strap.center[0]
     box = Box(middle - WIRE / 2, strap.bottom, middle + WIRE / 2, strap.top)
     canvas.label("e", "Metal4", *box.center, box=box)
     pins["e"] = Pin("e", "Metal4", box)
-    box = rings[0]
-    canvas.label("sub", "Metal1", *box.center, box=box)
-    pins["sub"] = Pin("sub", "Metal1", box)
+    canvas.label("sub", "Metal1", *ring_strap.center, box=ring_strap)
+    pins["sub"] = Pin("sub", "Metal1", ring_strap)
+    return pins
 
-    parameters = {"nx": nx, "units": units, "dummies": dummies, "pattern": pattern}
+
+def hbt_pair(kit, layout, name, pattern, units, nx, dummies):
+    """Draw an npn13G2 pair with `units` devices of `nx` emitters per side, in common centroid."""
+    rows = sequence(units, pattern)
+    cell = layout.create_cell(name)
+    canvas = Canvas(kit, layout, cell)
+    unit = kit.device(layout, "npn13G2", Nx=nx)
+    geometry = UnitGeometry(canvas, unit)
+
+    pitch_x, row_pitch, columns, area = floorplan(geometry, rows, dummies)
+    placed = place(canvas, unit, geometry, rows, dummies, pitch_x, row_pitch, columns)
+    straps = contact_rings(canvas, geometry, placed, len(rows))
+    tie_dummies(canvas, geometry, placed, dummies)
+    routed = [route_row(canvas, geometry, placed, row_index) for row_index in range(len(rows))]
+    if len(rows) == 2:
+        join_rows(canvas, placed, routed)
+    pins = label_pins(canvas, routed[0], straps[0])
+
+    parameters = {"pattern": pattern, "units": units, "nx": nx, "dummies": dummies}
     return Drawn(cell=cell, area=area, pins=pins, parameters=parameters)
+
+
+def reference(pattern, units, nx, dummies):
+    """`units` npn13G2 of `nx` emitters on each side; dummies are left out, because LVS drops them as shorted."""
+    lines = []
+    for side, collector, base in (("A", "c1", "b1"), ("B", "c2", "b2")):
+        for index in range(1, units + 1):
+            lines.append(f"XQ{side}{index} {collector} {base} e sub npn13G2 Nx={nx}")
+    return ("c1", "c2", "b1", "b2", "e", "sub"), lines
+
+
+register(Primitive("hbt_pair", PARAMETERS, hbt_pair, reference))

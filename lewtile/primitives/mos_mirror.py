@@ -1,51 +1,89 @@
 """Interdigitated MOS current mirror"""
 
+import dataclasses
 import math
-import re
 
 import klayout.db as db
 
 from ..draw import Box, Canvas
-from ..kit import ParameterError, snap, to_um
+from ..kit import GRID_UM, ParameterError, snap
+from ..registry import Parameter, Primitive, register
 from . import Drawn, Pin
 
 DEVICES = {"nmos": "nmosHV", "pmos": "pmosHV"}
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 MOST_UNITS = 80
+
+# Drain tracks on Metal2 at these fractions of the finger width, and their width and space
 TRACK = 0.3
+TRACK_SPACE = 0.3
+TRACK_PLACES = {"A": 0.65, "B": 0.35}
+
+# Metal1 source bar below the row, and its gap to the diffusion
+SOURCE_GAP = 0.2
+SOURCE_BAR = 0.4
+
+# Poly gate bar above the row, and the row of gate contacts in it
+GATE_BAR = 0.53
+GATE_CONTACT_OFFSET = 0.23
+
+# Width of a pin box on a bar
+PIN = 0.4
+
+# n-well taps of a pmos mirror at both ends of the row
+TAP_WIDTH = 0.6
+TAP_GAP = 0.45
+TAP_SELECT = 0.1
+TAP_STRAP = 0.15
+WELL_MARGIN = 0.35
+
+PARAMETERS = (
+    Parameter("kind", "choice", "nmos", choices=("nmos", "pmos"), about="sg13_hv_nmos or sg13_hv_pmos"),
+    Parameter("w", "length", 10.0, grid=GRID_UM, key="w", about="total gate width of each unit"),
+    Parameter("l", "length", 1.0, grid=GRID_UM, key="l", about="gate length"),
+    Parameter("fingers", "int", 2, low=2, step=2, key="f",
+              about="fingers of each unit, even so that neighbouring units share their sources"),
+    Parameter("ratio", "ratio", "1:4", key="r", about="input units to output units, p:q or a whole number q"),
+    Parameter("dummies", "int", 1, low=1, key="d", about="dummy units at each end of the row"),
+)
 
 
-def parse_ratio(ratio):
-    """Whole numbers (p, q) of input and output units from an integer q or a string 'p:q'."""
-    if isinstance(ratio, bool):
-        raise ParameterError(f"mos_mirror: ratio = {ratio!r} is not a ratio of whole numbers")
-    if isinstance(ratio, int):
-        p, q = 1, ratio
-    elif isinstance(ratio, str) and re.fullmatch(r"\s*\d+\s*:\s*\d+\s*", ratio):
-        p, q = (int(part) for part in ratio.split(":"))
-    else:
-        raise ParameterError(f"mos_mirror: ratio = {ratio!r} is not a whole number or p:q")
-    if p < 1 or q < 1:
-        raise ParameterError(f"mos_mirror: ratio = {ratio!r} needs at least one unit on each side")
-    return p, q
+@dataclasses.dataclass
+class Strip:
+    """One source or drain strip of the row: its centre, role ('s' or 'd') and the unit's group."""
+
+    x: float
+    role: str
+    side: str
+
+
+def least_finger_width():
+    """The least finger width that leaves room for the two drain tracks over the row."""
+    return (TRACK + TRACK_SPACE) / (TRACK_PLACES["A"] - TRACK_PLACES["B"])
+
+
+def check(kit, values):
+    finger = values["w"] / values["fingers"]
+    kit.check(DEVICES[values["kind"]], w=values["w"], l=values["l"], ng=values["fingers"])
+    if finger < least_finger_width() - 1e-9:
+        raise ParameterError(f"mos_mirror: w = {values['w']:g} um over {values['fingers']} fingers gives "
+                             f"{finger:g} um per finger, which leaves no room for two drain tracks; "
+                             f"{least_finger_width():g} um per finger is the least")
+    p, q = values["ratio"]
+    if unit_counts(p, q)[0] + unit_counts(p, q)[1] > MOST_UNITS:
+        raise ParameterError(f"mos_mirror: ratio = {p}:{q} needs {sum(unit_counts(p, q))} units in one row; "
+                             f"{MOST_UNITS} is the most")
+
+
+def unit_counts(p, q):
+    """Drawn units of each group: a row is its own mirror image only when at most one group is odd."""
+    return (2 * p, 2 * q) if p % 2 and q % 2 else (p, q)
 
 
 def sequence(ratio):
-    """Row of unit groups, 'A' for the input and 'B' for the output, symmetric about its centre.
-
-    A row is its own mirror image only when at most one group has an odd count, so
-    a ratio of two odd numbers is drawn with every unit doubled.
-    """
-    p, q = parse_ratio(ratio)
-    if p % 2 and q % 2:
-        p, q = 2 * p, 2 * q
-    if p + q > MOST_UNITS:
-        raise ParameterError(f"mos_mirror: ratio = {ratio!r} needs {p + q} units in one row; {MOST_UNITS} is the most")
-    middle = []
-    if p % 2:
-        middle = ["A"]
-    elif q % 2:
-        middle = ["B"]
+    """Row of unit groups, 'A' for the input and 'B' for the output, symmetric about its centre."""
+    p, q = unit_counts(*ratio)
+    middle = ["A"] if p % 2 else ["B"] if q % 2 else []
 
     # spread the fewer group evenly over one half, then mirror the half
     half_a, half_b = p // 2, q // 2
@@ -72,136 +110,161 @@ class UnitGeometry:
         if len(self.strips) != len(self.gates) + 1:
             raise ParameterError("mos_mirror: the hv MOS PCell strips and gates do not alternate")
         self.pitch = snap(self.strips[-1].center[0] - self.strips[0].center[0])
+        well = db.Region(unit.begin_shapes_rec(canvas.layer_index("NWell")))
+        self.well = None if well.is_empty() else Box.from_dbox(well.bbox().to_dtype(canvas.layout.dbu))
 
 
-def mos_mirror(kit, layout, kind="nmos", w=10.0, l=1.0, fingers=2, ratio="1:4", dummies=1, name=None):
+def place(canvas, unit, geometry, sides):
+    """Place one unit per side letter; returns the x of each unit and the row's shared strips."""
+    xs = []
+    for index in range(len(sides)):
+        xs.append(index * geometry.pitch)
+        canvas.place(unit, xs[-1], 0.0)
+    strips, seen = [], set()
+    for x, side in zip(xs, sides):
+        for index, strip in enumerate(geometry.strips):
+            key = round(x + strip.center[0], 4)
+            if key not in seen:
+                seen.add(key)
+                strips.append(Strip(x + strip.center[0], "s" if index % 2 == 0 else "d", side))
+    return xs, strips
+
+
+def route_sources(canvas, geometry, xs, sides, strips):
+    """Sources, dummy drains and dummy gates join a Metal1 bar below the row."""
+    size = canvas.rule("Cnt_a")
+    bottom = geometry.activ.bottom
+    bar_top = bottom - SOURCE_GAP
+    bar_bottom = bar_top - SOURCE_BAR
+    left_edge = xs[0] + geometry.strips[0].left
+    right_edge = xs[-1] + geometry.strips[-1].right
+    bar = canvas.rect("Metal1", left_edge, bar_bottom, right_edge, bar_top)
+    half_strip = geometry.strips[0].width / 2
+    for strip in strips:
+        if strip.role == "s" or strip.side == "D":
+            canvas.rect("Metal1", strip.x - half_strip, bar_top, strip.x + half_strip, bottom)
+
+    # each dummy gate runs down into the bar and is contacted there
+    contact_bottom = bar_bottom + (SOURCE_BAR - size) / 2
+    for x, side in zip(xs, sides):
+        if side != "D":
+            continue
+        for gate in geometry.gates:
+            middle = x + gate.center[0]
+            canvas.rect("GatPoly", x + gate.left, contact_bottom - canvas.rule("Cnt_d"), x + gate.right, gate.bottom)
+            canvas.rect("Cont", middle - size / 2, contact_bottom, middle + size / 2, contact_bottom + size)
+    return bar
+
+
+def route_gates(canvas, geometry, active):
+    """Active gates join a poly bar above the row, contacted to a Metal1 gate bar."""
+    size = canvas.rule("Cnt_a")
+    left = active[0] + geometry.gates[0].left
+    right = active[-1] + geometry.gates[-1].right
+    poly_bottom = geometry.activ.top + canvas.rule("Gat_d")
+    canvas.rect("GatPoly", left, poly_bottom, right, poly_bottom + GATE_BAR)
+    contact_bottom = poly_bottom + GATE_CONTACT_OFFSET
+    for x in active:
+        for gate in geometry.gates:
+            middle = x + gate.center[0]
+            canvas.rect("Cont", middle - size / 2, contact_bottom, middle + size / 2, contact_bottom + size)
+    cap = canvas.rule("M1_c1")
+    bar = canvas.rect("Metal1", left, contact_bottom - cap, right, contact_bottom + size + cap)
+    return bar, poly_bottom + GATE_BAR
+
+
+def route_drains(canvas, geometry, strips):
+    """Drains on Metal2 tracks over the row, the input above the output."""
+    bottom, span = geometry.activ.bottom, geometry.activ.height
+    track_y = {side: snap(bottom + place * span) for side, place in TRACK_PLACES.items()}
+    drains = [strip.x for strip in strips if strip.role == "d" and strip.side != "D"]
+    tracks = {side: canvas.rect("Metal2", min(drains) - TRACK / 2, y - TRACK / 2, max(drains) + TRACK / 2, y + TRACK / 2)
+              for side, y in track_y.items()}
+    for strip in strips:
+        if strip.role == "d" and strip.side != "D":
+            canvas.via("Metal1", "Metal2", strip.x, track_y[strip.side], narrow="x")
+    return tracks
+
+
+def tie_well(canvas, geometry, left_edge, right_edge, source_bar):
+    """Tie a pmos row's n-well to the sources through n+ taps at both ends; returns the well's extent."""
+    bottom, top = geometry.activ.bottom, geometry.activ.top
+    for x in (left_edge - TAP_GAP - TAP_WIDTH, right_edge + TAP_GAP):
+        canvas.rect("Activ", x, bottom, x + TAP_WIDTH, top)
+        canvas.rect("nSD", x - TAP_SELECT, bottom - TAP_SELECT, x + TAP_WIDTH + TAP_SELECT, top + TAP_SELECT)
+        canvas.contacts(x, bottom + TAP_SELECT, x + TAP_WIDTH, top - TAP_SELECT)
+        middle = x + TAP_WIDTH / 2
+        canvas.rect("Metal1", middle - TAP_STRAP, source_bar.bottom, middle + TAP_STRAP, top)
+    well_left = left_edge - TAP_GAP - TAP_WIDTH - WELL_MARGIN
+    well_right = right_edge + TAP_GAP + TAP_WIDTH + WELL_MARGIN
+    canvas.rect("NWell", well_left, geometry.well.bottom, well_right, geometry.well.top)
+    canvas.rect("Metal1", left_edge - TAP_GAP - TAP_WIDTH / 2 - TAP_STRAP, source_bar.bottom,
+                right_edge + TAP_GAP + TAP_WIDTH / 2 + TAP_STRAP, source_bar.top)
+    return well_left, well_right
+
+
+def label_pins(canvas, tracks, gate_bar, source_bar):
+    pins = {}
+    for net, side in (("din", "A"), ("dout", "B")):
+        track = tracks[side]
+        box = Box(track.left, track.bottom, track.left + PIN, track.top)
+        canvas.label(net, "Metal2", *box.center, box=box)
+        pins[net] = Pin(net, "Metal2", box)
+    box = Box(gate_bar.left, gate_bar.bottom, gate_bar.left + PIN, gate_bar.top)
+    canvas.label("g", "Metal1", *box.center, box=box)
+    pins["g"] = Pin("g", "Metal1", box)
+    middle = source_bar.center[0]
+    box = Box(middle - PIN / 2, source_bar.bottom, middle + PIN / 2, source_bar.top)
+    canvas.label("s", "Metal1", *box.center, box=box)
+    pins["s"] = Pin("s", "Metal1", box)
+    return pins
+
+
+def mos_mirror(kit, layout, name, kind, w, l, fingers, ratio, dummies):
     """Draw a current mirror of hv MOS units in one row, interdigitated and symmetric about its centre.
 
-    Each unit has `fingers` gates of total width `w`. Neighbouring units share
-    their source strips, so `fingers` must be even.
+    Each unit has `fingers` gates of total width `w`, and neighbouring units
+    share their source strips.
     """
-    if kind not in DEVICES:
-        raise ParameterError(f"mos_mirror: kind = {kind!r} must be one of {sorted(DEVICES)}")
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
-        raise ParameterError(f"mos_mirror: fingers = {fingers!r} per unit must be even, so that units share sources")
-    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
-        raise ParameterError(f"mos_mirror: dummies = {dummies!r} per end must be a whole number of at least 1")
-    w, l = to_um(w, "w"), to_um(l, "l")
-    kit.check(DEVICES[kind], w=w, l=l, ng=fingers)
     row = sequence(ratio)
-    p, q = parse_ratio(ratio)
-    name = name or f"mos_mirror_{kind}_{p}to{q}"
     cell = layout.create_cell(name)
     canvas = Canvas(kit, layout, cell)
     unit = kit.device(layout, DEVICES[kind], w=w, l=l, ng=fingers)
     geometry = UnitGeometry(canvas, unit)
-    size, space, enclosure = canvas.rules.contact()
 
-    # floorplan
     sides = ["D"] * dummies + row + ["D"] * dummies
-    placed = []
-    for index, side in enumerate(sides):
-        x = index * geometry.pitch
-        canvas.place(unit, x, 0.0)
-        placed.append({"side": side, "x": x})
-    top, bottom = geometry.activ.top, geometry.activ.bottom
-
-    # source strips at every unit edge, drain strips between
-    strip_x = []
-    for device in placed:
-        for index, strip in enumerate(geometry.strips):
-            role = "s" if index % 2 == 0 else "d"
-            strip_x.append((device["x"] + strip.center[0], role, device["side"]))
-    seen, strips = set(), []
-    for x, role, side in strip_x:
-        key = round(x, 4)
-        if key in seen:
-            continue
-        seen.add(key)
-        strips.append((x, role, side))
-    half_strip = geometry.strips[0].width / 2
-
-    # sources, dummy drains and dummy gates join a Metal1 bar below the row
-    bar_top = bottom - 0.2
-    bar_bottom = bar_top - 0.4
-    left_edge = placed[0]["x"] + geometry.strips[0].left
-    right_edge = placed[-1]["x"] + geometry.strips[-1].right
-    source_bar = canvas.rect("Metal1", left_edge, bar_bottom, right_edge, bar_top)
-    for x, role, side in strips:
-        if role == "s" or side == "D":
-            canvas.rect("Metal1", x - half_strip, bar_top, x + half_strip, bottom)
-    for device in placed:
-        if device["side"] != "D":
-            continue
-        for gate in geometry.gates:
-            middle = device["x"] + gate.center[0]
-            canvas.rect("GatPoly", device["x"] + gate.left, bar_bottom + 0.05, device["x"] + gate.right, gate.bottom)
-            canvas.rect("Cont", middle - size / 2, bar_bottom + 0.12, middle + size / 2, bar_bottom + 0.12 + size)
-
-    # active gates join a poly bar above the row, contacted to a Metal1 gate bar
-    active = [device for device in placed if device["side"] != "D"]
-    gate_left = active[0]["x"] + geometry.gates[0].left
-    gate_right = active[-1]["x"] + geometry.gates[-1].right
-    poly_bottom = top + 0.07
-    poly_top = poly_bottom + 0.53
-    canvas.rect("GatPoly", gate_left, poly_bottom, gate_right, poly_top)
-    contact_bottom = poly_bottom + 0.23
-    for device in active:
-        for gate in geometry.gates:
-            middle = device["x"] + gate.center[0]
-            canvas.rect("Cont", middle - size / 2, contact_bottom, middle + size / 2, contact_bottom + size)
-    gate_bar = canvas.rect("Metal1", gate_left, contact_bottom - 0.05, gate_right, contact_bottom + size + 0.05)
-
-    # drains on Metal2 tracks over the row, input above output
-    span = top - bottom
-    track_y = {"A": snap(bottom + 0.65 * span), "B": snap(bottom + 0.35 * span)}
-    if track_y["A"] - track_y["B"] < TRACK + 0.3:
-        raise ParameterError(f"mos_mirror: w = {w:g} um per unit leaves no room for two drain tracks")
-    first_drain = min(x for x, role, side in strips if role == "d" and side != "D")
-    last_drain = max(x for x, role, side in strips if role == "d" and side != "D")
-    tracks = {}
-    for side, y in track_y.items():
-        tracks[side] = canvas.rect("Metal2", first_drain - 0.15, y - TRACK / 2, last_drain + 0.15, y + TRACK / 2)
-    for x, role, side in strips:
-        if role == "d" and side != "D":
-            canvas.via("Metal1", "Metal2", x, track_y[side], pad=(0.105, 0.15))
-
-    # pmos units sit in an n-well that the sources tie through n+ taps at both ends
+    xs, strips = place(canvas, unit, geometry, sides)
+    source_bar = route_sources(canvas, geometry, xs, sides, strips)
+    gate_bar, gate_top = route_gates(canvas, geometry, [x for x, side in zip(xs, sides) if side != "D"])
+    tracks = route_drains(canvas, geometry, strips)
+    left = xs[0] + geometry.box.left
+    right = xs[-1] + geometry.box.right
     if kind == "pmos":
-        well = db.Region(unit.begin_shapes_rec(canvas.layer_index("NWell"))).bbox().to_dtype(layout.dbu)
-        tap_width = 0.6
-        tap_gap = 0.45
-        for x in (left_edge - tap_gap - tap_width, right_edge + tap_gap):
-            canvas.rect("Activ", x, bottom, x + tap_width, top)
-            canvas.rect("nSD", x - 0.1, bottom - 0.1, x + tap_width + 0.1, top + 0.1)
-            canvas.contacts(x, bottom + 0.1, x + tap_width, top - 0.1)
-            canvas.rect("Metal1", x + tap_width / 2 - 0.15, bar_bottom, x + tap_width / 2 + 0.15, top)
-        well_left = left_edge - tap_gap - tap_width - 0.35
-        well_right = right_edge + tap_gap + tap_width + 0.35
-        canvas.rect("NWell", well_left, well.bottom, well_right, well.top)
-        canvas.rect("Metal1", left_edge - tap_gap - tap_width / 2 - 0.15, bar_bottom, right_edge + tap_gap + tap_width / 2 + 0.15, bar_top)
-
-    # pins on the top cell
-    pins = {}
-    for net, side in (("din", "A"), ("dout", "B")):
-        track = tracks[side]
-        box = Box(track.left, track.bottom, track.left + 0.4, track.top)
-        canvas.label(net, "Metal2", *box.center, box=box)
-        pins[net] = Pin(net, "Metal2", box)
-    box = Box(gate_bar.left, gate_bar.bottom, gate_bar.left + 0.4, gate_bar.top)
-    canvas.label("g", "Metal1", *box.center, box=box)
-    pins["g"] = Pin("g", "Metal1", box)
-    middle = source_bar.center[0]
-    box = Box(middle - 0.2, source_bar.bottom, middle + 0.2, source_bar.top)
-    canvas.label("s", "Metal1", *box.center, box=box)
-    pins["s"] = Pin("s", "Metal1", box)
+        well_left, well_right = tie_well(canvas, geometry, xs[0] + geometry.strips[0].left,
+                                         xs[-1] + geometry.strips[-1].right, source_bar)
+        left, right = min(left, well_left), max(right, well_right)
+    pins = label_pins(canvas, tracks, gate_bar, source_bar)
 
     # extent from the floorplan: the units, the bars above and below, and the taps' well
-    left = placed[0]["x"] + geometry.box.left
-    right = placed[-1]["x"] + geometry.box.right
-    if kind == "pmos":
-        left, right = min(left, well_left), max(right, well_right)
-    bounds = Box(left, min(geometry.box.bottom, bar_bottom), right, max(geometry.box.top, poly_top))
-    parameters = {"kind": kind, "w": w, "l": l, "fingers": fingers, "ratio": f"{p}:{q}", "dummies": dummies,
-                  "row": "".join(row)}
-    return Drawn(cell=cell, area=bounds, pins=pins, parameters=parameters)
+    area = Box(left, min(geometry.box.bottom, source_bar.bottom), right, max(geometry.box.top, gate_top))
+    parameters = {"kind": kind, "w": w, "l": l, "fingers": fingers, "ratio": ratio, "dummies": dummies}
+    return Drawn(cell=cell, area=area, pins=pins, parameters=parameters)
+
+
+def reference(kind, w, l, fingers, ratio, dummies):
+    """The input and output groups, each as one device with m units; a pmos body is its source.
+
+    Two odd counts are drawn with every unit doubled. Dummies are left out,
+    because LVS drops them as shorted devices.
+    """
+    inputs, outputs = ratio
+    if inputs % 2 and outputs % 2:
+        inputs, outputs = 2 * inputs, 2 * outputs
+    body = "sub" if kind == "nmos" else "s"
+    size = f"w={w:g}u l={l:g}u ng={fingers}"
+    lines = [f"XMIN din g s {body} {MODELS[kind]} {size} m={inputs}",
+             f"XMOUT dout g s {body} {MODELS[kind]} {size} m={outputs}"]
+    return ("din", "dout", "g", "s", "sub"), lines
+
+
+register(Primitive("mos_mirror", PARAMETERS, mos_mirror, reference, check))

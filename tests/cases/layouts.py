@@ -8,6 +8,16 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 BUILT = os.path.join(ROOT, "build", "gds")
 
 
+def swept(primitive, **parameters):
+    """Name of the swept cell of a primitive whose parameters include the ones given."""
+    from lewtile.sweep import SWEEP, names
+
+    for entry in SWEEP:
+        if entry.primitive == primitive and all(entry.parameters.get(key) == value for key, value in parameters.items()):
+            return names(entry)[1]
+    raise LookupError(f"no swept {primitive} with {parameters}")
+
+
 def built(name):
     path = os.path.join(BUILT, name + ".gds")
     if not os.path.isfile(path):

@@ -1,18 +1,11 @@
 * vga_stage spot noise figure at 70 MHz and maximum gain, 50 ohm source per side
-Vdd vdd 0 {vdd}
-Biref vdd iref i=10u*(temper+273.15)/300.15
-Vctl vctl 0 1.2
-Ecm cm 0 value={(v(outp)+v(outn))/2}
-.nodeset v(outp)={vdd-0.04} v(outn)={vdd-0.04} v(xdut.x1p)={vdd-0.3} v(xdut.x1n)={vdd-0.3}
-Vdiff sp cm dc 0 ac 1
-Ein sn cm sp cm -1
-Rsp sp inp 50
-Rsn sn inn 50
+.include $ROOT/blocks/vga_stage/bench/common.inc
+Vdiff inp cm dc 0 ac 1
+Rsp inp dutp 50
+Rsn inn dutn 50
 Btemp celsius 0 v=temper
 Rtemp celsius 0 1meg
-Cl1 outp 0 1p
-Cl2 outn 0 1p
-Xdut vdd 0 inp inn outp outn vctl iref vga_stage
+Xdut vdd 0 dutp dutn outp outn vctl iref vga_stage
 
 .control
 op

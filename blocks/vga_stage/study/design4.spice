@@ -3,6 +3,11 @@
 * The study ports x1p, x1n, sensep, sensen, gatep and gaten reach the outputs of
 * sub-stage 1 and the two ends of the offset loop's break point, so that the
 * benches can add wiring and open the loop.
+
+* sizes that the study's first cut overrides, and the ideal tails of its split search
+.param injector_nx=1 tail2_units=26 copy_width=160u copy_fingers=16 vref_length=72u
+.param control_width=80u control_fingers=8 bridge=1 ideal_tails=0 i_tail1=0 i_tail2=0
+
 .subckt design4 vdd vss inp inn outp outn vctl iref x1p x1n sensep sensen gatep gaten
 
 * sub-stage 1, pair A, 4 units of Nx = 2 per side
@@ -36,29 +41,37 @@ XR2P vdd outp vss rppd w=2u l=2.045u
 XR2N vdd outn vss rppd w=2u l=2.045u
 
 * injector, collectors on sub-stage 1's outputs
-XQI1 x1p eadb ei vss npn13G2 Nx=1
-XQI2 x1n eada ei vss npn13G2 Nx=1
+XQI1 x1p eadb ei vss npn13G2 Nx={injector_nx}
+XQI2 x1n eada ei vss npn13G2 Nx={injector_nx}
 
 * reference diode and fixed tails, 10 uA units
 XMR iref iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m=1
-XMT2 e2 iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m=26
+* ideal sources i_tail2 and i_tail1 in place of the tails, for the split search
+.if (ideal_tails == 1)
+IT2 e2 vss {i_tail2}
+IT1 ea vss {i_tail1}
+.else
+XMT2 e2 iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m={tail2_units}
 XMTA ea iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m=12
+.endif
 XMTI ei iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m=5
 XMTE es iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m=1
 
 * pmos copy of the reference
 XMCN pref iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m=1
-XMP0 pref pref vdd vdd sg13_hv_pmos w=160u l=2u ng=16 m=1
-XMPT cs pref vdd vdd sg13_hv_pmos w=160u l=2u ng=16 m=1
-XMPV vref pref vdd vdd sg13_hv_pmos w=160u l=2u ng=16 m=1
-XRV vref vss vss rppd w=0.5u l=72u
+XMP0 pref pref vdd vdd sg13_hv_pmos w={copy_width} l=2u ng={copy_fingers} m=1
+XMPT cs pref vdd vdd sg13_hv_pmos w={copy_width} l=2u ng={copy_fingers} m=1
+XMPV vref pref vdd vdd sg13_hv_pmos w={copy_width} l=2u ng={copy_fingers} m=1
+XRV vref vss vss rppd w=0.5u l={vref_length}
 
 * gain control pair, vctl high steers the current to pair A
-XMCA na vref cs vdd sg13_hv_pmos w=80u l=1u ng=8 m=1
-XMCB nb vctl cs vdd sg13_hv_pmos w=80u l=1u ng=8 m=1
+XMCA na vref cs vdd sg13_hv_pmos w={control_width} l=1u ng={control_fingers} m=1
+XMCB nb vctl cs vdd sg13_hv_pmos w={control_width} l=1u ng={control_fingers} m=1
 XMDA na na vss vss sg13_hv_nmos w=10u l=1u ng=2 m=1
 XMDB nb nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=1
+.if (ideal_tails == 0)
 XMSA ea na vss vss sg13_hv_nmos w=10u l=1u ng=2 m=12
+.endif
 XMSB eb nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=11
 
 * offset loop lowpass
@@ -74,5 +87,7 @@ XRE2 vdd eadb vss rhigh w=0.5u l=18u
 
 * Bridge the injector bases at the IF, because the injector's collector-base
 * capacitance couples the outputs of sub-stage 1 back into them.
+.if (bridge == 1)
 XCEA eada eadb cap_cmim w=7u l=7u
+.endif
 .ends design4

@@ -15,21 +15,24 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(HERE)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-from lewtile import sizing, spice  # noqa: E402
+import study  # noqa: E402
+from blocks.vga_stage import sizing  # noqa: E402
+from lewtile import models, spice  # noqa: E402
 
-LIMITS = os.path.join(ROOT, "signoff", "vga_stage.limits.toml")
-DESIGN4 = os.path.join(HERE, "design4.spice")
+LIMITS = study.LIMITS
+DESIGN4 = study.DESIGN4
 RUN = "make study (blocks/vga_stage/study/study.py)"
+GAIN_AT_IF = f"gain at {sizing.F_IF / 1e6:g} MHz (dB)"
 
-# Specification rows that the study measures on the schematic, as (figure, bound, kind)
+# Rows of the specification that the study measures on the schematic, as (label, row, figure, unit)
 ROWS = (
-    ("max_gain", "gain_max_db", 18.0, "min"),
-    ("min_gain", "gain_min_db", 0.0, "max"),
-    ("bandwidth", "bw_mhz", 300.0, "min"),
-    ("passband_peaking", "peaking_db", 1.0, "max"),
-    ("hp_corner", "f_hp_mhz", 2.0, "max"),
-    ("supply_current", "idd_ma", 1.0, "max"),
-    ("vce (op and dc sweep)", "vce_max_v", 1.4, "max"),
+    ("max_gain", "max_gain", "gain_max_db", "dB"),
+    ("min_gain", "min_gain", "gain_min_db", "dB"),
+    ("bandwidth", "bandwidth", "bw_mhz", "MHz"),
+    ("passband_peaking", "passband_peaking", "peaking_db", "dB"),
+    ("hp_corner", "hp_corner", "f_hp_mhz", "MHz"),
+    ("supply_current", "supply_current", "idd_ma", "mA"),
+    ("vce (op and dc sweep)", "vce_dc", "vce_max_v", "V"),
 )
 
 
@@ -62,6 +65,15 @@ def worst(rows, figure, kind):
     return name, rows[name][figure]
 
 
+def one_sided(name, unit):
+    """The bound of a row that has either a min or a max, and which of the two it is."""
+    row = study.limit_row(name, unit)
+    kinds = [kind for kind in ("min", "max") if kind in row]
+    if len(kinds) != 1:
+        raise study.LimitError(f"the row {name} has {' and '.join(kinds) or 'neither min nor max'}, not one bound")
+    return row[kinds[0]], kinds[0]
+
+
 def patched(patch):
     folder = tempfile.mkdtemp(prefix="lewtile-report-")
     shutil.copy(DESIGN4, folder)
@@ -73,27 +85,27 @@ def patched(patch):
 
 
 def comparisons(results, kit=None):
-    """Each kind of figure of lewtile.sizing beside the study's simulation of it.
+    """Each kind of figure of the stage's sizing module beside the study's simulation of it.
 
     Rows are (figure, where, module, simulated, test, band); test is "ratio" for
     simulated/module in band, or "difference" for |simulated - module| <= band.
     """
-    kit = kit or sizing.read_kit()
+    kit = kit or models.read()
     design = sizing.read_design(DESIGN4)
     corners = {corner.name: corner for corner in spice.read_corners(LIMITS)}
     typical, slow = corners["tt"], corners["slow"]
     spread = kit.rsh["rppd"]["wcs"] / kit.rsh["rppd"]["bcs"]
     rows = []
 
-    bound = sizing.gbw_bound(18.0, 300e6, 1.03e-12, spread)
+    bound = sizing.gbw_bound(study.GAIN_TARGET_DB, study.BANDWIDTH_TARGET, sizing.C_OUT, spread)
     rows.append(("single-pair tail bound (mA)", "all corners", bound * 1e3,
                  results["single_pair"]["least_tail_ma"], "ratio", (0.8, 1.5)))
-    least = max(sizing.least_tail1(kit, design, corner) for corner in corners.values())
+    least = max(sizing.least_tail1(kit, design, corner, study.GAIN_TARGET_DB) for corner in corners.values())
     rows.append(("least pair A tail of the split (mA)", "all corners", least * 1e3,
                  results["split"]["least_tail1_ma"], "ratio", (0.75, 1.33)))
     response = sizing.response(kit, design, typical)
     simulated = results["design4"]["tt"]
-    rows.append(("gain at 70 MHz (dB)", "tt", response["gain_db"], simulated["gain_max_db"], "difference", 2.0))
+    rows.append((GAIN_AT_IF, "tt", response["gain_db"], simulated["gain_max_db"], "difference", 2.0))
     rows.append(("bandwidth (MHz)", "tt", response["bw_hz"] / 1e6, simulated["bw_mhz"], "ratio", (0.75, 1.33)))
     loop = sizing.loop_gain(kit, design, typical)
     rows.append(("loop gain T", "tt", loop["loop_gain"], simulated["loop_dc"], "ratio", (0.7, 1.45)))
@@ -101,13 +113,13 @@ def comparisons(results, kit=None):
     rows.append(("high-pass corner (MHz)", "tt", corner["f_hp_hz"] / 1e6, simulated["f_hp_mhz"], "ratio", (0.6, 1.7)))
     budget = sizing.offset_budget(kit, design, typical, loop["loop_gain"])
     offset = results["offset"]
-    rows.append(("output offset, 3 sigma, loop closed (mV)", "tt, 400 seeds", budget["closed_3sigma"] * 1e3,
-                 3 * offset["closed"]["sigma_mv"], "ratio", (0.8, 1.2)))
-    rows.append(("output offset, 1 sigma, loop open (mV)", "tt, 200 seeds", budget["raw_out"] * 1e3,
+    rows.append(("output offset, 3 sigma, loop closed (mV)", f"tt, {study.SEEDS_CLOSED} seeds",
+                 budget["closed_3sigma"] * 1e3, 3 * offset["closed"]["sigma_mv"], "ratio", (0.8, 1.2)))
+    rows.append(("output offset, 1 sigma, loop open (mV)", f"tt, {study.SEEDS_OPEN} seeds", budget["raw_out"] * 1e3,
                  offset["open"]["sigma_mv"], "ratio", (0.75, 1.33)))
     fault = sizing.emitter_fault(kit, patched("emitter_halved"), typical)
-    rows.append(("output offset, one side of pair A halved (mV)", "tt, mean of 40 seeds", fault["output"] * 1e3,
-                 offset["emitter_halved"]["mean_mv"], "ratio", (0.7, 1.43)))
+    rows.append(("output offset, one side of pair A halved (mV)", f"tt, mean of {study.SEEDS_FAULT} seeds",
+                 fault["output"] * 1e3, offset["emitter_halved"]["mean_mv"], "ratio", (0.7, 1.43)))
     room = sizing.headroom(kit, design, slow)
     rows.append(("emitters of sub-stage 2 (V)", "slow", room["emitter2_v"], results["design4"]["slow"]["e2_v"],
                  "difference", 0.05))
@@ -130,12 +142,12 @@ def table(title, header, lines):
 
 
 def judgement(results, kit=None):
-    """The plan's sizing limits against the study's figures, as lewtile.sizing.misses reads them."""
-    kit = kit or sizing.read_kit()
+    """The sizing targets against the study's figures, as the sizing module's misses reads them."""
+    kit = kit or models.read()
     design = sizing.read_design(DESIGN4)
     corners = {corner.name: corner for corner in spice.read_corners(LIMITS)}
     d4 = results["design4"]
-    reach = min(sizing.currents(design)["injector"] * sizing.resistance(kit, "rppd", *design.r1, corner.res)
+    reach = min(sizing.currents(design)["injector"] * models.resistance(kit, "rppd", *design.r1, corner.res)
                 for corner in corners.values())
     figures = {"loop_typical": d4["tt"]["loop_dc"], "loop_least": min(row["loop_dc"] for row in d4.values()),
                "range_x1": reach, "raw_x1": results["offset"]["open"]["x1_sigma_mv"] * 1e-3,
@@ -145,8 +157,16 @@ def judgement(results, kit=None):
     return figures, sizing.misses(figures)
 
 
+def first_cut_title():
+    sizes = study.FIRST_CUT
+    bridge = "with" if sizes["bridge"] else "without"
+    return (f"Design 4, first cut (sub-stage 2 at {sizes['tail2_units']} tail units, injector units of Nx = "
+            f"{sizes['injector_nx']} {bridge} the bridging capacitor, pmos copies of w = {sizes['copy_width']} "
+            f"and control pair of w = {sizes['control_width']})")
+
+
 def render(results, kit=None):
-    kit = kit or sizing.read_kit()
+    kit = kit or models.read()
     d4 = results["design4"]
     names = [corner.name for corner in spice.read_corners(LIMITS)]
     text = ["..", f"   Generated by {RUN} and blocks/vga_stage/study/report.py", "   from build/study/results.json. Do not edit.", ""]
@@ -162,23 +182,29 @@ def render(results, kit=None):
                   [[label] + [form.format(d4[name][key]) for name in names] for key, label, form in keys])
 
     first = results["first_cut"]
-    text += table("Design 4, first cut with the sizes of the plan", ["figure"] + names,
+    text += table(first_cut_title(), ["figure"] + names,
                   [[label] + [form.format(first[name][key]) for name in names] for key, label, form in keys])
 
     # margins on the rows
     lines = []
-    for row, key, bound, kind in ROWS:
+    for label, name, key, unit in ROWS:
+        bound, kind = one_sided(name, unit)
         corner, value = worst(d4, key, kind)
         margin = value - bound if kind == "min" else bound - value
-        lines.append([row, f"{'at least' if kind == 'min' else 'at most'} {bound:g}", f"{value:.3f}", corner,
+        lines.append([label, f"{'at least' if kind == 'min' else 'at most'} {bound:g}", f"{value:.3f}", corner,
                       f"{margin:.3f}"])
     closed = results["offset"]["closed"]
-    lines.append(["output_offset (3 sigma, 400 seeds)", "within 10 mV", f"{closed['worst_3sigma_mv']:.2f}", "tt",
-                  f"{10 - closed['worst_3sigma_mv']:.2f}"])
+    low, high = study.limit("output_offset", "min", "mV"), study.limit("output_offset", "max", "mV")
+    accepted = f"within {high:g} mV" if low == -high else f"{low:g} to {high:g} mV"
+    margin = min(high - closed["high_3sigma_mv"], closed["low_3sigma_mv"] - low)
+    lines.append([f"output_offset (3 sigma, {study.SEEDS_CLOSED} seeds)", accepted,
+                  f"{closed['worst_3sigma_mv']:.2f}", "tt", f"{margin:.2f}"])
     corner, value = worst({name: row for name, row in d4.items()}, "loop_dc", "min")
-    lines.append(["loop gain T, worst corner (study)", "at least 7", f"{value:.1f}", corner, f"{value - 7:.1f}"])
-    lines.append(["loop gain T, typical (study)", "at least 10", f"{d4['tt']['loop_dc']:.1f}", "tt",
-                  f"{d4['tt']['loop_dc'] - 10:.1f}"])
+    least, typical = sizing.LOOP_GAIN_CORNER_MIN, sizing.LOOP_GAIN_TYPICAL_MIN
+    lines.append(["loop gain T, worst corner (study)", f"at least {least:g}", f"{value:.1f}", corner,
+                  f"{value - least:.1f}"])
+    lines.append(["loop gain T, typical (study)", f"at least {typical:g}", f"{d4['tt']['loop_dc']:.1f}", "tt",
+                  f"{d4['tt']['loop_dc'] - typical:.1f}"])
     text += table("Worst figure of design 4 over the five corners", ["row", "limit", "worst", "corner", "margin"], lines)
 
     # offset
@@ -200,8 +226,8 @@ def render(results, kit=None):
     text += table("Sub-stage 1 tails doubled", ["figure"] + list(doubled),
                   [[label] + [form.format(doubled[name][key]) for name in doubled] for key, label, form in keys])
     row = results["tail_doubled"]["offset"]
-    text += [f"With the tails doubled, 40 seeds at the typical corner give {row['mean_mv']:.2f} mV mean and "
-             f"{row['low_3sigma_mv']:.2f} to {row['high_3sigma_mv']:.2f} mV at 3 sigma.", ""]
+    text += [f"With the tails doubled, {row['samples']} seeds at the typical corner give {row['mean_mv']:.2f} mV "
+             f"mean and {row['low_3sigma_mv']:.2f} to {row['high_3sigma_mv']:.2f} mV at 3 sigma.", ""]
 
     # temperature
     lines = []
@@ -217,7 +243,8 @@ def render(results, kit=None):
     d3 = results["design3"]
     lines = [[name, row["code"], f"{row['load_ohm']:.0f}", f"{row['gain_70_db']:.2f}", f"{row['bw_mhz']:.0f}",
               f"{row['idd_ma']:.3f}"] for name, row in d3["corners"].items()]
-    text += table(f"Design 3 at its least tail ({d3['least_tail_units']:.1f} units of 10 uA on each side of the "
+    text += table(f"Design 3 at its least tail ({d3['least_tail_units']:.1f} units of {results['reference_ua']:g} uA "
+                  f"on each side of the "
                   f"control), loads trimmed to {d3['load_ohm']:g} ohm",
                   ["corner", "trim code", "load (ohm)", "max gain (dB)", "bandwidth (MHz)", "supply current (mA)"],
                   lines)
@@ -231,12 +258,13 @@ def render(results, kit=None):
     # sweep
     lines = [[f"{point['vctl']:.3f}", f"{point['gain_db']:.2f}", f"{point['phase_deg']:.1f}"]
              for point in results["sweep"]]
-    text += table("Gain at 70 MHz over the control range, typical corner", ["vctl (V)", "gain (dB)", "phase (deg)"],
+    text += table(f"Gain at {sizing.F_IF / 1e6:g} MHz over the control range, typical corner",
+                  ["vctl (V)", "gain (dB)", "phase (deg)"],
                   lines)
 
     # the hand calculation at the corners
     design = sizing.read_design(DESIGN4)
-    lines = {"gain at 70 MHz (dB)": [], "bandwidth (MHz)": [], "loop gain T": [], "high-pass corner (MHz)": [],
+    lines = {GAIN_AT_IF: [], "bandwidth (MHz)": [], "loop gain T": [], "high-pass corner (MHz)": [],
              "output offset, 3 sigma (mV)": [], "injector range at the R1 nodes (mV)": [],
              "emitters of sub-stage 2 (V)": [], "bound of sub-stage 2 at its own gain (mA)": []}
     every = spice.read_corners(LIMITS)
@@ -245,20 +273,21 @@ def render(results, kit=None):
         response = sizing.response(kit, design, corner)
         loop = sizing.loop_gain(kit, design, corner)["loop_gain"]
         budget = sizing.offset_budget(kit, design, corner, loop)
-        lines["gain at 70 MHz (dB)"].append(f"{response['gain_db']:.2f}")
+        lines[GAIN_AT_IF].append(f"{response['gain_db']:.2f}")
         lines["bandwidth (MHz)"].append(f"{response['bw_hz'] / 1e6:.0f}")
         lines["loop gain T"].append(f"{loop:.1f}")
         lines["high-pass corner (MHz)"].append(f"{sizing.highpass_corner(kit, design, corner, loop)['f_hp_hz'] / 1e6:.2f}")
         lines["output offset, 3 sigma (mV)"].append(f"{budget['closed_3sigma'] * 1e3:.2f}")
         lines["injector range at the R1 nodes (mV)"].append(f"{budget['range_x1'] * 1e3:.1f}")
         lines["emitters of sub-stage 2 (V)"].append(f"{sizing.headroom(kit, design, corner)['emitter2_v']:.3f}")
-        bound = sizing.stage2_bound(kit, design, low, corner)["stage2_least_tail"]
+        bound = sizing.stage2_bound(kit, design, low, corner, study.BANDWIDTH_TARGET)["stage2_least_tail"]
         lines["bound of sub-stage 2 at its own gain (mA)"].append(f"{bound * 1e3:.3f}")
-    text += table("Design 4 by lewtile.sizing", ["figure"] + names, [[key] + values for key, values in lines.items()])
+    text += table("Design 4 by blocks.vga_stage.sizing", ["figure"] + names,
+                  [[key] + values for key, values in lines.items()])
 
-    # the plan's sizing limits
+    # sizing targets
     figures, found = judgement(results, kit)
-    text += table("The plan's sizing limits against the study's figures", ["figure", "value", "limit"], [
+    text += table("Sizing targets of design 4 against the study's figures", ["figure", "value", "limit"], [
         ["loop gain T at tt", f"{figures['loop_typical']:.1f}", f"at least {sizing.LOOP_GAIN_TYPICAL_MIN:g}"],
         ["loop gain T, worst corner", f"{figures['loop_least']:.1f}", f"at least {sizing.LOOP_GAIN_CORNER_MIN:g}"],
         ["injector range at the R1 nodes, least corner (mV)", f"{figures['range_x1'] * 1e3:.1f}",
@@ -267,7 +296,10 @@ def render(results, kit=None):
         ["error amplifier input device (um2)", f"{figures['ea_area_um2']:.0f}", f"at least {sizing.ERROR_AMP_AREA_MIN_UM2:g}"],
         ["output offset, worst of mean ± 3 sigma (mV)", f"{figures['closed_3sigma'] * 1e3:.2f}",
          f"at most {sizing.OFFSET_3SIGMA_TARGET_MV:g}"],
-        ["least tail margin over Vdsat (V)", f"{figures['tail_margin']:.3f}", "above 0"]])
+        ["least tail margin over Vdsat (V)", f"{figures['tail_margin']:.3f}", f"above {sizing.TAIL_MARGIN_MIN_V:g}"]])
+    row = study.limit_row("output_offset", "mV")
+    text += [f"The targets aim at {sizing.OFFSET_3SIGMA_TARGET_MV:g} mV at 3 sigma, below the {row['max']:g} mV of "
+             f"the output_offset row, because that row estimates sigma from {row['samples']} samples only.", ""]
     text += [("Every sizing limit is met." if not found else "Missed: " + " ".join(line + "." for line in found)), ""]
 
     # module against simulation
@@ -277,8 +309,8 @@ def render(results, kit=None):
         accepted = (f"{band[0]:g} to {band[1]:g} times" if test == "ratio" else f"within {band:g}")
         lines.append([figure, where, f"{module:.3g}", f"{simulated:.3g}", accepted,
                       "agrees" if verdict(row) else "DISAGREES"])
-    text += table("lewtile.sizing against the study's simulations",
-                  ["figure", "where", "lewtile.sizing", "simulation", "accepted", "result"], lines)
+    text += table("blocks.vga_stage.sizing against the study's simulations",
+                  ["figure", "where", "sizing module", "simulation", "accepted", "result"], lines)
     return "\n".join(text)
 
 

@@ -9,18 +9,23 @@ import shutil
 import statistics
 import subprocess
 import sys
+import tomllib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(HERE)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-from lewtile import sizing, spice  # noqa: E402
+from scipy.optimize import brentq  # noqa: E402
+
+from blocks.vga_stage import sizing  # noqa: E402
+from lewtile import models, spice  # noqa: E402
 
 LIMITS = os.path.join(ROOT, "signoff", "vga_stage.limits.toml")
 DESIGN4 = os.path.join(HERE, "design4.spice")
 DESIGN3 = os.path.join(HERE, "design3.spice")
-REFERENCE = 10e-6
+REFERENCE = sizing.REFERENCE
+C_OUT = sizing.C_OUT
 VCTL_MIN_GAIN = 0.15
 VCTL_MAX_GAIN = 1.2
 WIRING = {"cwire1": "40f", "cwire2": "30f"}
@@ -29,12 +34,51 @@ SEEDS_OPEN = 200
 SEEDS_FAULT = 40
 SWEEP_POINTS = 22
 TEMPERATURES = (-40.0, 85.0)
-BISECTION_STEPS = 10
 DESIGN3_LOAD_OHM = 470.0
 DESIGN3_TRIM_STEP = 0.04
-GAIN_TARGET_DB = 18.0
-BANDWIDTH_TARGET = 300e6
-C_OUT = 1.03e-12
+
+# Sizes of the first cut, as parameters of the design 4 deck
+FIRST_CUT = {"tail2_units": 22, "injector_nx": 2, "bridge": 0, "copy_width": "80u", "copy_fingers": 8,
+             "vref_length": "77u", "control_width": "40u", "control_fingers": 4}
+
+# Root searches, limited by a count of steps
+SEARCH_STEPS = 50
+TAIL_TOLERANCE = 0.1e-6
+UNIT_TOLERANCE = 0.01
+
+
+class LimitError(ValueError):
+    pass
+
+
+def limit_row(name, unit, path=LIMITS):
+    """A row of the stage's limits file, which must be given in unit."""
+    try:
+        with open(path, "rb") as handle:
+            rows = {row.get("name"): row for row in tomllib.load(handle).get("spec", [])}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LimitError(f"cannot read the limits file {path}: {error}") from None
+    if name not in rows:
+        raise LimitError(f"{path} has no row {name}")
+    row = rows[name]
+    if row.get("unit") != unit:
+        raise LimitError(f"the row {name} is given in {row.get('unit')}, not in {unit}")
+    for bound in ("min", "max"):
+        value = row.get(bound, 0.0)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise LimitError(f"the row {name} has {bound} = {value!r}")
+    return row
+
+
+def limit(name, bound, unit, path=LIMITS):
+    row = limit_row(name, unit, path)
+    if bound not in row:
+        raise LimitError(f"the row {name} has no {bound}")
+    return row[bound]
+
+
+GAIN_TARGET_DB = limit("max_gain", "min", "dB")
+BANDWIDTH_TARGET = limit("bandwidth", "min", "MHz") * 1e6
 
 
 def bench(name):
@@ -62,17 +106,17 @@ def base_params(**more):
     return params
 
 
-def design4_jobs(tag, design, corners, temp=None, reference=REFERENCE):
+def design4_jobs(tag, design, corners, temp=None, reference=REFERENCE, sizes=None):
     """The operating point, frequency response and loop gain of design 4 at each corner."""
     jobs = []
     for corner in corners:
         for end, vctl in (("max", VCTL_MAX_GAIN), ("min", VCTL_MIN_GAIN)):
-            params = base_params(vctl=vctl, iref=reference)
+            params = base_params(vctl=vctl, iref=reference, **(sizes or {}))
             jobs.append(spice.Job(f"{tag}/op_{end}/{corner.name}", bench("bench_op.sp"), corner,
                                   ("idd_ma", "vce_c_v", "margin_2_v"), temp=temp, params=params, includes=(design,)))
             jobs.append(spice.Job(f"{tag}/gain_{end}/{corner.name}", bench("bench_gain.sp"), corner,
                                   ("gain_70_db", "phase_70_deg"), temp=temp, params=params, includes=(design,)))
-        params = base_params(vctl=VCTL_MAX_GAIN, iref=reference)
+        params = base_params(vctl=VCTL_MAX_GAIN, iref=reference, **(sizes or {}))
         jobs.append(spice.Job(f"{tag}/ac/{corner.name}", bench("bench_ac.sp"), corner,
                               ("gain_70_db", "bw_mhz", "peaking_db", "f_hp_mhz"), temp=temp, params=params,
                               includes=(design,)))
@@ -160,21 +204,33 @@ def sweep_misses(points):
     return found
 
 
-def bisect(low, high, passes, steps=BISECTION_STEPS):
-    """Least value in [low, high] for which passes(value) holds, by a fixed number of halvings."""
-    if not passes(high):
+def least(figure, target, low, high, tolerance, steps=SEARCH_STEPS):
+    """Least value in [low, high] at which a rising figure reaches target; None when high falls short.
+
+    Brent's method closes in on the crossing to within tolerance, and the least
+    value that was run and reached the target is returned, so that the figures
+    recorded there meet it.
+    """
+    margins = {}
+
+    def margin(value):
+        if value not in margins:
+            margins[value] = figure(value) - target
+        return margins[value]
+
+    if margin(high) < 0:
         return None
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if passes(middle):
-            high = middle
-        else:
-            low = middle
-    return high
+    if margin(low) >= 0:
+        return low
+    try:
+        brentq(margin, low, high, xtol=tolerance, maxiter=steps)
+    except RuntimeError as error:
+        raise ValueError(f"no crossing of {target} within {steps} steps: {error}") from None
+    return min(value for value, excess in margins.items() if excess >= 0)
 
 
 def least_single_pair(kit, corners, root, workers):
-    """Least ideal tail of one pair of 4 units that reaches 18 dB at 70 MHz at every corner.
+    """Least ideal tail of one pair of 4 units that meets the max_gain row at every corner.
 
     The load is sized so that its largest value against C_out gives the bandwidth,
     as the gain-bandwidth bound assumes.
@@ -186,39 +242,40 @@ def least_single_pair(kit, corners, root, workers):
     length = round(length / 0.005) * 0.005
     record = {}
 
-    def passes(tail):
-        jobs = [spice.Job(f"pair/{tail * 1e6:.3f}/{corner.name}", bench("bench_pair.sp"), corner,
+    def gain(tail):
+        jobs = [spice.Job(f"pair/{tail * 1e6:.4f}/{corner.name}", bench("bench_pair.sp"), corner,
                           ("gain_70_db", "bw_mhz"),
                           params={"i_tail": tail, "l_load": f"{length}u", "c_out": C_OUT}) for corner in corners]
         results = spice.run_all(jobs, root, workers, progress=None)
-        record[tail] = {corner.name: results[f"pair/{tail * 1e6:.3f}/{corner.name}"] for corner in corners}
-        return min(row["gain_70_db"] for row in record[tail].values()) >= GAIN_TARGET_DB
+        record[tail] = {corner.name: results[f"pair/{tail * 1e6:.4f}/{corner.name}"] for corner in corners}
+        return min(row["gain_70_db"] for row in record[tail].values())
 
-    least = bisect(0.3e-3, 3e-3, passes)
-    if least is None:
-        raise SystemExit("study: no tail up to 3 mA gives one pair 18 dB")
-    return {"load_ohm": sizing.resistance(kit, "rppd", width, length, "typ"), "l_load_um": length,
-            "least_tail_ma": least * 1e3, "corners": record[least]}
+    low, high = 0.3e-3, 3e-3
+    tail = least(gain, GAIN_TARGET_DB, low, high, TAIL_TOLERANCE)
+    if tail is None:
+        raise SystemExit(f"study: no tail up to {high * 1e3:g} mA gives one pair {GAIN_TARGET_DB:g} dB")
+    return {"load_ohm": models.resistance(kit, "rppd", width, length, "typ"), "l_load_um": length,
+            "least_tail_ma": tail * 1e3, "corners": record[tail]}
 
 
 def least_split_tail(corners, root, workers):
-    """Least ideal pair A tail of design 4 that reaches 18 dB at 70 MHz at every corner."""
-    design = variant("ideal_tails", root)
+    """Least ideal pair A tail of design 4 that meets the max_gain row at every corner."""
     tail2 = REFERENCE * sizing.read_design(DESIGN4).tails["XMT2"]
     record = {}
 
-    def passes(tail):
-        jobs = [spice.Job(f"split/{tail * 1e6:.3f}/{corner.name}", bench("bench_gain.sp"), corner,
-                          ("gain_70_db",), params=base_params(vctl=VCTL_MAX_GAIN, i_tail1=tail, i_tail2=tail2),
-                          includes=(design,)) for corner in corners]
+    def gain(tail):
+        params = base_params(vctl=VCTL_MAX_GAIN, ideal_tails=1, i_tail1=tail, i_tail2=tail2)
+        jobs = [spice.Job(f"split/{tail * 1e6:.4f}/{corner.name}", bench("bench_gain.sp"), corner,
+                          ("gain_70_db",), params=params, includes=(DESIGN4,)) for corner in corners]
         results = spice.run_all(jobs, root, workers, progress=None)
-        record[tail] = {corner.name: results[f"split/{tail * 1e6:.3f}/{corner.name}"]["gain_70_db"] for corner in corners}
-        return min(record[tail].values()) >= GAIN_TARGET_DB
+        record[tail] = {corner.name: results[f"split/{tail * 1e6:.4f}/{corner.name}"]["gain_70_db"] for corner in corners}
+        return min(record[tail].values())
 
-    least = bisect(50e-6, 600e-6, passes)
-    if least is None:
-        raise SystemExit("study: no pair A tail up to 0.6 mA gives design 4 18 dB")
-    return {"least_tail1_ma": least * 1e3, "tail2_ma": tail2 * 1e3, "corners": record[least]}
+    low, high = 50e-6, 600e-6
+    tail = least(gain, GAIN_TARGET_DB, low, high, TAIL_TOLERANCE)
+    if tail is None:
+        raise SystemExit(f"study: no pair A tail up to {high * 1e3:g} mA gives design 4 {GAIN_TARGET_DB:g} dB")
+    return {"least_tail1_ma": tail * 1e3, "tail2_ma": tail2 * 1e3, "corners": record[tail]}
 
 
 def design3(corners, root, workers):
@@ -227,30 +284,31 @@ def design3(corners, root, workers):
 
     def run(units, corner, code, tag):
         length = round(2.42 * (1 + DESIGN3_TRIM_STEP * code) / 0.005) * 0.005
-        return spice.Job(f"design3/{units:.2f}/{corner.name}/{tag}", bench("bench_design3.sp"), corner,
+        return spice.Job(f"design3/{units:.4f}/{corner.name}/{tag}", bench("bench_design3.sp"), corner,
                          ("idd_ma", "load_ohm", "gain_70_db", "bw_mhz"),
                          params={"iref": REFERENCE, "vctl": VCTL_MAX_GAIN, "cwire2": WIRING["cwire2"],
                                  "tail_units": units, "l_bottom": f"{length}u"}, includes=(DESIGN3,))
 
-    def passes(units):
+    def gain(units):
         # measure the load drop at two codes, as a tester would, and choose the code
         first = spice.run_all([run(units, corner, code, f"code{code}") for corner in corners for code in (0, 2)],
                               root, workers, progress=None)
         codes = {}
         for corner in corners:
-            at0 = first[f"design3/{units:.2f}/{corner.name}/code0"]["load_ohm"]
-            at2 = first[f"design3/{units:.2f}/{corner.name}/code2"]["load_ohm"]
+            at0 = first[f"design3/{units:.4f}/{corner.name}/code0"]["load_ohm"]
+            at2 = first[f"design3/{units:.4f}/{corner.name}/code2"]["load_ohm"]
             codes[corner.name] = max(-6, min(6, round((DESIGN3_LOAD_OHM - at0) / ((at2 - at0) / 2))))
         final = spice.run_all([run(units, corner, codes[corner.name], "trimmed") for corner in corners],
                               root, workers, progress=None)
-        record[units] = {corner.name: dict(final[f"design3/{units:.2f}/{corner.name}/trimmed"], code=codes[corner.name])
+        record[units] = {corner.name: dict(final[f"design3/{units:.4f}/{corner.name}/trimmed"], code=codes[corner.name])
                          for corner in corners}
-        return min(row["gain_70_db"] for row in record[units].values()) >= GAIN_TARGET_DB
+        return min(row["gain_70_db"] for row in record[units].values())
 
-    least = bisect(30.0, 90.0, passes, steps=7)
-    if least is None:
-        raise SystemExit("study: design 3 reaches 18 dB at no tail up to 90 units")
-    return {"load_ohm": DESIGN3_LOAD_OHM, "least_tail_units": least, "corners": record[least]}
+    low, high = 30.0, 90.0
+    units = least(gain, GAIN_TARGET_DB, low, high, UNIT_TOLERANCE)
+    if units is None:
+        raise SystemExit(f"study: design 3 reaches {GAIN_TARGET_DB:g} dB at no tail up to {high:g} units")
+    return {"load_ohm": DESIGN3_LOAD_OHM, "least_tail_units": units, "corners": record[units]}
 
 
 def main(argv=None):
@@ -263,13 +321,12 @@ def main(argv=None):
     workers = max(1, arguments.jobs)
     corners = spice.read_corners(LIMITS)
     typical = corners[0]
-    kit = sizing.read_kit()
+    kit = models.read()
     results = {"reference_ua": REFERENCE * 1e6, "vctl_min_gain": VCTL_MIN_GAIN, "vctl_max_gain": VCTL_MAX_GAIN}
 
     print(f"study: design 4 and its first cut at {len(corners)} corners, {workers} workers")
-    first = variant("first_cut", root)
-    runs = spice.run_all(design4_jobs("design4", DESIGN4, corners) + design4_jobs("first_cut", first, corners),
-                         root, workers)
+    runs = spice.run_all(design4_jobs("design4", DESIGN4, corners)
+                         + design4_jobs("first_cut", DESIGN4, corners, sizes=FIRST_CUT), root, workers)
     results["design4"] = collect("design4", runs, corners)
     results["first_cut"] = collect("first_cut", runs, corners)
 

@@ -2,11 +2,12 @@
 
 import dataclasses
 import math
-import os
 import re
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
+from scipy.optimize import brentq
+
+from lewtile.models import ModelError, mim_capacitance, resistance, resistor_sigma, thermal_voltage
+from lewtile.models import positive as model_positive
 
 # Limits that the sizing judges
 LOOP_GAIN_TYPICAL_MIN = 10.0
@@ -20,31 +21,38 @@ TAIL_MARGIN_MIN_V = 0.0
 # an estimate, not a kit constant; the loop deck measures the amplifier's gain.
 ERROR_AMP_SLOPE = 1.5
 
+# Operating point of the stage
+REFERENCE = 10e-6
+F_IF = 70e6
+C_OUT = 1.03e-12     # 1 pF load and 30 fF of wiring on each output
+C_X1 = 80e-15        # 40 fF of wiring and the devices on each output of sub-stage 1
+
+# Root search on the pair A tail, as a fraction of its drawn value
+SEARCH_TOLERANCE = 1e-9
+SEARCH_STEPS = 100
+
 
 class SizingError(ValueError):
     pass
 
 
-def thermal_voltage(temp_c=27.0):
-    return BOLTZMANN * (temp_c + 273.15) / CHARGE
-
-
 def positive(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise SizingError(f"{name} = {value!r} must be a positive number")
-    return float(value)
+    try:
+        return model_positive(name, value)
+    except ModelError as error:
+        raise SizingError(str(error)) from None
 
 
 # Thesis relations
 
-def thesis_vga_current(gain=10.0, f_if=70e6, c_load=1e-12, delta_vgs=0.2):
+def thesis_vga_current(gain=10.0, f_if=F_IF, c_load=1e-12, delta_vgs=0.2):
     """Total current of the thesis's three-stage MOS VGA, I = 6 A w_IF C_L dVgs (Eq. 9.23)."""
     for name, value in (("gain", gain), ("f_if", f_if), ("c_load", c_load), ("delta_vgs", delta_vgs)):
         positive(name, value)
     return 6 * gain * 2 * math.pi * f_if * c_load * delta_vgs
 
 
-def thesis_gain(gm, f_if=70e6, c_load=1e-12):
+def thesis_gain(gm, f_if=F_IF, c_load=1e-12):
     """Gain of a capacitively loaded stage, A = gm / (w_IF C_L) (Eq. 9.20)."""
     return positive("gm", gm) / (2 * math.pi * positive("f_if", f_if) * positive("c_load", c_load))
 
@@ -65,143 +73,6 @@ def gbw_bound(gain_db, bandwidth, c_out, spread, temp_c=27.0):
     return 2 * thermal_voltage(temp_c) * gain * 2 * math.pi * bandwidth * c_out * spread
 
 
-# Kit constants
-
-@dataclasses.dataclass
-class KitConstants:
-    rsh: dict           # {"rppd": {"typ": ohm, "bcs": ..., "wcs": ...}, "rhigh": {...}}
-    head: dict          # head resistance coefficient, ohm m, by resistor
-    width_delta: dict   # weff - w in m, by resistor
-    mismatch: dict      # {"rppd": (rsh %, w um, l um), "rhigh": ...}
-    npn_area_sigma: float
-    npn_is_per_nx: float
-    npn_nf: float
-    npn_beta: float
-    npn_re_nx4: float
-    hbt_is_factor: dict  # {"typ": 1.0, "bcs": ..., "wcs": ...}
-    hv_nmos_vt_mismatch: float  # V um
-    cmim_area: dict     # F per um2 by corner
-    cmim_perimeter: float  # F per um
-
-
-def _read(path):
-    try:
-        with open(path, encoding="latin-1") as handle:
-            return handle.read()
-    except OSError as error:
-        raise SizingError(f"cannot read the kit's {os.path.basename(path)}: {error.strerror}") from None
-
-
-def _number(pattern, text, what):
-    match = re.search(pattern, text, re.I | re.S)
-    if not match:
-        raise SizingError(f"the kit's models give no {what}")
-    try:
-        return float(match.group(1))
-    except ValueError:
-        raise SizingError(f"the kit's {what} is not a number: {match.group(1)!r}") from None
-
-
-def _section(text, name, what):
-    match = re.search(rf"^\.lib\s+{name}\s*$(.*?)^\.endl", text, re.I | re.S | re.M)
-    if not match:
-        raise SizingError(f"the kit's models have no section {name} for {what}")
-    return match.group(1)
-
-
-def _subckt(text, name):
-    match = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends", text, re.I | re.S | re.M)
-    if not match:
-        raise SizingError(f"the kit's models have no subcircuit {name}")
-    return match.group(1)
-
-
-def models_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SizingError("PDK_ROOT is not set, so the kit's models cannot be read")
-    return os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", "models")
-
-
-def read_kit(folder=None):
-    """Read the constants that the sizing uses from the kit's ngspice model files."""
-    folder = folder or models_folder()
-    path = lambda name: os.path.join(folder, name)  # noqa: E731
-
-    # sheet resistance at each resistor corner
-    corners = _read(path("cornerRES.lib"))
-    rsh = {"rppd": {}, "rhigh": {}}
-    for corner in ("typ", "bcs", "wcs"):
-        body = _section(corners, f"res_{corner}", "the resistor corners")
-        for kind in rsh:
-            rsh[kind][corner] = _number(rf"rsh_{kind}\s*=\s*([-+0-9.eE]+)", body, f"rsh_{kind} at res_{corner}")
-
-    # heads, width bias and mismatch of each resistor
-    resistors = _read(path("resistors_mod_mismatch.lib"))
-    head, width_delta, mismatch = {}, {}, {}
-    for kind in ("rppd", "rhigh"):
-        body = _subckt(resistors, kind)
-        head[kind] = _number(r"rzspec\s*=\s*([-+0-9.eE]+)", body, f"{kind} head resistance")
-        # the subcircuit and its model card each widen the body
-        width_delta[kind] = (_number(r"weff\s*=\s*w\s*([-+]\s*[0-9.eE-]+)", body.replace(" ", ""), f"{kind} width bias")
-                             + _number(r"\bxw\s*=\s*([-+0-9.eE]+)", body, f"{kind} model width bias") * 1e-6)
-        mismatch[kind] = tuple(_number(rf"{key}\s*=\s*([-+0-9.eE]+)", body, f"{kind} {key}")
-                               for key in ("smm_rsh", "smm_w", "smm_l"))
-
-    # npn13G2 mismatch and the model card
-    hbt_mismatch = _read(path("sg13g2_hbt_mod_mismatch.lib"))
-    area_sigma = _number(r"qarea\s*=\s*'agauss\(\s*1\s*,\s*([0-9.eE+-]+)", hbt_mismatch, "npn13G2 area mismatch")
-    card = _subckt(_read(path("sg13g2_hbt_mod.lib")), "npn13G2")
-    is_nx4 = _number(r"\bis\s*=\s*'([0-9.eE+-]+)\*\(Nx\*0\.25\)", card, "npn13G2 saturation current")
-    ibei_nx4 = _number(r"\bibei\s*=\s*'([0-9.eE+-]+)\*\(Nx\*0\.25\)", card, "npn13G2 base current")
-    nf = _number(r"\bnf\s*=\s*([0-9.eE+-]+)", card, "npn13G2 forward ideality")
-    re_nx4 = _number(r"\bre\s*=\s*'([0-9.eE+-]+)\*\(4/Nx\)", card, "npn13G2 emitter resistance")
-    hbt = _read(path("cornerHBT.lib"))
-    hbt_is = {"typ": 1.0}
-    for corner in ("bcs", "wcs"):
-        hbt_is[corner] = _number(r"vbic_is\s*=\s*([0-9.eE+-]+)", _section(hbt, f"hbt_{corner}", "the npn13G2 corners"),
-                                 f"vbic_is at hbt_{corner}")
-
-    # hv nmos threshold mismatch
-    mos = _read(path("sg13g2_moshv_mismatch.lib"))
-    vt_mismatch = _number(r"sg13g2_hv_nmos_delvto_mm\s*=\s*([0-9.eE+-]+)", mos, "hv nmos threshold mismatch")
-
-    # MIM capacitance at each corner
-    caps = _read(path("cornerCAP.lib"))
-    cmim_area = {}
-    for corner in ("typ", "bcs", "wcs"):
-        body = _section(caps, f"cap_{corner}", "the MIM corners")
-        match = re.search(r"cap_carea\s*=\s*(?:([0-9.eE+-]+)\s*\*\s*)?([0-9.eE+-]+)", body)
-        if not match:
-            raise SizingError(f"the kit's models give no cap_carea at cap_{corner}")
-        cmim_area[corner] = float(match.group(1) or 1) * float(match.group(2))
-    cmim_perimeter = _number(r"CJSW\s*=\s*([0-9.eE+-]+)", _read(path("capacitors_mod.lib")), "MIM sidewall capacitance")
-
-    return KitConstants(rsh, head, width_delta, mismatch, area_sigma, is_nx4 / 4, nf, is_nx4 / ibei_nx4, re_nx4,
-                        hbt_is, vt_mismatch, cmim_area, cmim_perimeter)
-
-
-def resistance(kit, kind, w_um, l_um, corner="typ"):
-    """Resistance of one straight resistor from its drawn size."""
-    positive("w", w_um)
-    positive("l", l_um)
-    if corner not in ("typ", "bcs", "wcs"):
-        raise SizingError(f"resistor corner {corner!r} is not typ, bcs or wcs")
-    weff = w_um * 1e-6 + kit.width_delta[kind]
-    return kit.rsh[kind][corner] * l_um * 1e-6 / weff + 2 * kit.head[kind] / (w_um * 1e-6)
-
-
-def resistor_sigma(kit, kind, w_um, l_um):
-    """Relative standard deviation of one resistor from the kit's mismatch constants."""
-    rsh_percent, width_um, length_um = kit.mismatch[kind]
-    spread = math.hypot(rsh_percent / 100, width_um / w_um, length_um / l_um)
-    return spread / math.sqrt(w_um * l_um)
-
-
-def mim_capacitance(kit, w_um, l_um, corner="typ"):
-    return kit.cmim_area[corner] * w_um * l_um + kit.cmim_perimeter * 2 * (w_um + l_um)
-
-
 # The design, read from its deck
 
 INSTANCE = re.compile(r"^(X\S+)\s+(.*?)\s+(npn13G2|sg13_hv_nmos|sg13_hv_pmos|rppd|rhigh|cap_cmim)\s*(.*)$", re.I)
@@ -216,15 +87,28 @@ class Device:
 
 
 def read_deck(path):
-    """The kit devices of a SPICE deck, with numeric parameters in um or plain numbers."""
+    """The kit devices of a SPICE deck, with numeric parameters in um or plain numbers.
+
+    A parameter given as {name} takes the value of the deck's own .param name.
+    """
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise SizingError(f"cannot read the deck {path}: {error.strerror}") from None
+    lines = [line.strip() for line in text.splitlines()]
+
+    # collect the deck's parameter defaults
+    defaults = {}
+    for line in lines:
+        if line.lower().startswith(".param "):
+            for word in line.split()[1:]:
+                name, _, value = word.partition("=")
+                defaults[name.lower()] = value
+
+    # read every kit instance
     devices = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
+    for number, line in enumerate(lines, 1):
         if not line.upper().startswith("X"):
             continue
         match = INSTANCE.match(line)
@@ -233,12 +117,22 @@ def read_deck(path):
         params = {}
         for word in match.group(4).split():
             key, _, value = word.partition("=")
-            params[key.lower()] = _value(value, f"{path}:{number}: {key}")
+            what = f"{path}:{number}: {key}"
+            params[key.lower()] = _value(_default(value, defaults, what), what)
         devices[match.group(1).upper()] = Device(match.group(1).upper(), tuple(match.group(2).split()),
                                                  match.group(3), params)
     if not devices:
         raise SizingError(f"{path} holds no kit device")
     return devices
+
+
+def _default(text, defaults, what):
+    match = re.fullmatch(r"\{(\w+)\}", text)
+    if not match:
+        return text
+    if match.group(1).lower() not in defaults:
+        raise SizingError(f"{what} = {text} names a parameter that the deck does not set")
+    return defaults[match.group(1).lower()]
 
 
 def _value(text, what):
@@ -287,7 +181,7 @@ def _size(devices, name):
     return params["w"], params["l"]
 
 
-def read_design(path, reference=10e-6):
+def read_design(path, reference=REFERENCE):
     devices = read_deck(path)
     tails = {}
     for name in ("XMT2", "XMTA", "XMSA", "XMSB", "XMTI", "XMTE", "XMR"):
@@ -321,7 +215,7 @@ def currents(design):
     }
 
 
-def transconductance(kit, current, units, nx, corner="typ", temp_c=27.0):
+def transconductance(kit, current, units, nx, temp_c=27.0):
     """Small-signal gm of one side of a pair, with the emitter resistance of its units."""
     positive("current", current)
     gm = current / (kit.npn_nf * thermal_voltage(temp_c))
@@ -341,8 +235,8 @@ def gains(kit, design, corner, tail_scale=1.0):
     units_2, nx_2 = design.stage2[0]
     r1 = resistance(kit, "rppd", *design.r1, corner.res)
     r2 = resistance(kit, "rppd", *design.r2, corner.res)
-    a1 = transconductance(kit, flow["pair_a_max"] * tail_scale / 2, units_a, nx_a, corner.hbt) * r1
-    a2 = transconductance(kit, flow["stage2"] / 2, units_2, nx_2, corner.hbt) * r2
+    a1 = transconductance(kit, flow["pair_a_max"] * tail_scale / 2, units_a, nx_a) * r1
+    a2 = transconductance(kit, flow["stage2"] / 2, units_2, nx_2) * r2
     return a1, a2
 
 
@@ -353,7 +247,7 @@ def two_pole_bandwidth(first, second):
     return math.sqrt(2 * product / (total + math.sqrt(total ** 2 + 4 * product)))
 
 
-def response(kit, design, corner, c_x1=80e-15, c_out=1.03e-12, f_if=70e6, tail_scale=1.0):
+def response(kit, design, corner, c_x1=C_X1, c_out=C_OUT, f_if=F_IF, tail_scale=1.0):
     """Gain at f_if in dB, the two poles and the bandwidth of the stage at its maximum-gain end."""
     a1, a2 = gains(kit, design, corner, tail_scale)
     r1 = resistance(kit, "rppd", *design.r1, corner.res)
@@ -365,21 +259,25 @@ def response(kit, design, corner, c_x1=80e-15, c_out=1.03e-12, f_if=70e6, tail_s
             "pole2_hz": second, "bw_hz": two_pole_bandwidth(first, second)}
 
 
-def least_tail1(kit, design, corner, gain_db=18.0, **options):
-    """Least pair A tail at the maximum-gain end for gain_db at f_if; found by bisection on the tail."""
+def least_tail1(kit, design, corner, gain_db, **options):
+    """Least pair A tail at the maximum-gain end for gain_db at f_if, where the gain crosses it."""
     low, high = 1e-3, 20.0
-    if response(kit, design, corner, tail_scale=high, **options)["gain_db"] < gain_db:
+
+    def excess(scale):
+        return response(kit, design, corner, tail_scale=scale, **options)["gain_db"] - gain_db
+
+    if excess(high) < 0:
         raise SizingError(f"no pair A tail reaches {gain_db} dB at {corner.name}")
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        if response(kit, design, corner, tail_scale=middle, **options)["gain_db"] >= gain_db:
-            high = middle
-        else:
-            low = middle
-    return high * currents(design)["pair_a_max"]
+    if excess(low) >= 0:
+        raise SizingError(f"pair A reaches {gain_db} dB at {corner.name} even at {low:g} of its tail")
+    try:
+        scale = brentq(excess, low, high, xtol=SEARCH_TOLERANCE, maxiter=SEARCH_STEPS)
+    except RuntimeError as error:
+        raise SizingError(f"the pair A tail for {gain_db} dB at {corner.name}: {error}") from None
+    return scale * currents(design)["pair_a_max"]
 
 
-def stage2_bound(kit, design, corner_low, corner_high, bandwidth=300e6, c_out=1.03e-12, c_x1=80e-15):
+def stage2_bound(kit, design, corner_low, corner_high, bandwidth, c_out=C_OUT, c_x1=C_X1):
     """The gain-bandwidth bound applied to sub-stage 2 alone, at its own gain.
 
     Sub-stage 2 must reach a bandwidth that, with the pole of R1 against the input
@@ -406,7 +304,7 @@ def loop_gain(kit, design, corner, slope=ERROR_AMP_SLOPE):
     vt = thermal_voltage()
     _, a2 = gains(kit, design, corner)
     units_i, nx_i = design.injector[0]
-    injector_gm = transconductance(kit, flow["injector"] / 2, units_i, nx_i, corner.hbt)
+    injector_gm = transconductance(kit, flow["injector"] / 2, units_i, nx_i)
     injector_input = 2 * kit.npn_beta / injector_gm
     load = resistance(kit, "rhigh", *design.ea_load, corner.res)
     load = load * injector_input / (load + injector_input)

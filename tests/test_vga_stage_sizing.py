@@ -1,22 +1,20 @@
 import math
 import os
-import shutil
 
 import pytest
 
-from lewtile import sizing
+from blocks.vga_stage import sizing
+from lewtile import models
 from lewtile.spice import read_corners
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN4 = os.path.join(ROOT, "blocks", "vga_stage", "study", "design4.spice")
 LIMITS = os.path.join(ROOT, "signoff", "vga_stage.limits.toml")
-KIT_FILES = ("cornerRES.lib", "resistors_mod_mismatch.lib", "sg13g2_hbt_mod_mismatch.lib", "sg13g2_hbt_mod.lib",
-             "cornerHBT.lib", "sg13g2_moshv_mismatch.lib", "cornerCAP.lib", "capacitors_mod.lib")
 
 
 @pytest.fixture(scope="module")
 def constants():
-    return sizing.read_kit()
+    return models.read()
 
 
 @pytest.fixture(scope="module")
@@ -49,7 +47,7 @@ def test_bound_of_one_pair():
 
 
 def test_bound_by_hand():
-    vt = sizing.thermal_voltage()
+    vt = models.thermal_voltage()
     assert vt == pytest.approx(25.87e-3, rel=1e-3)
     assert sizing.gbw_bound(0, 1e9, 1e-12, 1) == pytest.approx(2 * vt * 2 * math.pi * 1e-3)
 
@@ -71,53 +69,15 @@ def test_thesis_current_rejects_bad_inputs():
         sizing.thesis_vga_current(10, 70e6, 0, 0.2)
 
 
-# Kit constants
-
-def test_kit_constants(constants):
-    print("sizing: kit constants from the model files")
-    assert constants.rsh["rppd"] == {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
-    assert constants.npn_area_sigma == pytest.approx(0.1)
-    assert constants.hv_nmos_vt_mismatch == pytest.approx(0.007)
-    assert constants.cmim_area["typ"] == pytest.approx(1.5e-15)
+THESIS_INPUTS = {"gain": 10.0, "f_if": 70e6, "c_load": 1e-12, "delta_vgs": 0.2}
 
 
-def test_resistance_by_hand(constants):
-    # 260 ohm/sq over 7.47 um by 1.012 um, plus two 35 ohm heads
-    assert sizing.resistance(constants, "rppd", 1, 7.47) == pytest.approx(260 * 7.47 / 1.012 + 70)
-    assert sizing.resistance(constants, "rppd", 1, 7.47, "wcs") > sizing.resistance(constants, "rppd", 1, 7.47, "bcs")
-    with pytest.raises(sizing.SizingError, match="corner"):
-        sizing.resistance(constants, "rppd", 1, 7.47, "nokit")
-
-
-def kit_copy(tmp_path):
-    folder = tmp_path / "models"
-    folder.mkdir()
-    for name in KIT_FILES:
-        shutil.copy(os.path.join(sizing.models_folder(), name), folder)
-    return folder
-
-
-def test_missing_model_file_fails(tmp_path):
-    folder = kit_copy(tmp_path)
-    (folder / "cornerRES.lib").unlink()
-    with pytest.raises(sizing.SizingError, match="cornerRES.lib"):
-        sizing.read_kit(str(folder))
-
-
-def test_garbled_model_file_fails(tmp_path):
-    folder = kit_copy(tmp_path)
-    path = folder / "sg13g2_hbt_mod_mismatch.lib"
-    path.write_text(path.read_text(encoding="latin-1").replace("agauss(1, 0.1", "agauss(1, x"), encoding="latin-1")
-    with pytest.raises(sizing.SizingError, match="area mismatch"):
-        sizing.read_kit(str(folder))
-
-
-def test_missing_corner_section_fails(tmp_path):
-    folder = kit_copy(tmp_path)
-    path = folder / "cornerRES.lib"
-    path.write_text(path.read_text(encoding="latin-1").replace(".LIB res_wcs\n", ".LIB res_worst\n"), encoding="latin-1")
-    with pytest.raises(sizing.SizingError, match="res_wcs"):
-        sizing.read_kit(str(folder))
+@pytest.mark.parametrize("name", THESIS_INPUTS)
+@pytest.mark.parametrize("value", [0, -1e-12, float("nan"), float("inf"), "10", True, None])
+def test_thesis_current_rejects_every_bad_input(name, value):
+    print(f"sizing: Eq. 9.23 with {name} = {value!r} must fail")
+    with pytest.raises(sizing.SizingError, match=name):
+        sizing.thesis_vga_current(**{**THESIS_INPUTS, name: value})
 
 
 # The design deck
@@ -128,6 +88,21 @@ def test_design_read_from_the_deck(design):
     assert design.pair_b == ((2, 2), (2, 2))
     assert design.stage2 == ((2, 2), (2, 2))
     assert design.ea_pair[0] * design.ea_pair[1] >= 68
+
+
+def test_deck_parameters_take_their_defaults(design):
+    print("sizing: the study's sizes given as parameters of the deck")
+    devices = sizing.read_deck(DESIGN4)
+    assert devices["XQI1"].params["nx"] == 1
+    assert devices["XMP0"].params["w"] == 160 and devices["XMP0"].params["ng"] == 16
+    assert design.tails["XMT2"] == 26
+
+
+def test_parameter_without_default_fails(tmp_path):
+    path = tmp_path / "deck.spice"
+    path.write_text(open(DESIGN4).read().replace("tail2_units=26 ", ""))
+    with pytest.raises(sizing.SizingError, match="tail2_units"):
+        sizing.read_design(str(path))
 
 
 def test_missing_deck_fails(tmp_path):
@@ -165,15 +140,15 @@ def test_two_equal_poles_by_hand():
 
 def test_gain_by_hand(constants, design, corners):
     a1, a2 = sizing.gains(constants, design, corners["tt"])
-    vt = constants.npn_nf * sizing.thermal_voltage()
-    r2 = sizing.resistance(constants, "rppd", *design.r2)
+    vt = constants.npn_nf * models.thermal_voltage()
+    r2 = models.resistance(constants, "rppd", *design.r2)
     gm = 130e-6 / vt
     assert a2 == pytest.approx(gm / (1 + gm * 7.13 * 4 / 2 / 2) * r2)
     assert a1 > 5 * a2
 
 
 def test_pair_offset_by_hand(constants):
-    vt = sizing.thermal_voltage()
+    vt = models.thermal_voltage()
     assert sizing.pair_offset_sigma(constants, ((2, 2), (2, 2))) == pytest.approx(vt * 0.1 * math.sqrt(2 / 2))
     assert sizing.pair_offset_sigma(constants, ((4, 2), (4, 2))) * 1e3 == pytest.approx(1.83, abs=0.01)
 
@@ -181,7 +156,7 @@ def test_pair_offset_by_hand(constants):
 def test_emitter_fault_by_hand(constants, design, corners):
     halved = sizing.Design(**{**design.__dict__, "pair_a": ((4, 2), (4, 1))})
     fault = sizing.emitter_fault(constants, halved, corners["tt"])
-    assert fault["input_offset"] == pytest.approx(constants.npn_nf * sizing.thermal_voltage() * math.log(2))
+    assert fault["input_offset"] == pytest.approx(constants.npn_nf * models.thermal_voltage() * math.log(2))
     assert fault["saturated"] and fault["output"] > 0
     mirrored = sizing.Design(**{**design.__dict__, "pair_a": ((4, 1), (4, 2))})
     assert sizing.emitter_fault(constants, mirrored, corners["tt"])["output"] < 0
@@ -190,7 +165,7 @@ def test_emitter_fault_by_hand(constants, design, corners):
 def test_headroom_by_hand(constants, design, corners):
     slow = corners["slow"]
     room = sizing.headroom(constants, design, slow)
-    r1 = sizing.resistance(constants, "rppd", *design.r1, "wcs")
+    r1 = models.resistance(constants, "rppd", *design.r1, "wcs")
     assert room["x1_v"] == pytest.approx(slow.vdd - (240e-6 + 50e-6) / 2 * r1)
     assert 0.2 < room["emitter2_v"] < room["x1_v"] - 0.6
 
@@ -237,18 +212,24 @@ def test_garbled_figure_fails():
 
 def test_least_tail_finds_the_gain(constants, design, corners):
     corner = corners["res_low"]
-    least = sizing.least_tail1(constants, design, corner)
+    least = sizing.least_tail1(constants, design, corner, 18.0)
     scale = least / sizing.currents(design)["pair_a_max"]
     assert sizing.response(constants, design, corner, tail_scale=scale)["gain_db"] == pytest.approx(18, abs=0.01)
 
 
+@pytest.mark.parametrize("gain_db, words", [(60.0, "no pair A tail"), (-40.0, "even at")])
+def test_least_tail_outside_the_search_fails(constants, design, corners, gain_db, words):
+    with pytest.raises(sizing.SizingError, match=words):
+        sizing.least_tail1(constants, design, corners["tt"], gain_db)
+
+
 def test_stage2_bound_by_hand(constants, design, corners):
     low, high = corners["res_low"], corners["slow"]
-    bound = sizing.stage2_bound(constants, design, low, high)
-    r1 = sizing.resistance(constants, "rppd", *design.r1, "wcs")
+    bound = sizing.stage2_bound(constants, design, low, high, 300e6)
+    r1 = models.resistance(constants, "rppd", *design.r1, "wcs")
     first = 1 / (2 * math.pi * r1 * 80e-15)
     assert bound["stage2_bandwidth_hz"] == pytest.approx(1 / math.sqrt(1 / 300e6 ** 2 - 1 / first ** 2))
-    spread = sizing.resistance(constants, "rppd", *design.r2, "wcs") / sizing.resistance(constants, "rppd", *design.r2, "bcs")
+    spread = models.resistance(constants, "rppd", *design.r2, "wcs") / models.resistance(constants, "rppd", *design.r2, "bcs")
     assert bound["stage2_least_tail"] == pytest.approx(
         sizing.gbw_bound(bound["stage2_gain_db"], bound["stage2_bandwidth_hz"], 1.03e-12, spread))
     assert bound["stage2_least_tail"] < sizing.currents(design)["stage2"]
@@ -256,4 +237,4 @@ def test_stage2_bound_by_hand(constants, design, corners):
 
 def test_stage2_bound_fails_when_the_first_pole_is_too_low(constants, design, corners):
     with pytest.raises(sizing.SizingError, match="pole of R1"):
-        sizing.stage2_bound(constants, design, corners["res_low"], corners["slow"], c_x1=400e-15)
+        sizing.stage2_bound(constants, design, corners["res_low"], corners["slow"], 300e6, c_x1=400e-15)

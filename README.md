@@ -14,14 +14,14 @@ You need these on the machine:
 - GNU `patch`
 - the sign-off command `signoff` on `PATH`
 
-You do not install the Python packages yourself. `make test` creates a virtual environment in `.venv` and installs numpy, scipy, klayout and pytest into it from the project's `pyproject.toml`.
+You do not install the Python packages yourself. `make test` creates a virtual environment in `.venv` and installs klayout, pytest and SciPy (which the stage's sizing uses) into it from the project's `pyproject.toml`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist under `build/`, runs the sizing study, and runs `signoff run` on `signoff/primitives.toml` and `signoff/vga_stage.toml` |
-| `make checks` | runs the centroid and guard ring checks on every swept GDS |
+| `make checks` | runs the centroid, guard ring and area checks on every swept GDS |
 | `make study` | runs the sizing study of the VGA stage into `build/study/results.json` (about 7 minutes of one core, spread over `JOBS` workers) |
 | `make figures` | rewrites `doc/sizing_figures.rst` from the last study run |
 | `make test` | installs what it needs, runs the layout checks, the sizing study and pytest, then both sign-off runs whole, fails when any of them fails, and prints `signoff/pending` |
@@ -47,49 +47,54 @@ These primitives are built today.
 
 A size outside the kit's range or grid raises an error that names the parameter. Sizes are never snapped.
 
+Each primitive module declares a table of its parameters (name, type, default, range and grid), its drawing and its reference netlist, and registers all three in `lewtile.registry`. One validator checks every call against the table before anything is drawn, so the layout and the reference netlist accept exactly the same sizes, and the reference netlist is written from the parameters alone. You draw a primitive through a `Builder`, which names each cell from every parameter in table order (`res_array_w1_l3p6_g2_u2_d1`) and draws a cell of one name only once in a layout. A swept cell is its primitive inside a guard ring, named `guard_ring_<primitive's name>_w<width>_g<gap>_p<pitch>`. Layout rules are read by their names from the kit's rule set (`kit.rule("TM1_a")`).
+
+To add a primitive, you write its module under `lewtile/primitives/` and add one entry to `SWEEP` in `lewtile/sweep.py`. The cell list of `signoff/primitives.toml` must then name the new swept cell, and a test holds that list to the sweep.
+
 A `res_array` places its units in one row that reads the same from both ends, with every group's units spread over both halves. The units of a group are joined in series by Metal3 tracks above and below the row, and each dummy is shorted over its own body.
 
 A `cap_array` sizes its square MIM unit from the kit's cap_cmim model (1.5 fF/µm² and 0.04 fF/µm at the typical corner), so 100 fF gives an 8.11 µm side. The core has an odd number of rows and columns: bit 0 takes the centre, and every other bit takes whole pairs of places that mirror each other through the centre, handed out from the centre outwards, so every bit's centroid is the centre. A ring of dummy units surrounds the core, and the dummies' top plates are tied to `bot`. Each top plate leaves its unit through a TopMetal1 tab into the channel beside its column, drops to a Metal3 track of its bit, and the tracks meet on a Metal4 bus per bit at the left edge. The bottom plates join on Metal5.
 
 A `mos_mirror` places its units in one row that reads the same from both ends, so both groups share the row's centre. Neighbouring units share their source strips, which is why the fingers of a unit must be even. A ratio of two odd numbers, such as 1:1, cannot be placed that way, so every unit is doubled (1:1 is drawn as 2:2). The dummies have their gates, drains and sources on `s`. The gates join a poly bar above the row, the sources a Metal1 bar below it, and the drains two Metal2 tracks across it. A pmos mirror ties its n-well to `s` through n+ taps at both ends of the row.
 
-The sweep prints each cell's area, with its guard ring, per matched device, beside the bounding box of one bare kit PCell of the same unit. The figures below come from `make layouts` on 2026-12-19.
+The sweep prints each cell's area, with its guard ring, per matched device, beside the bounding box of one bare kit PCell of the same unit. The figures below come from `make layouts` on 2026-12-20.
 
 | swept cell | area (µm²) | matched devices | area per device (µm²) | bare PCell (µm²) |
 |---|---|---|---|---|
-| `mos_mirror_nmos_1to1` (w 10 µm, l 1 µm, 2 fingers, drawn 2:2) | 181.8 | 4 | 45.5 | 21.7 |
-| `mos_mirror_nmos_1to4` | 206.6 | 5 | 41.3 | 21.7 |
-| `mos_mirror_nmos_1to26`, the tail of sub-stage 2 | 753.1 | 27 | 27.9 | 21.7 |
-| `mos_mirror_pmos_1to2` (w 20 µm, l 2 µm, 2 fingers) | 415.0 | 3 | 138.3 | 70.8 |
-| `hbt_pair_1d_u4_nx2` | 794.8 | 8 | 99.3 | 60.8 |
-| `res_array_w1_l3p6_g2_u2`, the stage's load R1 as 2 x 2 units | 127.7 | 4 | 31.9 | 6.7 |
-| `res_array_w2_l0p885_g2_u2` | 126.8 | 4 | 31.7 | 5.1 |
-| `res_array_w0p5_l5_g3_u4_taps` | 310.0 | 12 | 25.8 | 5.6 |
-| `cap_array_b5_u100`, the thesis's 5-bit array | 8490.2 | 31 | 273.9 | 86.7 |
-| `cap_array_b4_u50` | 3049.0 | 15 | 203.3 | 47.9 |
-| `cap_array_b3_u200` | 6096.9 | 7 | 871.0 | 161.2 |
+| `guard_ring_mos_mirror_nmos_w10_l1_f2_r1to1_d1_w0p6_g0p6_p0p36` (drawn 2:2) | 181.8 | 4 | 45.5 | 21.7 |
+| `guard_ring_mos_mirror_nmos_w10_l1_f2_r1to4_d1_w0p6_g0p6_p0p36` | 206.6 | 5 | 41.3 | 21.7 |
+| `guard_ring_mos_mirror_nmos_w10_l1_f2_r1to26_d1_w0p6_g0p6_p0p36`, the tail of sub-stage 2 | 753.1 | 27 | 27.9 | 21.7 |
+| `guard_ring_mos_mirror_pmos_w20_l2_f2_r1to2_d1_w0p6_g0p6_p0p36` | 415.0 | 3 | 138.3 | 70.8 |
+| `guard_ring_hbt_pair_1d_u4_nx2_d1_w0p6_g0p6_p0p36` | 794.8 | 8 | 99.3 | 60.8 |
+| `guard_ring_res_array_w1_l3p6_g2_u2_d1_w0p6_g0p6_p0p36`, the stage's load R1 as 2 x 2 units | 127.7 | 4 | 31.9 | 6.7 |
+| `guard_ring_res_array_w2_l0p885_g2_u2_d1_w0p6_g0p6_p0p36` | 126.8 | 4 | 31.7 | 5.1 |
+| `guard_ring_res_array_w0p5_l5_g3_u4_d1_t0x2n1x2n2x2_w0p6_g0p6_p0p36` | 310.0 | 12 | 25.8 | 5.6 |
+| `guard_ring_cap_array_b5_u100_w0p6_g0p6_p0p36`, the thesis's 5-bit array | 8490.2 | 31 | 273.9 | 86.7 |
+| `guard_ring_cap_array_b4_u50_w0p6_g0p6_p0p36` | 3049.0 | 15 | 203.3 | 47.9 |
+| `guard_ring_cap_array_b3_u200_w0p6_g0p6_p0p36` | 6096.9 | 7 | 871.0 | 161.2 |
 
 ## Layout checks
 
-Two checks read each swept GDS and nothing else, and `make checks` runs them on every swept cell. The build fails on any failing cell.
+Three checks read each swept GDS and nothing else, and `make checks` runs them on every swept cell. The build fails on any failing cell.
 
 | check | rule |
 |---|---|
 | `python3 -m lewtile.checks.centroid` | Each npn13G2 (its emitter windows), MOS finger (its gate over active), rppd body and MIM plate is put in a group by the labelled pins that its collector, its source and drain, its chain of series units or its top plate reach through drawn metal and vias. Dummies, whose terminals reach only `sub` or whose two terminals are one net, are left out. The area-weighted centroids of the groups must lie within 5 nm of each other. |
 | `python3 -m lewtile.checks.guard_ring` | Every npn13G2, MOS, rppd and MIM device lies inside a closed p+ ring that is drawn outside the devices' own cells, has a contact on each of its four sides, and reaches the `sub` pin. |
+| `python3 -m lewtile.checks.area` | The bounding box of each cell, measured with `klayout.db`, equals the primitive's area report within one grid step on each side. |
 
-On 2026-12-19 both passed on all fifteen swept cells, with 0.00 nm as the largest centroid distance.
+On 2026-12-20 `make checks` passed on all fifteen swept cells, with 0.00 nm as the largest centroid distance.
 
 ## Matching rows
 
-`signoff run signoff/primitives.toml` measures one representative cell of each matched primitive after extraction, with mismatch off. On 2026-12-19 it ended in SIGNOFF PASS with these figures over its three corners:
+`signoff run signoff/primitives.toml` measures one representative cell of each matched primitive after extraction, with mismatch off. On 2026-12-20 it ended in SIGNOFF PASS with these figures over its three corners:
 
 | row | cell | extraction | figure | limit |
 |---|---|---|---|---|
-| pair_offset | `hbt_pair_1d_u4_nx2` | capacitance | 2.0e-05 to 2.6e-05 mV | within ±0.1 mV |
-| mirror_error | `mos_mirror_nmos_1to26` | with 279 wiring resistors | -0.656 to -0.678% | within ±1% |
-| res_error | `res_array_w1_l3p6_g2_u2` | with 27 wiring resistors | +0.032 to +0.038% | within ±0.5% |
-| cap_dnl | `cap_array_b5_u100` | capacitance | -0.100 to -0.122 LSB | within ±0.25 LSB |
+| pair_offset | `hbt_pair_1d_u4_nx2_d1` in its ring | capacitance | 2.0e-05 to 2.6e-05 mV | within ±0.1 mV |
+| mirror_error | `mos_mirror_nmos_w10_l1_f2_r1to26_d1` in its ring | with 279 wiring resistors | -0.656 to -0.678% | within ±1% |
+| res_error | `res_array_w1_l3p6_g2_u2_d1` in its ring | with 27 wiring resistors | +0.032 to +0.038% | within ±0.5% |
+| cap_dnl | `cap_array_b5_u100` in its ring | capacitance | -0.100 to -0.122 LSB | within ±0.25 LSB |
 
 The mirror's error comes mostly from its source bar, whose drop lowers the gate drive of the outer output units. The capacitor array's comes from the wiring of each bit's top plate, which adds most to the largest bit.
 
@@ -132,11 +137,13 @@ The rows that wait for the layout, the model or a primitive stand on `signoff/pe
 |---|---|
 | `lewtile/` | the library: kit access, drawing, the primitive sweep and reference netlists |
 | `lewtile/primitives/` | one module per primitive |
-| `lewtile/sizing.py` | the stage's sizing from closed-form expressions, with constants read from the kit's model files |
+| `lewtile/registry.py` | the parameter tables, validator, cell names and builder of the primitives |
+| `lewtile/models.py` | constants read from the kit's model files (sheet resistances, MIM capacitance, mismatch), for the primitives and any block |
+| `blocks/vga_stage/sizing.py` | the stage's sizing from closed-form expressions |
 | `lewtile/spice.py` | ngspice runs at the specification's corners, one folder and one thread a run |
 | `blocks/vga_stage/` | the stage's schematic and symbol, and its sign-off benches in `bench/` |
 | `blocks/vga_stage/study/` | the decks, benches and patches of the sizing study, `study.py` that runs them and `report.py` that writes its tables |
 | `benches/primitives/` | the matching benches of the primitives |
 | `signoff/` | the sign-off configurations, their limits files and the pending list |
-| `tests/` | pytest suites, with inputs that the project writes in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
+| `tests/` | pytest suites, with inputs that the project writes in `tests/cases/`. A file taken from elsewhere goes in `tests/fixtures/`, a folder that is made when the first such file is used. |
 | `doc/` | the design review, and the sizing study with its generated tables |
