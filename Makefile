@@ -16,9 +16,9 @@ STUDY := $(wildcard blocks/vga_stage/study/*.sp blocks/vga_stage/study/*.spice b
 	blocks/vga_stage/study/patches/*.patch) blocks/vga_stage/sizing.py lewtile/kit.py lewtile/models.py \
 	lewtile/spice.py signoff/vga_stage.limits.toml
 
-.PHONY: all layouts netlists stage-netlist checks study figures signoff test pytest venv clean
+.PHONY: all layouts netlists stage-netlist checks balance study figures signoff test pytest venv clean
 
-all: layouts netlists checks study signoff
+all: layouts netlists checks balance study signoff
 
 # draw the primitive sweep
 layouts: build/gds/.stamp
@@ -49,6 +49,12 @@ checks: layouts
 	$(PYTHON) -m lewtile.checks.guard_ring build/gds/*.gds
 	$(PYTHON) -m lewtile.checks.area build/gds/*.gds
 
+# hold the matched nets of every 2-D pair within 2% of each other in wiring capacitance
+balance: layouts netlists
+	@cells=$$(cd build/gds && ls guard_ring_hbt_pair_2d_*.gds | sed 's/\.gds$$//'); \
+	$(SIGNOFF) extract signoff/primitives.toml $$cells && \
+	$(PYTHON) -m lewtile.checks.wiring --pair c1:c2 --pair b1:b2 $$(for cell in $$cells; do echo build/extracted/$$cell.spice; done)
+
 # run the sizing study of the VGA stage on the kit's models, in the venv for SciPy
 study: build/study/results.json
 build/study/results.json: $(STUDY) | $(VENV)/.stamp
@@ -74,6 +80,7 @@ $(VENV)/.stamp: pyproject.toml
 
 pytest: venv layouts netlists
 	$(MAKE) --no-print-directory checks PYTHON=$(VENV_PYTHON)
+	$(MAKE) --no-print-directory balance PYTHON=$(VENV_PYTHON)
 	$(MAKE) --no-print-directory study PYTHON=$(VENV_PYTHON)
 	$(VENV_PYTHON) -m pytest
 

@@ -63,6 +63,11 @@ class Canvas:
         self.cell.shapes(self.layer_index(name, purpose)).insert(box)
         return Box.from_dbox(box)
 
+    def square(self, name, x, y, size):
+        """A cut of exactly `size` centred on (x, y): the corner is snapped, never the two edges apart."""
+        left, bottom = snap(x - size / 2), snap(y - size / 2)
+        return self.rect(name, left, bottom, left + size, bottom + size)
+
     def place(self, child, x, y, mirror_x=False):
         transform = db.DTrans(db.DTrans.M0 if mirror_x else db.DTrans.R0, db.DVector(snap(x), snap(y)))
         return self.cell.insert(db.DCellInstArray(child.cell_index(), transform))
@@ -134,9 +139,9 @@ class Canvas:
         start = snap((left if horizontal else bottom) + (length - span) / 2)
         middle = (bottom + top) / 2 if horizontal else (left + right) / 2
         for index in range(count):
-            low = start + index * pitch
+            along = start + index * pitch + size / 2
             if horizontal:
-                self.rect("Cont", low, middle - size / 2, low + size, middle + size / 2)
+                self.square("Cont", along, middle, size)
             else:
-                self.rect("Cont", middle - size / 2, low, middle + size / 2, low + size)
+                self.square("Cont", middle, along, size)
         return count

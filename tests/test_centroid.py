@@ -92,7 +92,31 @@ def test_missing_pin_label_fails(tmp_path):
 
 def test_single_group_fails(tmp_path):
     with pytest.raises(centroid.CentroidError, match="nothing to match"):
-        centroid.check(layouts.mos_row(tmp_path, "dabad".replace("b", "a"), name="single"))
+        centroid.check(layouts.mos_row(tmp_path, "dadad", name="single", with_b=False))
+
+
+def test_pin_that_reaches_no_device_fails(tmp_path):
+    print("centroid: a row whose b pin reaches no matched device has lost a group")
+    with pytest.raises(centroid.CentroidError, match="the pin b reaches no matched device"):
+        centroid.check(layouts.mos_row(tmp_path, "dadad", name="lost"))
+
+
+def test_two_pins_on_one_net_fail(tmp_path):
+    with pytest.raises(centroid.CentroidError, match="the pins a and x are one net"):
+        centroid.check(layouts.mos_row(tmp_path, "dabbad", name="shorted", extra_label="x"))
+
+
+def test_resistor_group_drawn_as_dummies_fails(tmp_path, kit, layout, monkeypatch):
+    print("centroid: a 4-group rppd array whose fourth group shares the dummies' letter must fail")
+    from lewtile.primitives import res_array
+    from lewtile.registry import Builder
+
+    monkeypatch.setattr(res_array, "letters", lambda groups: list("ABCDEFGH"[:groups]))
+    core = Builder(kit, layout).draw("res_array", w=1.0, l=3.6, groups=4, units=2)
+    path = str(tmp_path / "dummy_group.gds")
+    core.cell.write(path)
+    with pytest.raises(centroid.CentroidError, match="a3 and b3 are one net|a3.*reaches no matched device"):
+        centroid.check(path)
 
 
 def move_instance(prefix, pick, shift_um):

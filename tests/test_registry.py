@@ -8,7 +8,7 @@ CHANGES = {
     "hbt_pair": {"pattern": "2d", "units": 2, "nx": 4, "dummies": 2},
     "mos_mirror": {"kind": "pmos", "w": 12.0, "l": 1.5, "fingers": 4, "ratio": "1:3", "dummies": 2},
     "res_array": {"w": 2.0, "l": 0.885, "groups": 3, "units": 4, "dummies": 2, "taps": [(0, 1)]},
-    "cap_array": {"bits": 4, "unit_ff": 50.0},
+    "cap_array": {"bits": 4, "unit_ff": 60.0},
     "guard_ring": {"width": 1.2, "gap": 1.0, "pitch": 0.5},
 }
 

@@ -5,7 +5,7 @@ import itertools
 import math
 import sys
 
-from .gds import Connectivity, GdsError
+from .gds import METALS, Connectivity, GdsError
 
 LIMIT_NM = 5.0
 
@@ -29,34 +29,64 @@ def polygon_centroid(polygon, dbu):
 
 
 def elements(connectivity):
-    """(group, area, x, y) of every device element of a cell; dummies are left out.
+    """(group, area, x, y) of every device element of a cell, and the nets that the terminals of its devices reach.
 
     An npn13G2 is its emitter windows, grouped by the pin its collector reaches.
     A MOS finger is its gate over active, grouped by the pins its source and drain
     reach. An rppd body is grouped by the pins that its chain of series units
     reaches, and a MIM plate by the pin of its top plate. A device whose terminals
-    reach only sub, or whose two terminals are one net, is a dummy.
+    reach only sub, or whose two terminals are one net, is a dummy, and its
+    terminals are left out too.
     """
-    dbu = connectivity.layout.dbu
-    found = []
+    found, terminals = [], set()
+    for kind in (bipolar_elements, mos_elements, resistor_elements, capacitor_elements):
+        elements_of_kind, nets = kind(connectivity)
+        found += elements_of_kind
+        terminals |= nets
+    return found, terminals
 
-    # npn13G2: each TRANS marker is one device, its "C" text marks the collector
-    collectors = [(x, y) for text, x, y in connectivity.texts("TEXT") if text == "C"]
+
+def terminal_net(connectivity, x, y):
+    """The net of a device terminal label, on the lowest metal under it."""
+    for metal in ("Metal1", "Metal2"):
+        net = connectivity.net_at(metal, x, y)
+        if net is not None:
+            return net
+    return None
+
+
+def bipolar_elements(connectivity):
+    """npn13G2 emitter windows; each TRANS marker is one device, and its "C" text marks the collector."""
+    db, dbu = connectivity.db, connectivity.layout.dbu
+    texts = [(text, x, y) for text, x, y in connectivity.texts("TEXT") if text in ("C", "B", "E")]
+    found, terminals = [], set()
     for device in connectivity.polygons(connectivity.layers["TRANS"]):
-        inside = [(x, y) for x, y in collectors if device.inside(connectivity.db.Point(round(x / dbu), round(y / dbu)))]
-        if len(inside) != 1:
-            raise CentroidError(f"an npn13G2 at {device.bbox()} has {len(inside)} collector labels")
-        label = connectivity.label(connectivity.net_at("Metal1", *inside[0]))
+        inside = {}
+        for text, x, y in texts:
+            if device.inside(db.Point(round(x / dbu), round(y / dbu))):
+                inside.setdefault(text, []).append((x, y))
+        if len(inside.get("C", [])) != 1:
+            raise CentroidError(f"an npn13G2 at {device.bbox()} has {len(inside.get('C', []))} collector labels")
+        label = connectivity.label(connectivity.net_at("Metal1", *inside["C"][0]))
         if label is None:
-            raise CentroidError(f"the collector of the npn13G2 at {inside[0]} reaches no labelled pin")
+            raise CentroidError(f"the collector of the npn13G2 at {inside['C'][0]} reaches no labelled pin")
         if label == "sub":
             continue
-        windows = connectivity.layers["EmWind"] & connectivity.db.Region(device)
+        for points in inside.values():
+            net = terminal_net(connectivity, *points[0])
+            if net is not None:
+                terminals.add(net.cluster_id)
+        windows = connectivity.layers["EmWind"] & db.Region(device)
         for window in windows.merged().each():
             area, (x, y) = polygon_centroid(window, dbu)
             found.append((label, area, x, y))
+    return found, terminals
 
-    # MOS fingers: the diffusion nets on both sides of each gate
+
+def mos_elements(connectivity):
+    """MOS fingers, grouped by the diffusion nets on both sides of each gate."""
+    dbu = connectivity.layout.dbu
+    found, terminals = [], set()
     for gate in connectivity.polygons(connectivity.gate):
         nets = connectivity.nets_touching(connectivity.diffusion, gate)
         if len(nets) == 1:
@@ -70,9 +100,11 @@ def elements(connectivity):
             continue
         area, (x, y) = polygon_centroid(gate, dbu)
         found.append(("+".join(sorted(labels)), area, x, y))
-    found += resistor_elements(connectivity)
-    found += capacitor_elements(connectivity)
-    return found
+        terminals |= {net.cluster_id for net in nets}
+        poly = connectivity.net_at("GatPoly", x, y)
+        if poly is not None:
+            terminals.add(poly.cluster_id)
+    return found, terminals
 
 
 def resistor_elements(connectivity):
@@ -113,7 +145,7 @@ def resistor_elements(connectivity):
             if label:
                 labels.setdefault(root(net), set()).add(label)
 
-    found = []
+    found, reached = [], set()
     for body, (first, second) in zip(bodies, terminals):
         if first.cluster_id == second.cluster_id:
             continue
@@ -124,24 +156,27 @@ def resistor_elements(connectivity):
             continue
         area, (x, y) = polygon_centroid(body, dbu)
         found.append(("+".join(sorted(group)), area, x, y))
-    return found
+        reached |= {first.cluster_id, second.cluster_id}
+    return found, reached
 
 
 def capacitor_elements(connectivity):
     """MIM plates, grouped by the label of their top plate; a plate tied to its bottom plate is a dummy."""
-    db, dbu = connectivity.db, connectivity.layout.dbu
-    found = []
+    dbu = connectivity.layout.dbu
+    found, terminals = [], set()
     for plate in connectivity.polygons(connectivity.layers["MIM"]):
         centre = plate.bbox().center()
-        top = connectivity.label(connectivity.net_at("MIM", centre.x * dbu, centre.y * dbu))
-        bottom = connectivity.label(connectivity.net_at("Metal5", centre.x * dbu, centre.y * dbu))
+        top_net = connectivity.net_at("MIM", centre.x * dbu, centre.y * dbu)
+        bottom_net = connectivity.net_at("Metal5", centre.x * dbu, centre.y * dbu)
+        top, bottom = connectivity.label(top_net), connectivity.label(bottom_net)
         if top is None or bottom is None:
             raise CentroidError(f"a plate of the MIM at {plate.bbox()} reaches no labelled pin")
         if top == bottom:
             continue
         area, (x, y) = polygon_centroid(plate, dbu)
         found.append((top, area, x, y))
-    return found
+        terminals |= {top_net.cluster_id, bottom_net.cluster_id}
+    return found, terminals
 
 
 def centroids(found):
@@ -160,10 +195,36 @@ def distance_nm(groups):
     return max(math.hypot(a[0] - b[0], a[1] - b[1]) * 1000 for a, b in itertools.combinations(groups.values(), 2))
 
 
+def pin_problems(connectivity, terminals):
+    """Labelled pins that are one net, or that reach no matched device; sub is the substrate and is left out."""
+    labels = {}
+    for metal in METALS:
+        for text, x, y in connectivity.texts(metal, "text"):
+            net = connectivity.net_at(metal, x, y)
+            if net is None:
+                raise CentroidError(f"the pin {text} at ({x:g}, {y:g}) lies on no {metal}")
+            labels.setdefault(net.cluster_id, set()).add(text)
+    problems = []
+    for cluster, names in labels.items():
+        if len(names) > 1:
+            problems.append(f"the pins {' and '.join(sorted(names))} are one net")
+        if cluster not in terminals and names - {"sub"}:
+            problems.append(f"the pin {' and '.join(sorted(names - {'sub'}))} reaches no matched device")
+    return sorted(problems)
+
+
 def check(path, cell_name=None):
-    """(cell, groups, distance in nm, passed) of one GDS cell."""
+    """(cell, groups, distance in nm, passed) of one GDS cell.
+
+    A cell whose pins are shorted together, or whose pin reaches no matched
+    device (a whole group gone), fails before its centroids are compared.
+    """
     connectivity = Connectivity(path, cell_name)
-    groups = centroids(elements(connectivity))
+    found, terminals = elements(connectivity)
+    problems = pin_problems(connectivity, terminals)
+    if problems:
+        raise CentroidError("; ".join(problems))
+    groups = centroids(found)
 
     # Round away the float noise of the centroid sums, far below the 1 nm database unit.
     distance = round(distance_nm(groups), 6)

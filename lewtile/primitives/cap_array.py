@@ -111,28 +111,73 @@ def side_of(kit, unit_ff):
     return side
 
 
+def plate_inset(kit, unit):
+    """How far the PCell insets its TopMetal1 plate from the MIM, which depends on the size."""
+    layer = unit.layout().layer(*kit.layer("TopMetal1"))
+    plates = [Box.from_dbox(shape.dbbox()) for shape in unit.shapes(layer).each()]
+    if len(plates) != 1:
+        raise ParameterError("cap_array: the cmim PCell does not have one TopMetal1 plate")
+    return plates[0].left
+
+
+def landings(kit, side, bits, inset):
+    """The lowest bit landing on a unit and the step between landings; the step must keep the tabs apart."""
+    lowest = inset + kit.rule("TM1_a") / 2 + MARGIN
+    step = (side - 2 * lowest) / max(bits - 1, 1)
+    if step < LANDING_STEP:
+        raise ParameterError(f"cap_array: unit_ff is too small for {bits} bit tracks on a unit of {side:g} um")
+    return lowest, step
+
+
 def check(kit, values):
-    side_of(kit, values["unit_ff"])
+    """The unit must be a legal cmim whose side holds a landing for every bit; its PCell is drawn aside to see."""
+    from ..kit import new_layout
+
+    side = side_of(kit, values["unit_ff"])
+    scratch = new_layout(kit)
+    landings(kit, side, values["bits"], plate_inset(kit, kit.device(scratch, "cmim", w=side, l=side)))
 
 
-def floorplan(kit, unit, canvas, side, bits):
+def least_units(kit, bits, resolution=0.1):
+    """The least unit capacitance that an array of `bits` accepts, and the least from which every larger one is.
+
+    Both lie on a grid of `resolution` fF. The PCell's plate inset changes with
+    the size, so a few sizes between the two are refused. The scan for refused
+    sizes runs from the least value to twice it.
+    """
+    def accepted(step):
+        try:
+            check(kit, {"bits": bits, "unit_ff": step * resolution})
+        except ParameterError:
+            return False
+        return True
+
+    low, high = 0, 1
+    while not accepted(high):
+        low, high = high, 2 * high
+    while high - low > 1:
+        middle = (low + high) // 2
+        low, high = (low, middle) if accepted(middle) else (middle, high)
+    least = high
+    settled = least
+    for step in range(least, 2 * least + 1):
+        if not accepted(step):
+            settled = step + 1
+    return round(least * resolution, 6), round(settled * resolution, 6)
+
+
+def floorplan(kit, unit, side, bits):
     """Pitches and bit landings from the unit's PCell.
 
     The PCell insets its TopMetal1 plate by an amount that depends on the size, so
     the pitches keep TopMetal1 plates, tabs and landings a TopMetal1 space apart.
     """
-    plate_boxes = [Box.from_dbox(shape.dbbox()) for shape in unit.shapes(canvas.layer_index("TopMetal1")).each()]
-    if len(plate_boxes) != 1:
-        raise ParameterError("cap_array: the cmim PCell does not have one TopMetal1 plate")
-    inset = plate_boxes[0].left
+    inset = plate_inset(kit, unit)
     plate, landing, space = kit.rule("Mim_c"), kit.rule("TM1_a"), kit.rule("TM1_b")
     channel = snap(2 * (space + MARGIN + landing / 2 - plate - inset) + 2 * GRID_UM)
     pitch_x = snap(side + 2 * plate + channel)
     pitch_y = snap(max(side + 2 * plate, side - 2 * inset + space + MARGIN))
-    lowest = inset + landing / 2 + MARGIN
-    step = (side - 2 * lowest) / max(bits - 1, 1)
-    if step < LANDING_STEP:
-        raise ParameterError(f"cap_array: the unit is too small for {bits} bit tracks in a row")
+    lowest, step = landings(kit, side, bits, inset)
     rows, columns = grid(bits)
     return Floorplan(side, plate, landing, channel, pitch_x, pitch_y, lowest, step, rows, columns)
 
@@ -223,7 +268,7 @@ def cap_array(kit, layout, name, bits, unit_ff):
     canvas = Canvas(kit, layout, cell)
     unit = kit.device(layout, "cmim", w=side, l=side)
 
-    plan = floorplan(kit, unit, canvas, side, bits)
+    plan = floorplan(kit, unit, side, bits)
     units = place(canvas, unit, plan, places)
     tracks = tab_top_plates(canvas, plan, units)
     pins, bus_left = route_bits(canvas, plan, tracks, bits)

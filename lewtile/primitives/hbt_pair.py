@@ -179,7 +179,11 @@ def feed_emitters(canvas, active):
 
 
 def route_row(canvas, geometry, placed, row_index):
-    """Collector and base tracks of one row on Metal3, inside the units' own rings, with each unit dropped on them."""
+    """Collector and base tracks of one row on Metal3, inside the units' own rings, with each unit dropped on them.
+
+    The second row of a 2-D pair gives side B the tracks nearer its strips, so
+    that each side's nets run once near and once far from the strips they pass.
+    """
     active = [unit for unit in placed if unit.row == row_index and unit.side != "D"]
     strap = feed_emitters(canvas, active)
     first = active[0]
@@ -187,8 +191,9 @@ def route_row(canvas, geometry, placed, row_index):
     collector, base = first.collector, first.base
     near_c = (collector.bottom if first.mirror else collector.top) + away * (TRACK_CLEARANCE + WIRE / 2)
     near_b = (base.top if first.mirror else base.bottom) - away * (TRACK_CLEARANCE + WIRE / 2)
-    track_y = {"c1": near_c, "c2": near_c + away * (WIRE + SPACE),
-               "b1": near_b, "b2": near_b - away * (WIRE + SPACE)}
+    near, far = ("1", "2") if row_index == 0 else ("2", "1")
+    track_y = {"c" + near: near_c, "c" + far: near_c + away * (WIRE + SPACE),
+               "b" + near: near_b, "b" + far: near_b - away * (WIRE + SPACE)}
     for y in track_y.values():
         if not first.hole.bottom <= y - WIRE / 2 and y + WIRE / 2 <= first.hole.top:
             raise ParameterError("hbt_pair: the tracks do not fit inside the unit's ring")
@@ -209,23 +214,24 @@ def route_row(canvas, geometry, placed, row_index):
 
 
 def join_rows(canvas, placed, routed):
-    """Join the two rows of a 2-D pair at both ends on Metal4."""
+    """Join the two rows of a 2-D pair at both ends on Metal4, the sides' joins in mirrored order at the two ends."""
     row0 = [unit for unit in placed if unit.row == 0 and unit.side != "D"]
-    inner_right = row0[-1].emitter.right + SPACE + WIRE / 2
-    inner_left = row0[0].emitter.left - SPACE - WIRE / 2
-    for index, net in enumerate(["e", "c1", "c2", "b1", "b2"]):
-        for x in (inner_right + index * (WIRE + SPACE), inner_left - index * (WIRE + SPACE)):
-            ends = []
+    pitch = WIRE + SPACE
+    ends = ((row0[-1].emitter.right + SPACE + WIRE / 2, pitch, ["e", "c1", "c2", "b1", "b2"]),
+            (row0[0].emitter.left - SPACE - WIRE / 2, -pitch, ["e", "c2", "c1", "b2", "b1"]))
+    for start, step, order in ends:
+        for index, net in enumerate(order):
+            x = start + index * step
+            reach = []
             for row in routed:
                 if net == "e":
                     strap = row.strap
-                    y = strap.center[1]
                     canvas.rect("Metal4", min(x, strap.left), strap.bottom, max(x, strap.right), strap.top)
+                    reach.append(strap.center[1])
                 else:
-                    y = row.track_y[net]
-                    canvas.via("Metal3", "Metal4", x, y)
-                ends.append(y)
-            canvas.rect("Metal4", x - WIRE / 2, min(ends), x + WIRE / 2, max(ends))
+                    canvas.via("Metal3", "Metal4", x, row.track_y[net])
+                    reach.append(row.track_y[net])
+            canvas.rect("Metal4", x - WIRE / 2, min(reach), x + WIRE / 2, max(reach))
 
 
 def label_pins(canvas, first_row, ring_strap):

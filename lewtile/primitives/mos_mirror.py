@@ -30,12 +30,10 @@ GATE_CONTACT_OFFSET = 0.23
 # Width of a pin box on a bar
 PIN = 0.4
 
-# n-well taps of a pmos mirror at both ends of the row
+# n+ tie stripe of a pmos mirror's n-well, below the source bar along the whole row
 TAP_WIDTH = 0.6
-TAP_GAP = 0.45
+TAP_GAP = 0.2
 TAP_SELECT = 0.1
-TAP_STRAP = 0.15
-WELL_MARGIN = 0.35
 
 PARAMETERS = (
     Parameter("kind", "choice", "nmos", choices=("nmos", "pmos"), about="sg13_hv_nmos or sg13_hv_pmos"),
@@ -112,6 +110,8 @@ class UnitGeometry:
         self.pitch = snap(self.strips[-1].center[0] - self.strips[0].center[0])
         well = db.Region(unit.begin_shapes_rec(canvas.layer_index("NWell")))
         self.well = None if well.is_empty() else Box.from_dbox(well.bbox().to_dtype(canvas.layout.dbu))
+        oxide = db.Region(unit.begin_shapes_rec(canvas.layer_index("ThickGateOx")))
+        self.oxide = Box.from_dbox(oxide.bbox().to_dtype(canvas.layout.dbu))
 
 
 def place(canvas, unit, geometry, sides):
@@ -152,7 +152,7 @@ def route_sources(canvas, geometry, xs, sides, strips):
         for gate in geometry.gates:
             middle = x + gate.center[0]
             canvas.rect("GatPoly", x + gate.left, contact_bottom - canvas.rule("Cnt_d"), x + gate.right, gate.bottom)
-            canvas.rect("Cont", middle - size / 2, contact_bottom, middle + size / 2, contact_bottom + size)
+            canvas.square("Cont", middle, contact_bottom + size / 2, size)
     return bar
 
 
@@ -166,8 +166,7 @@ def route_gates(canvas, geometry, active):
     contact_bottom = poly_bottom + GATE_CONTACT_OFFSET
     for x in active:
         for gate in geometry.gates:
-            middle = x + gate.center[0]
-            canvas.rect("Cont", middle - size / 2, contact_bottom, middle + size / 2, contact_bottom + size)
+            canvas.square("Cont", x + gate.center[0], contact_bottom + size / 2, size)
     cap = canvas.rule("M1_c1")
     bar = canvas.rect("Metal1", left, contact_bottom - cap, right, contact_bottom + size + cap)
     return bar, poly_bottom + GATE_BAR
@@ -187,20 +186,24 @@ def route_drains(canvas, geometry, strips):
 
 
 def tie_well(canvas, geometry, left_edge, right_edge, source_bar):
-    """Tie a pmos row's n-well to the sources through n+ taps at both ends; returns the well's extent."""
-    bottom, top = geometry.activ.bottom, geometry.activ.top
-    for x in (left_edge - TAP_GAP - TAP_WIDTH, right_edge + TAP_GAP):
-        canvas.rect("Activ", x, bottom, x + TAP_WIDTH, top)
-        canvas.rect("nSD", x - TAP_SELECT, bottom - TAP_SELECT, x + TAP_WIDTH + TAP_SELECT, top + TAP_SELECT)
-        canvas.contacts(x, bottom + TAP_SELECT, x + TAP_WIDTH, top - TAP_SELECT)
-        middle = x + TAP_WIDTH / 2
-        canvas.rect("Metal1", middle - TAP_STRAP, source_bar.bottom, middle + TAP_STRAP, top)
-    well_left = left_edge - TAP_GAP - TAP_WIDTH - WELL_MARGIN
-    well_right = right_edge + TAP_GAP + TAP_WIDTH + WELL_MARGIN
-    canvas.rect("NWell", well_left, geometry.well.bottom, well_right, geometry.well.top)
-    canvas.rect("Metal1", left_edge - TAP_GAP - TAP_WIDTH / 2 - TAP_STRAP, source_bar.bottom,
-                right_edge + TAP_GAP + TAP_WIDTH / 2 + TAP_STRAP, source_bar.top)
-    return well_left, well_right
+    """Tie a pmos row's n-well to the sources through an n+ stripe below the source bar; returns the well's extent.
+
+    The stripe runs along the whole row, so no p+ diffusion lies farther from a
+    tie than the finger width and the source bar, however long the row.
+    """
+    top = source_bar.bottom - TAP_GAP
+    bottom = top - TAP_WIDTH
+    canvas.rect("Activ", left_edge, bottom, right_edge, top)
+    canvas.rect("nSD", left_edge - TAP_SELECT, bottom - TAP_SELECT, right_edge + TAP_SELECT, top + TAP_SELECT)
+    canvas.contacts(left_edge, bottom, right_edge, top)
+    canvas.rect("Metal1", left_edge, bottom, right_edge, source_bar.bottom)
+    margin = canvas.rule("NW_e1")
+    well = Box(left_edge - margin, bottom - margin, right_edge + margin, geometry.well.top)
+    canvas.rect("NWell", well.left, well.bottom, well.right, well.top)
+
+    # keep the stripe under the row's thick gate oxide, which may not end beside a diffusion (TGO.b)
+    canvas.rect("ThickGateOx", well.left, well.bottom, well.right, geometry.oxide.bottom)
+    return well
 
 
 def label_pins(canvas, tracks, gate_bar, source_bar):
@@ -237,16 +240,13 @@ def mos_mirror(kit, layout, name, kind, w, l, fingers, ratio, dummies):
     source_bar = route_sources(canvas, geometry, xs, sides, strips)
     gate_bar, gate_top = route_gates(canvas, geometry, [x for x, side in zip(xs, sides) if side != "D"])
     tracks = route_drains(canvas, geometry, strips)
-    left = xs[0] + geometry.box.left
-    right = xs[-1] + geometry.box.right
+    area = Box(xs[0] + geometry.box.left, min(geometry.box.bottom, source_bar.bottom),
+               xs[-1] + geometry.box.right, max(geometry.box.top, gate_top))
     if kind == "pmos":
-        well_left, well_right = tie_well(canvas, geometry, xs[0] + geometry.strips[0].left,
-                                         xs[-1] + geometry.strips[-1].right, source_bar)
-        left, right = min(left, well_left), max(right, well_right)
+        well = tie_well(canvas, geometry, xs[0] + geometry.strips[0].left, xs[-1] + geometry.strips[-1].right,
+                        source_bar)
+        area = Box(min(area.left, well.left), well.bottom, max(area.right, well.right), area.top)
     pins = label_pins(canvas, tracks, gate_bar, source_bar)
-
-    # extent from the floorplan: the units, the bars above and below, and the taps' well
-    area = Box(left, min(geometry.box.bottom, source_bar.bottom), right, max(geometry.box.top, gate_top))
     parameters = {"kind": kind, "w": w, "l": l, "fingers": fingers, "ratio": ratio, "dummies": dummies}
     return Drawn(cell=cell, area=area, pins=pins, parameters=parameters)
 

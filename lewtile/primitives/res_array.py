@@ -52,8 +52,8 @@ def check(kit, values):
 
 
 def letters(groups):
-    """One letter for each group."""
-    return list(string.ascii_uppercase[:groups])
+    """One letter for each group; none of them is the dummies' D."""
+    return [letter for letter in string.ascii_uppercase if letter != "D"][:groups]
 
 
 def sequence(groups, units):

@@ -40,12 +40,13 @@ def altered(name, folder, change, suffix="altered"):
     return path
 
 
-def mos_row(folder, pattern, pitch=2.0, name="row"):
+def mos_row(folder, pattern, pitch=2.0, name="row", with_b=True, extra_label=None):
     """A row of simple nmos devices on a common source, one per letter of pattern.
 
     Drains of the a devices join a Metal1 bar labelled a, drains of the b devices a
-    Metal2 bar labelled b, and every source a Metal1 bar labelled s. Letters d are
-    dummies, their drain on s. The layer numbers are the kit's.
+    Metal2 bar labelled b (left out when with_b is false), and every source a
+    Metal1 bar labelled s. Letters d are dummies, their drain on s. An extra label
+    goes on the a bar. The layer numbers are the kit's.
     """
     layout = db.Layout()
     layout.dbu = 0.001
@@ -74,8 +75,11 @@ def mos_row(folder, pattern, pitch=2.0, name="row"):
     cell.shapes(text).insert(db.DText("s", db.DTrans(db.DVector(-0.3, -1.25))))
     box(metal, -0.5, 3.0, right, 3.4)
     cell.shapes(text).insert(db.DText("a", db.DTrans(db.DVector(-0.3, 3.2))))
-    box(upper, -0.5, 2.4, right, 2.8)
-    cell.shapes(upper_text).insert(db.DText("b", db.DTrans(db.DVector(-0.3, 2.6))))
+    if with_b:
+        box(upper, -0.5, 2.4, right, 2.8)
+        cell.shapes(upper_text).insert(db.DText("b", db.DTrans(db.DVector(-0.3, 2.6))))
+    if extra_label:
+        cell.shapes(text).insert(db.DText(extra_label, db.DTrans(db.DVector(right - 0.3, 3.2))))
     path = os.path.join(str(folder), name + ".gds")
     layout.write(path)
     return path
