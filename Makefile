@@ -13,8 +13,8 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 LIBRARY := $(wildcard lewtile/*.py lewtile/primitives/*.py)
 STUDY := $(wildcard blocks/vga_stage/study/*.sp blocks/vga_stage/study/*.spice blocks/vga_stage/study/*.py \
-	blocks/vga_stage/study/patches/*.patch) blocks/vga_stage/sizing.py lewtile/kit.py lewtile/models.py \
-	lewtile/spice.py signoff/vga_stage.limits.toml
+	blocks/vga_stage/study/patches/*.patch) blocks/vga_stage/sizing.py blocks/vga_stage/bench/common.inc \
+	lewtile/kit.py lewtile/models.py lewtile/spice.py signoff/vga_stage.limits.toml
 
 .PHONY: all layouts netlists stage-netlist checks balance study figures signoff test pytest venv clean
 

@@ -13,8 +13,9 @@ had no part in the plan. Concrete cases were worked through it at the worst
 corner, with small ngspice decks on the kit's models where a number was needed,
 and only faults that a failing case could show were kept. The plan was then
 fixed. The table keeps the findings R1 to R15 of the design review of the first
-plan, and R16 to R21 of the second review, which took the plan after it changed
-to two gain sub-stages. A finding is marked built when its fix and the test or run that covers it
+plan, R16 to R21 of the second review, which took the plan after it changed
+to two gain sub-stages, and R27, which an independent check of the signed-off
+schematic found later. A finding is marked built when its fix and the test or run that covers it
 exist today, and not yet built when they wait for the part named.
 
 .. list-table:: Findings
@@ -39,7 +40,7 @@ exist today, and not yet built when they wait for the part named.
      - The ``vctl`` sweep of the sizing study at tt, which fails on a phase
        flip or a falling gain, and the ``dc`` and ``ac`` benches of
        ``signoff/vga_stage.toml`` at both ends of ``vctl`` at the five corners
-       (min_gain/schematic at most -2.4 dB).
+       (min_gain/schematic at most -5.80 dB, on 2026-12-20).
      - built on the schematic
    * - R2
      - An nmos control pair cannot feed nmos mirror inputs.
@@ -48,14 +49,15 @@ exist today, and not yet built when they wait for the part named.
        1.48 V to 1.65 V of gate drive at the slow corner, above the 1.425 V
        supply.
      - serious
-     - The control pair is sg13_hv_pmos, fed from a pmos copy of the 10 µA
-       reference, and its two diodes feed 1:12 and 1:11 nmos tail mirrors. The
+     - The control pair is sg13_hv_pmos, fed from a pmos copy of a 20 µA
+       reference, and its two diodes of 3 units feed nmos tail mirrors of 18
+       and 17 units. The
        ends of ``vctl`` (0.15 V and 1.2 V) and the ``iref`` pin stay at least
        0.1 V inside the rails.
      - The ``dc`` and ``ac`` benches of ``signoff/vga_stage.toml`` at both ends
        of ``vctl`` at the five corners, and design 4 of the sizing study, which
-       prints both tail currents and k at the minimum-gain end (0.033 to
-       0.075).
+       prints both tail currents and k at the minimum-gain end (0.031 to
+       0.033).
      - built on the schematic
    * - R3
      - xschem writes no ``.subckt`` line.
@@ -141,7 +143,7 @@ exist today, and not yet built when they wait for the part named.
        the input and a correction near 165 mV, so the loop saturates.
      - The ``[[fault]]`` emitter_halved of ``signoff/vga_stage.toml`` fails
        output_offset/schematic, and the sizing study runs the same patch on its
-       deck (mean +59.4 mV against a hand prediction of 82 mV with the loop
+       deck (mean +60.1 mV against a hand prediction of 63 mV with the loop
        saturated).
      - built on the schematic
    * - R10
@@ -153,8 +155,8 @@ exist today, and not yet built when they wait for the part named.
      - The design aims at a true 3σ of 8.3 mV, with T ≥ 10 at tt and T ≥ 7 at
        every corner, a correction range of 1.5 times the raw 3σ and error
        amplifier devices of at least 68 µm².
-     - The offset budget of ``blocks/vga_stage/sizing.py`` (6.03 mV at 3 sigma)
-       against 400 seeds of the study (6.12 mV), held within 20% by
+     - The offset budget of ``blocks/vga_stage/sizing.py`` (6.04 mV at 3 sigma)
+       against 400 seeds of the study (6.25 mV), held within 20% by
        ``tests/test_study.py``.
      - built
    * - R11
@@ -199,8 +201,8 @@ exist today, and not yet built when they wait for the part named.
        amplifier.
      - minor
      - The sizing study sweeps T over the five corners.
-     - The sizing study sweeps T over the five corners (8.5 at res_low to 23.3
-       at res_high, 14.7 at tt).
+     - The sizing study sweeps T over the five corners (9.0 at res_low to 24.7
+       at res_high, 15.6 at tt).
      - built
    * - R15
      - The tail mirrors cost area the plan left out.
@@ -209,10 +211,11 @@ exist today, and not yet built when they wait for the part named.
      - minor
      - The overdrive is chosen against the area budget, and the area estimate
        is now about 12,000 µm².
-     - The sizing study chose a 10 µA tail unit of w = 10 µm and l = 1 µm, so
-       the tails hold 71 units (710 µm² of gate) and the tail of sub-stage 2
-       keeps 0.196 V above its saturation voltage at the slow corner. The drawn
-       area waits for the layout.
+     - The sizing study chose a 10 µA tail unit of w = 10 µm and l = 1 µm for
+       the tails on the reference (35 units, 350 µm² of gate) and units of
+       l = 4 µm for the tails of sub-stage 1 (41 units, 1,640 µm²), and the
+       tail of sub-stage 2 keeps 0.179 V above its saturation voltage at the
+       slow corner. The drawn area waits for the layout.
      - built in the study, layout not yet built
    * - R16
      - The plan's example split misses the bandwidth row at the slow corner.
@@ -222,7 +225,7 @@ exist today, and not yet built when they wait for the part named.
      - R2 of 300 ohm with a 2-unit sub-stage 2, now at 26 tail units
        (about 0.25 mA), and R1 of 2 kohm.
      - Design 4 of the sizing study at the five corners, with 40 fF of wiring
-       on each output of sub-stage 1 (348 MHz at slow).
+       on each output of sub-stage 1 (341 MHz at slow).
      - built
    * - R17
      - The offset range is referred through the wrong gain and the wrong
@@ -231,9 +234,9 @@ exist today, and not yet built when they wait for the part named.
        row.
      - serious
      - Pair A of 4 units and an injector of 50 µA into R1, which moves the R1
-       nodes by about 90 mV at its least corner.
-     - The study's 200 seeds with the loop opened (16.8 mV at the R1 nodes)
-       and 400 with it closed (-6.23 to +6.00 mV), and the range check of
+       nodes by 95 mV at its least corner.
+     - The study's 200 seeds with the loop opened (17.6 mV at the R1 nodes)
+       and 400 with it closed (-6.28 to +6.23 mV), and the range check of
        ``blocks.vga_stage.sizing.misses`` with its tests.
      - built
    * - R18
@@ -242,20 +245,22 @@ exist today, and not yet built when they wait for the part named.
      - Doubling sub-stage 1's tail raises the gain by about 5.5 dB and keeps
        the supply current near 0.8 mA.
      - minor
-     - None to the design. The study ran the patch at the five corners: the
-       supply current stays at 0.766 to 0.838 mA, and the min_gain row fails
-       at four corners (+0.4 to +3.0 dB), because k at the minimum-gain end
-       does not change.
+     - None to the design. The study ran the patch, which now doubles MSA and
+       MSB, at the five corners: the supply current stays at 0.772 to
+       0.869 mA, and the min_gain row fails at res_high only (+0.04 dB),
+       because k at the minimum-gain end does not change.
      - The ``[[fault]]`` tail_ratio_min_gain fails min_gain/schematic. The
        ``[[fault]]`` tail_ratio_supply is not caught and stands on the pending
        list as a listed miss, with the sizing study's run of the same patch as
        its reason. The ``[[fault]]`` tail_ratio_bank doubles ``m`` of every
-       output on the ``iref`` gate (MT2, MTA, MTI, MTE and MCN) and fails
-       supply_current/schematic. On a copy of the project with that patch,
-       ``signoff sim signoff/vga_stage.toml dc --schematic --corner C`` gives
-       1.0954 mA at tt, 0.98618 mA at slow, 1.1544 mA at fast, 1.0746 mA at
-       res_low and 1.1056 mA at res_high, so the row fails at every corner but
-       slow.
+       output on the ``iref`` gate (MT2, MTI, MTE and MCN), and with MCN the
+       pmos reference that feeds the tails of sub-stage 1, so it fails
+       supply_current/schematic. In the fault's run of ``signoff run
+       signoff/vga_stage.toml`` on 2026-12-20 the ``dc`` bench gave 1.152 mA
+       at tt, 1.027 mA at slow, 1.216 mA at fast, 1.123 mA at res_low and
+       1.170 mA at res_high, so the row fails at every corner. The same run
+       caught tail_ratio_min_gain at res_high alone (+0.076 dB), a small margin
+       that the next change to the gain can take away.
      - built
    * - R19
      - The split probe never reads Vce.
@@ -282,19 +287,46 @@ exist today, and not yet built when they wait for the part named.
      - With a constant reference the gain at tt falls to 17.2 dB at 85 °C.
      - minor
      - The study runs design 4 at -40 °C and 85 °C with a constant and with a
-       PTAT reference. With a constant one the gain falls from 25.1 to
-       18.3 dB, and with a PTAT one it stays at 21.0 to 21.2 dB, so ``iref`` is
+       PTAT reference. With a constant one the gain falls from 25.5 to
+       18.7 dB, and with a PTAT one it stays at 21.5 dB, so ``iref`` is
        specified as PTAT.
      - The temperature runs of the sizing study. The datasheet will state the
        reference.
      - built in the study, datasheet not yet built
+   * - R27
+     - The ends of the gain range do not survive mismatch and temperature.
+     - Before the repair, pair A's fixed tail (MTA on the reference gate) and
+       pair B's tail (MCN, MP0, MPT, the control pair, MDB and MSB) came from
+       separate chains of single-unit mirrors. Over 40 mismatch samples at the
+       slow corner the sizing study gives A - B of 13.15 ± 5.13 µA at the
+       minimum-gain end, and the gain at ``vctl`` = 0.15 V above 0 dB in 11
+       samples (worst +1.97 dB). The independent check also found +0.50 dB at
+       slow and +1.21 dB at res_low at -40 °C with the PTAT reference, and
+       the whole range crossed within about 0.3 V of ``vctl``.
+     - serious
+     - Every tail of sub-stage 1 comes from one 20 µA pmos reference through
+       matched copies (MPF, MPT) and long-channel mirrors of 3 into 18 and 17
+       units, so k at the minimum-gain end is 0.031 to 0.033 at every corner.
+       The control pair's reference is 2/7 of vdd from a divider of seven
+       rhigh units. Three project rows hold the gain rows over mismatch and
+       temperature.
+     - The project rows min_gain_mismatch and max_gain_mismatch (40 samples at
+       tt, slow and res_low, every sample) and min_gain_temperature (-40 °C
+       and 85 °C at the same corners) of ``signoff/vga_stage.toml``. The sizing
+       study's 200 seeds at tt, slow and res_low with the benches' drive: none
+       of 600 fails to converge (the study fails if one does), the worst
+       minimum gain is -2.84 dB (slow), the least maximum gain 18.50 dB
+       (res_low), and A - B is 7.13 ± 1.15 µA at tt against 1.07 µA (1 sigma)
+       from ``blocks.vga_stage.sizing``, held within 20% by
+       ``tests/test_study.py``.
+     - built on the schematic
 
 Design attempts
 ---------------
 
 The sizing study (``doc/sizing.rst``) compares the designs on the schematic at
 the five corners of the specification, with the figures that ``make study``
-gives. The layout will be drawn for design 4.
+gives. The layout will be drawn for design 4 with its repaired bias.
 
 .. list-table:: Designs compared
    :header-rows: 1
@@ -315,8 +347,36 @@ gives. The layout will be drawn for design 4.
      - 17.23 dB at res_low misses the max_gain row, and the pmos control tail
        has no margin at the slow corner.
    * - 3
-     - design 4 as chosen (sub-stage 2 at 26 tail units, ``Nx`` = 1 injector
-       units with a bridging capacitor, wider pmos control pair and mirror)
+     - design 4 before the repair of its bias (sub-stage 2 at 26 tail units,
+       ``Nx`` = 1 injector units with a bridging capacitor, wider pmos control
+       pair and mirror, R1 of l = 7.47 µm, pair A's fixed tail on the
+       reference gate)
+     - Meets every row that the study measures on the schematic at the five
+       corners: at worst 18.94 dB, -2.44 dB, 348 MHz, 0.72 dB of peaking,
+       1.34 MHz, 0.602 mA and 1.03 V of Vce. Over 40 mismatch samples at the
+       slow corner the minimum gain is above 0 dB in 11 (worst +1.97 dB), and
+       A - B at the minimum-gain end is 13.15 ± 5.13 µA (R27). Its control law
+       reaches 122 dB/V at tt.
+   * - 4
+     - design 4 with the repaired bias (one 20 µA pmos reference, copies MPF
+       and MPT, long-channel mirrors of 3 into 18 and 17 units, the control
+       reference from a divider of seven rhigh units, R1 of l = 7.95 µm)
      - Meets every row that the study measures on the schematic: at worst
-       18.94 dB, -2.44 dB, 348 MHz, 0.72 dB of peaking, 1.34 MHz, 0.602 mA,
-       1.03 V of Vce and 6.23 mV of offset at 3 sigma.
+       19.35 dB, -5.84 dB, 341 MHz, 0.77 dB of peaking, 1.40 MHz, 0.635 mA,
+       1.05 V of Vce and 6.28 mV of offset at 3 sigma. Over 200 mismatch
+       samples at each of tt, slow and res_low, all converge, the worst
+       minimum gain is -2.84 dB and the least maximum gain 18.50 dB, and k at
+       the minimum-gain end is 0.031 to 0.033 with a spread of 0.0048
+       (1 sigma). The control law spans 0.17 to 0.57 V with 108 to 174 dB/V
+       over the corners and -40 to 85 °C. The layout will be drawn for this
+       design.
+   * - 5
+     - attempt 4 with an rppd of 5 kohm or 15 kohm in each source of the
+       control pair, to spread the control law
+     - The largest slope falls to 83 to 90 dB/V (5 kohm) and 23 to 28 dB/V
+       (15 kohm) at tt and slow, but at the slow corner's maximum-gain end the
+       control tail MPT falls into triode (cs at 1.332 V and 1.388 V) and
+       pair A's tail drops to 221.5 µA and 179.0 µA against 231.6 µA. At the
+       minimum-gain end MCA keeps 1.41 µA and 5.29 µA, and the minimum gain
+       at slow is +2.87 dB and +12.02 dB, so the min_gain row fails. Not
+       kept.

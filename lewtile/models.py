@@ -40,6 +40,7 @@ class KitConstants:
     hv_nmos_vt_mismatch: float  # V um
     cmim_area: dict     # F per um2 by corner
     cmim_perimeter: float  # F per um
+    mos_mismatch: dict  # {"hv_nmos": {"delvto": V um, "factuo": um, "dw": m, "dl": m}, "hv_pmos": {...}}
 
 
 def _read(path):
@@ -120,9 +121,23 @@ def read(folder=None):
         hbt_is[corner] = _number(r"vbic_is\s*=\s*([0-9.eE+-]+)", _section(hbt, f"hbt_{corner}", "the npn13G2 corners"),
                                  f"vbic_is at hbt_{corner}")
 
-    # hv nmos threshold mismatch
+    # hv MOS mismatch: threshold, mobility factor, width and length
     mos = _read(path("sg13g2_moshv_mismatch.lib"))
-    vt_mismatch = _number(r"sg13g2_hv_nmos_delvto_mm\s*=\s*([0-9.eE+-]+)", mos, "hv nmos threshold mismatch")
+    mos_mismatch = {}
+    for kind in ("hv_nmos", "hv_pmos"):
+        mos_mismatch[kind] = {key: _number(rf"sg13g2_{kind}_{key}_mm\s*=\s*([0-9.eE+-]+)", mos,
+                                           f"{kind.replace('_', ' ')} {key} mismatch")
+                              for key in ("delvto", "factuo", "dw", "dl")}
+    vt_mismatch = mos_mismatch["hv_nmos"]["delvto"]
+
+    # Hold the instance model to the area scaling that mos_sigma assumes.
+    instances = _read(path("sg13g2_moshv_mod_mismatch.lib")).replace(" ", "")
+    for kind in mos_mismatch:
+        for form in (f"agauss(w,sg13g2_{kind}_dw_mm,", f"agauss(l,sg13g2_{kind}_dl_mm,",
+                     f"agauss(0,sg13g2_{kind}_delvto_mm/sqrt(m*l*w*1e12),",
+                     f"agauss(1,sg13g2_{kind}_factuo_mm/sqrt(m*l*w*1e12),"):
+            if form not in instances:
+                raise ModelError(f"the kit's {kind.replace('_', ' ')} instance draws no {form}...)")
 
     # MIM capacitance at each corner
     caps = _read(path("cornerCAP.lib"))
@@ -136,7 +151,7 @@ def read(folder=None):
     cmim_perimeter = _number(r"CJSW\s*=\s*([0-9.eE+-]+)", _read(path("capacitors_mod.lib")), "MIM sidewall capacitance")
 
     return KitConstants(rsh, head, width_delta, mismatch, area_sigma, is_nx4 / 4, nf, is_nx4 / ibei_nx4, re_nx4,
-                        hbt_is, vt_mismatch, cmim_area, cmim_perimeter)
+                        hbt_is, vt_mismatch, cmim_area, cmim_perimeter, mos_mismatch)
 
 
 def resistance(kit, kind, w_um, l_um, corner="typ"):
@@ -154,6 +169,26 @@ def resistor_sigma(kit, kind, w_um, l_um):
     rsh_percent, width_um, length_um = kit.mismatch[kind]
     spread = math.hypot(rsh_percent / 100, width_um / w_um, length_um / l_um)
     return spread / math.sqrt(w_um * l_um)
+
+
+def mos_sigma(kit, kind, w_um, l_um, m=1):
+    """Threshold (V) and relative current factor (1 sigma) of one hv MOS instance, as the kit draws them.
+
+    The kit divides its threshold and mobility constants by the root of the
+    instance's whole gate area (m w l) and adds width and length draws that do
+    not shrink with m.
+    """
+    if kind not in kit.mos_mismatch:
+        raise ModelError(f"no mismatch constants for {kind!r}")
+    positive("w", w_um)
+    positive("l", l_um)
+    positive("m", m)
+    constants = kit.mos_mismatch[kind]
+    area = math.sqrt(m * w_um * l_um)
+    vt = constants["delvto"] / area
+    factor = math.sqrt((constants["factuo"] / area) ** 2 + (constants["dw"] / (w_um * 1e-6)) ** 2
+                       + (constants["dl"] / (l_um * 1e-6)) ** 2)
+    return vt, factor
 
 
 def mim_capacitance(kit, w_um, l_um, corner="typ"):

@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from lewtile import spice
+from lewtile import models, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STUDY = os.path.join(ROOT, "blocks", "vga_stage", "study")
@@ -228,16 +228,37 @@ def load_results():
 
 def test_study_results_hold_every_part():
     results = load_results()
-    for key in ("design4", "first_cut", "sweep", "offset", "tail_doubled", "temperature", "design3", "single_pair", "split"):
+    for key in ("design4", "attempts", "sweep", "offset", "tail_doubled", "temperature", "mismatch", "law", "chain",
+                "design3", "single_pair", "split"):
         assert key in results, key
+    assert sorted(results["attempts"]) == ["before_repair", "degenerated_15k", "degenerated_5k", "first_cut"]
     assert results["offset"]["closed"]["samples"] >= 400
     assert results["sweep_misses"] == []
 
 
-@pytest.mark.parametrize("index", range(11))
+def test_every_mismatch_sample_converges():
+    print("study: the mismatch samples that did not converge, by corner")
+    mismatch = load_results()["mismatch"]
+    for design, seeds, corners in (("design4", study.MISMATCH_SEEDS, study.MISMATCH_CORNERS),
+                                   ("before_repair", study.MISMATCH_SEEDS_BEFORE, study.MISMATCH_CORNERS_BEFORE)):
+        assert sorted(mismatch[design]) == sorted(corners)
+        for corner, row in mismatch[design].items():
+            print(f"study: {design} at {corner}: {row['failures']} of {row['samples']} seeds did not converge")
+            assert row["samples"] == seeds
+            assert row["failures"] == 0, row["failed_seeds"]
+    assert mismatch["failed_runs"] == {}
+
+
+def test_control_law_at_every_corner_and_temperature():
+    law = load_results()["law"]["design4"]
+    names = [corner.name for corner in spice.read_corners(study.LIMITS)]
+    assert sorted(law) == sorted(f"{name}/{temp:g}" for name in names for temp in study.LAW_TEMPERATURES)
+
+
+@pytest.mark.parametrize("index", range(12))
 def test_sizing_module_agrees_with_the_simulation(index):
     rows = report.comparisons(load_results())
-    assert len(rows) == 11
+    assert len(rows) == 12
     row = rows[index]
     print(f"study: {row[0]} at {row[1]}: module {row[2]:.4g}, simulation {row[3]:.4g}")
     assert report.verdict(row)
@@ -263,6 +284,104 @@ def test_design4_meets_the_sizing_limits():
     assert found == []
 
 
+# Mismatch samples, control law and the study's verdict
+
+def fake_samples(outcomes):
+    """Runs and failures of seeds 1, 2, ... at tt; an outcome is (A, B, min gain, max gain) or None for a failure."""
+    results, failures = {}, {}
+    for seed, outcome in enumerate(outcomes, 1):
+        name = f"m/tt/{seed}"
+        if outcome is None:
+            failures[name] = f"{name}: ngspice reported: doAnalyses: OP: iteration limit reached"
+        else:
+            tail_a, tail_b, low, high = outcome
+            results[name] = {"tail_a_ua": tail_a, "tail_b_ua": tail_b, "gain_min_db": low, "gain_max_db": high}
+    corner = spice.Corner("tt", "tt", 1.5, 27)
+    return study.mismatch_figures("m", results, failures, [corner], list(range(1, len(outcomes) + 1)))["tt"]
+
+
+def test_failed_sample_is_counted_not_dropped():
+    print("study: one sample of three that does not converge is a failure of its corner")
+    row = fake_samples([(120.0, 113.0, -5.0, 19.0), None, (121.0, 112.0, 0.01, 17.99)])
+    assert row["samples"] == 3 and row["failures"] == 1 and row["failed_seeds"] == [2]
+    assert row["gain_min_above_0"] == 1 and row["gain_max_below_target"] == 1
+    assert row["gain_min_worst_db"] == 0.01 and row["gain_max_least_db"] == 17.99
+    assert row["difference_mean_ua"] == pytest.approx(8.0)
+
+
+def test_sample_picks_in_both_orders():
+    first = fake_samples([(120.0, 113.0, -5.0, 19.0), (121.0, 112.0, -3.0, 18.5)])
+    second = fake_samples([(121.0, 112.0, -3.0, 18.5), (120.0, 113.0, -5.0, 19.0)])
+    for row in (first, second):
+        assert row["gain_min_worst_db"] == -3.0 and row["gain_max_least_db"] == 18.5
+        assert row["k_least"] == pytest.approx(7 / 233)
+
+
+def test_sample_without_outcome_fails():
+    corner = spice.Corner("tt", "tt", 1.5, 27)
+    with pytest.raises(ValueError, match="no outcome"):
+        study.mismatch_figures("m", {}, {}, [corner], [1])
+
+
+def test_failed_sample_fails_the_study():
+    results = {"sweep_misses": [], "mismatch": {"failed_runs": {}}}
+    assert study.failures_of(results) == []
+    results["mismatch"]["failed_runs"]["mismatch/design4/slow/7"] = "mismatch/design4/slow/7: ngspice exited with 1"
+    found = study.failures_of(results)
+    assert len(found) == 1 and "slow/7" in found[0]
+
+
+def law(gains, start=0.15, step=0.015):
+    return [(round(start + index * step, 6), gain) for index, gain in enumerate(gains)]
+
+
+def test_control_law_by_hand():
+    print("study: a law that rises 30 dB over three steps of 15 mV")
+    points = law([-8, -8, 2, 13, 22, 22], start=0.63)
+    figures = study.control_law(points, middle=0.675)
+    assert figures["slope_db_per_v"] == pytest.approx(11 / 0.015)
+    assert figures["steepest_v"] == pytest.approx(0.6675) and figures["gain_steepest_db"] == pytest.approx(7.5)
+    assert figures["span_from_v"] == pytest.approx(0.645 + 0.015 * 0.1)
+    assert figures["span_to_v"] == pytest.approx(0.675 + 0.015 * 8 / 9)
+    assert figures["gain_middle_db"] == 13 and figures["falls"] == 0
+
+
+def test_steepest_step_in_both_orders():
+    first = study.control_law(law([0, 5, 6, 10, 11], start=0.645), middle=0.675)
+    second = study.control_law(law([0, 1, 5, 10, 11], start=0.645), middle=0.675)
+    assert first["steepest_v"] == pytest.approx(0.6525) and second["steepest_v"] == pytest.approx(0.6825)
+
+
+def test_falling_step_is_counted():
+    assert study.control_law(law([0, 5, 4.99, 10, 11], start=0.645), middle=0.675)["falls"] == 1
+
+
+@pytest.mark.parametrize("points, words", [
+    (law([0, 10]), "three points"),
+    (law([0, 1, 2], start=0.645), "moves by"),
+    (law([0, 5, 10]), "no point at"),
+])
+def test_bad_control_law_fails(points, words):
+    with pytest.raises(ValueError, match=words):
+        study.control_law(points, middle=0.675)
+
+
+def test_law_points_in_the_order_of_the_run():
+    points = study.law_points({"gain_0": -7.0, "vctl_0": 0.15, "gain_1": 3.0, "vctl_1": 0.165000001, "f_hz": 1.0})
+    assert points == [(0.15, -7.0), (0.165, 3.0)]
+
+
+def test_law_point_without_its_vctl_fails():
+    with pytest.raises(ValueError, match="no vctl_1"):
+        study.law_points({"gain_0": -7.0, "vctl_0": 0.15, "gain_1": 3.0})
+
+
+def test_degeneration_length_by_hand():
+    kit = models.read()
+    length = study.resistor_length(kit, "rppd", 1.0, 5e3)
+    assert models.resistance(kit, "rppd", 1.0, length) == pytest.approx(5e3, abs=2)
+
+
 def fake_runs(first, second):
     """Runs of one corner whose two ends of vctl hold the figures first and second."""
     corner = spice.Corner("tt", "tt", 1.5, 27)
@@ -270,7 +389,7 @@ def fake_runs(first, second):
     for end, figures in (("max", first), ("min", second)):
         op = {key: 0.5 for key in ("out_cm_v", "x1_cm_v", "e1_v", "e2_v", "ei_v", "vref_v", "cs_v", "tail_2_ua",
                                    "tail_i_ua", "margin_pt_v", "margin_i_v")}
-        op.update({"tail_a_ua": 240.0, "tail_b_ua": 220.0}, **figures)
+        op.update({"tail_a_ua": 240.0, "tail_b_ua": 220.0, "mca_ua": 0.1, "gmid_xmsa": 7.5}, **figures)
         runs[f"x/op_{end}/tt"] = op
         runs[f"x/gain_{end}/tt"] = {"gain_70_db": 1.0, "phase_70_deg": -13.0}
     runs["x/ac/tt"] = {"gain_70_db": 20.0, "bw_mhz": 400.0, "peaking_db": 0.5, "f_hp_mhz": 1.0}

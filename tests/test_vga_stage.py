@@ -34,9 +34,12 @@ def test_netlist_holds_the_subcircuit_with_the_symbol_ports():
 
 
 def test_schematic_draws_the_chosen_design():
-    print("stage: every device of the schematic against design 4 of the sizing study")
+    print("stage: every device of the schematic against design 4 of the sizing study, with its bias repaired")
     drawn = sizing.read_deck(NETLIST)
     chosen = sizing.read_deck(STUDY)
+    assert "XMTA" not in drawn and "XMPV" not in drawn
+    assert drawn["XMPF"].nodes == ("na", "pref", "vdd", "vdd") and drawn["XMCN"].params["m"] == 2
+    assert [drawn[f"XRV{index}"].model for index in range(1, 8)] == ["rhigh"] * 7
     rename = {"gatep": "sensep", "gaten": "sensen"}
     assert sorted(drawn) == sorted(chosen)
     for name, device in chosen.items():
@@ -45,6 +48,11 @@ def test_schematic_draws_the_chosen_design():
         assert drawn[name].nodes == nodes, name
         for key, value in device.params.items():
             assert drawn[name].params.get(key, 1) == pytest.approx(value), (name, key)
+
+
+def test_schematic_is_not_the_design_before_the_repair():
+    earlier = sizing.read_deck(STUDY, {"bias": 1, "r1_length": "7.47u", "control_width": "80u", "control_fingers": 8})
+    assert sorted(sizing.read_deck(NETLIST)) != sorted(earlier)
 
 
 def test_no_ideal_element_in_the_stage():

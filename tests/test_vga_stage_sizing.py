@@ -1,5 +1,6 @@
 import math
 import os
+import re
 
 import pytest
 
@@ -95,6 +96,7 @@ def test_deck_parameters_take_their_defaults(design):
     devices = sizing.read_deck(DESIGN4)
     assert devices["XQI1"].params["nx"] == 1
     assert devices["XMP0"].params["w"] == 160 and devices["XMP0"].params["ng"] == 16
+    assert devices["XMCA"].params["w"] == 160 and devices["XR1P"].params["l"] == 7.95
     assert design.tails["XMT2"] == 26
 
 
@@ -105,6 +107,72 @@ def test_parameter_without_default_fails(tmp_path):
         sizing.read_design(str(path))
 
 
+# Branches of the deck
+
+BEFORE_REPAIR = {"bias": 1, "r1_length": "7.47u", "control_width": "80u", "control_fingers": 8}
+
+
+def test_branch_not_taken_is_not_read():
+    print("sizing: the repaired bias by default, the earlier one with bias = 1")
+    repaired = sizing.read_deck(DESIGN4)
+    assert "XMTA" not in repaired and "XMPV" not in repaired and "XRCA" not in repaired
+    assert repaired["XMSA"].params["m"] == 18 and repaired["XMDA"].params["l"] == 4
+    earlier = sizing.read_deck(DESIGN4, BEFORE_REPAIR)
+    assert "XMTA" in earlier and "XMPF" not in earlier and "XRV1" not in earlier
+    assert earlier["XMSA"].params["m"] == 12 and earlier["XR1P"].params["l"] == 7.47
+
+
+def test_nested_branch_follows_both_conditions():
+    devices = sizing.read_deck(DESIGN4, {"bias": 1, "ideal_tails": 1})
+    assert "XMTA" not in devices and "XMSA" not in devices and "XMT2" not in devices and "XMSB" in devices
+
+
+def test_degenerated_branch():
+    devices = sizing.read_deck(DESIGN4, {"degeneration": 1, "degeneration_length": "58.11u"})
+    assert devices["XRCA"].params["l"] == 58.11 and devices["XMCA"].nodes[2] == "csa"
+
+
+def deck(tmp_path, body):
+    path = tmp_path / "deck.spice"
+    path.write_text(".param pick=2\n" + body)
+    return str(path)
+
+
+def test_elseif_takes_the_first_branch_that_holds(tmp_path):
+    body = (".if (pick == 1)\nXR1 a b c rppd w=1u l=1u\n.elseif (pick >= 2)\nXR2 a b c rppd w=1u l=2u\n"
+            ".elseif (pick > 1)\nXR3 a b c rppd w=1u l=3u\n.else\nXR4 a b c rppd w=1u l=4u\n.endif\n")
+    assert sorted(sizing.read_deck(deck(tmp_path, body))) == ["XR2"]
+    assert sorted(sizing.read_deck(deck(tmp_path, body), {"pick": 1})) == ["XR1"]
+    assert sorted(sizing.read_deck(deck(tmp_path, body), {"pick": 0})) == ["XR4"]
+
+
+@pytest.mark.parametrize("body, words", [
+    (".if (pick == 2)\nXR1 a b c rppd w=1u l=1u\n", "without .endif"),
+    ("XR1 a b c rppd w=1u l=1u\n.endif\n", ".endif without .if"),
+    (".else\nXR1 a b c rppd w=1u l=1u\n", ".else without .if"),
+    (".if (pick == 2 && other == 1)\nXR1 a b c rppd w=1u l=1u\n.endif\n", "cannot read"),
+    (".if (other == 1)\nXR1 a b c rppd w=1u l=1u\n.endif\n", "names other"),
+    ("XR1 a b c rppd w=1u l=1u\nXR1 a b c rppd w=1u l=2u\n", "drawn twice"),
+])
+def test_bad_branches_fail(tmp_path, body, words):
+    print(f"sizing: a deck with {words} must fail")
+    with pytest.raises(sizing.SizingError, match=re.escape(words)):
+        sizing.read_deck(deck(tmp_path, body))
+
+
+def test_both_halves_of_a_branch_are_drawn_once(tmp_path):
+    body = ".if (pick == 2)\nXR1 a b c rppd w=1u l=1u\n.else\nXR1 a b c rppd w=1u l=2u\n.endif\n"
+    assert sizing.read_deck(deck(tmp_path, body))["XR1"].params["l"] == 1
+
+
+def test_mirror_of_another_length_fails(tmp_path):
+    path = tmp_path / "deck.spice"
+    path.write_text(open(DESIGN4).read().replace("XMSB eb nb vss vss sg13_hv_nmos w=10u l=4u ng=2 m=17",
+                                                 "XMSB eb nb vss vss sg13_hv_nmos w=10u l=2u ng=2 m=17"))
+    with pytest.raises(sizing.SizingError, match="XMSB"):
+        sizing.read_design(str(path))
+
+
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(sizing.SizingError, match="cannot read"):
         sizing.read_design(str(tmp_path / "none.spice"))
@@ -112,7 +180,7 @@ def test_missing_deck_fails(tmp_path):
 
 def test_garbled_instance_fails(tmp_path):
     path = tmp_path / "deck.spice"
-    path.write_text(open(DESIGN4).read().replace("XR1P vdd x1p vss rppd w=1u l=7.47u", "XR1P vdd x1p vss rppd w=1u l=7,47u"))
+    path.write_text(open(DESIGN4).read().replace("r1_length=7.95u", "r1_length=7,95u"))
     with pytest.raises(sizing.SizingError, match="not a number"):
         sizing.read_design(str(path))
 
@@ -126,7 +194,7 @@ def test_mixed_units_on_one_side_fail(tmp_path):
 
 def test_unequal_loads_fail(tmp_path):
     path = tmp_path / "deck.spice"
-    path.write_text(open(DESIGN4).read().replace("XR1N vdd x1n vss rppd w=1u l=7.47u", "XR1N vdd x1n vss rppd w=1u l=7.5u"))
+    path.write_text(open(DESIGN4).read().replace("XR1N vdd x1n vss rppd w=1u l={r1_length}", "XR1N vdd x1n vss rppd w=1u l=7.5u"))
     with pytest.raises(sizing.SizingError, match="XR1P"):
         sizing.read_design(str(path))
 
@@ -162,6 +230,19 @@ def test_emitter_fault_by_hand(constants, design, corners):
     assert sizing.emitter_fault(constants, mirrored, corners["tt"])["output"] < 0
 
 
+def test_emitter_fault_within_the_swing_of_sub_stage_2(constants, design, corners):
+    print("sizing: the output of the halved pair stays below sub-stage 2's tail times R2")
+    halved = sizing.Design(**{**design.__dict__, "pair_a": ((4, 2), (4, 1))})
+    fault = sizing.emitter_fault(constants, halved, corners["tt"])
+    swing = 260e-6 * models.resistance(constants, "rppd", *design.r2)
+    _, a2 = sizing.gains(constants, design, corners["tt"])
+    assert fault["swing"] == pytest.approx(swing)
+    assert fault["output"] == pytest.approx(swing * math.tanh(a2 * fault["residual_x1"] / swing))
+    assert 0 < fault["output"] < swing < a2 * fault["residual_x1"]
+    balanced = sizing.emitter_fault(constants, design, corners["tt"])
+    assert balanced["output"] == 0 and not balanced["saturated"]
+
+
 def test_headroom_by_hand(constants, design, corners):
     slow = corners["slow"]
     room = sizing.headroom(constants, design, slow)
@@ -170,8 +251,67 @@ def test_headroom_by_hand(constants, design, corners):
     assert 0.2 < room["emitter2_v"] < room["x1_v"] - 0.6
 
 
-def test_supply_current_by_hand(design):
-    assert sizing.supply_current(design) == pytest.approx((10 + 30 + 240 + 260 + 50 + 10) * 1e-6)
+def test_currents_by_hand(design):
+    print("sizing: the tails of sub-stage 1 before and after the repair")
+    flow = sizing.currents(design)
+    assert flow["pair_a_max"] == pytest.approx(240e-6) and flow["pair_a_min"] == pytest.approx(120e-6)
+    assert flow["pair_b_min"] == pytest.approx(20e-6 * 17 / 3) and flow["pmos"] == pytest.approx(60e-6)
+    earlier = sizing.currents(sizing.read_design(DESIGN4, params=BEFORE_REPAIR))
+    assert earlier["pair_a_min"] == pytest.approx(120e-6) and earlier["pair_b_min"] == pytest.approx(110e-6)
+    assert earlier["pair_a_max"] == pytest.approx(240e-6) and earlier["pmos"] == pytest.approx(30e-6)
+
+
+def test_supply_current_by_hand(constants, design):
+    divider = 7 * models.resistance(constants, "rhigh", 0.5, 18)
+    assert sizing.supply_current(design, constants, 1.5) == pytest.approx((10 + 60 + 240 + 260 + 50 + 10) * 1e-6
+                                                                           + 1.5 / divider)
+
+
+# Spread of k at the minimum-gain end
+
+def test_control_spread_by_hand(constants, design):
+    print("sizing: spread of A - B from the kit's mismatch constants, every gm/Id at 10 /V")
+    spread = sizing.control_spread(constants, design, {name: 10.0 for name in design.mos})
+    tail_a, tail_b = 120e-6, 20e-6 * 17 / 3
+
+    def part(kind, w, l, m):
+        vt, factor = models.mos_sigma(constants, kind, w, l, m)
+        return math.hypot(10 * vt, factor)
+
+    assert spread["difference"] == pytest.approx(tail_a - tail_b)
+    assert spread["k"] == pytest.approx((tail_a - tail_b) / (tail_a + tail_b))
+    assert spread["parts"]["XMSA"] == pytest.approx(tail_a * part("hv_nmos", 10, 4, 18))
+    assert spread["parts"]["XMDB"] == pytest.approx(tail_b * part("hv_nmos", 10, 4, 3))
+    assert spread["parts"]["XMP0"] == pytest.approx((tail_a - tail_b) * part("hv_pmos", 160, 2, 1))
+    assert spread["parts"]["XMR"] == pytest.approx((tail_a - tail_b) * part("hv_nmos", 10, 1, 1))
+    assert spread["difference_sigma"] == pytest.approx(math.sqrt(sum(value ** 2 for value in spread["parts"].values())))
+    assert spread["k_sigma"] == pytest.approx(spread["difference_sigma"] / (tail_a + tail_b))
+
+
+def test_input_diode_scaled_by_gm_over_id(constants, design):
+    values = {name: 10.0 for name in design.mos}
+    values["XMDA"] = 20.0
+    spread = sizing.control_spread(constants, design, values)
+    vt, factor = models.mos_sigma(constants, "hv_nmos", 10, 4, 3)
+    assert spread["parts"]["XMDA"] == pytest.approx(120e-6 * 0.5 * math.hypot(20 * vt, factor))
+
+
+def test_control_spread_before_the_repair(constants):
+    earlier = sizing.read_design(DESIGN4, params=BEFORE_REPAIR)
+    spread = sizing.control_spread(constants, earlier, {name: 10.0 for name in earlier.mos})
+    assert set(spread["parts"]) == {"XMR", "XMTA", "XMCN", "XMP0", "XMPT", "XMDB", "XMSB"}
+    assert spread["difference"] == pytest.approx(10e-6)
+
+
+@pytest.mark.parametrize("value, words", [(None, "no gm/Id of XMSA"), (0.0, "gm/Id of XMSA"), ("7", "gm/Id of XMSA")])
+def test_control_spread_rejects_bad_gm_over_id(constants, design, value, words):
+    values = {name: 10.0 for name in design.mos}
+    if value is None:
+        del values["XMSA"]
+    else:
+        values["XMSA"] = value
+    with pytest.raises(sizing.SizingError, match=words):
+        sizing.control_spread(constants, design, values)
 
 
 # Judgement of the sizing limits

@@ -6,7 +6,7 @@ import re
 
 from scipy.optimize import brentq
 
-from lewtile.models import ModelError, mim_capacitance, resistance, resistor_sigma, thermal_voltage
+from lewtile.models import ModelError, mim_capacitance, mos_sigma, resistance, resistor_sigma, thermal_voltage
 from lewtile.models import positive as model_positive
 
 # Limits that the sizing judges
@@ -86,10 +86,12 @@ class Device:
     params: dict
 
 
-def read_deck(path):
+def read_deck(path, params=None):
     """The kit devices of a SPICE deck, with numeric parameters in um or plain numbers.
 
-    A parameter given as {name} takes the value of the deck's own .param name.
+    A parameter given as {name} takes the value of the deck's own .param name,
+    or of params where it gives one. The deck's .if, .elseif, .else and .endif
+    are followed with those values, so a device of a branch not taken is not read.
     """
     try:
         with open(path) as handle:
@@ -98,32 +100,76 @@ def read_deck(path):
         raise SizingError(f"cannot read the deck {path}: {error.strerror}") from None
     lines = [line.strip() for line in text.splitlines()]
 
-    # collect the deck's parameter defaults
+    # collect the deck's parameter defaults and the values given
     defaults = {}
     for line in lines:
         if line.lower().startswith(".param "):
             for word in line.split()[1:]:
                 name, _, value = word.partition("=")
                 defaults[name.lower()] = value
+    defaults.update({name.lower(): str(value) for name, value in (params or {}).items()})
 
-    # read every kit instance
+    # read every kit instance of the branches taken
     devices = {}
+    branches = []
+    active = True
     for number, line in enumerate(lines, 1):
-        if not line.upper().startswith("X"):
+        where = f"{path}:{number}"
+        keyword = re.match(r"\.(if|elseif|else|endif)\b(.*)$", line, re.I)
+        if keyword:
+            word, rest = keyword.group(1).lower(), keyword.group(2)
+            if word == "if":
+                holds = _condition(rest, defaults, where)
+                branches.append([active, holds])
+                active = active and holds
+                continue
+            if not branches:
+                raise SizingError(f"{where}: .{word} without .if")
+            outer, taken = branches[-1]
+            if word == "elseif":
+                holds = not taken and _condition(rest, defaults, where)
+                branches[-1][1] = taken or holds
+                active = outer and holds
+            elif word == "else":
+                branches[-1][1] = True
+                active = outer and not taken
+            else:
+                branches.pop()
+                active = outer
+            continue
+        if not active or not line.upper().startswith("X"):
             continue
         match = INSTANCE.match(line)
         if not match:
-            raise SizingError(f"{path}:{number}: an instance that the sizing cannot read: {line!r}")
-        params = {}
+            raise SizingError(f"{where}: an instance that the sizing cannot read: {line!r}")
+        values = {}
         for word in match.group(4).split():
             key, _, value = word.partition("=")
-            what = f"{path}:{number}: {key}"
-            params[key.lower()] = _value(_default(value, defaults, what), what)
-        devices[match.group(1).upper()] = Device(match.group(1).upper(), tuple(match.group(2).split()),
-                                                 match.group(3), params)
+            what = f"{where}: {key}"
+            values[key.lower()] = _value(_default(value, defaults, what), what)
+        name = match.group(1).upper()
+        if name in devices:
+            raise SizingError(f"{where}: {name} is drawn twice")
+        devices[name] = Device(name, tuple(match.group(2).split()), match.group(3), values)
+    if branches:
+        raise SizingError(f"{path}: an .if without .endif")
     if not devices:
         raise SizingError(f"{path} holds no kit device")
     return devices
+
+
+def _condition(text, defaults, where):
+    """One comparison of a deck parameter with a number, as the deck's .if gives it."""
+    match = re.fullmatch(r"\s*\(\s*(\w+)\s*(==|!=|<=|>=|<|>)\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*\)\s*", text)
+    if not match:
+        raise SizingError(f"{where}: a condition that the sizing cannot read: {text.strip()!r}")
+    name, operator, number = match.groups()
+    if name.lower() not in defaults:
+        raise SizingError(f"{where}: the condition names {name}, which the deck does not set")
+    value = _value(defaults[name.lower()], f"{where}: {name}")
+    bound = float(number)
+    return {"==": value == bound, "!=": value != bound, "<=": value <= bound, ">=": value >= bound,
+            "<": value < bound, ">": value > bound}[operator]
 
 
 def _default(text, defaults, what):
@@ -155,8 +201,17 @@ class Design:
     sense: tuple         # rhigh (w, l)
     sense_cap: tuple     # cmim (w, l)
     ea_pair: tuple       # (w, l) of each input device
-    tails: dict          # multiplicity of each tail, from the reference
+    tails: dict          # multiplicity of each nmos of the bias, by device
+    mos: dict = dataclasses.field(default_factory=dict)  # (kind, w, l, m) of each MOS of the bias
+    divider: tuple = ()  # rhigh (w, l) of each unit of the control reference's divider
     reference: float = 10e-6
+
+
+# MOS devices of the bias; the first group must be drawn, the second may be
+BIAS_DEVICES = ("XMR", "XMT2", "XMTI", "XMTE", "XMCN", "XMP0", "XMPT", "XMDA", "XMSA", "XMDB", "XMSB")
+BIAS_OPTIONAL = ("XMTA", "XMPF", "XMPV")
+MIRRORS = {"XMR": ("XMT2", "XMTI", "XMTE", "XMCN", "XMTA"), "XMP0": ("XMPT", "XMPF", "XMPV"),
+           "XMDA": ("XMSA",), "XMDB": ("XMSB",)}
 
 
 def _side_units(devices, prefix, collector_of_side):
@@ -181,16 +236,29 @@ def _size(devices, name):
     return params["w"], params["l"]
 
 
-def read_design(path, reference=REFERENCE):
-    devices = read_deck(path)
-    tails = {}
-    for name in ("XMT2", "XMTA", "XMSA", "XMSB", "XMTI", "XMTE", "XMR"):
+def read_design(path, reference=REFERENCE, params=None):
+    """Design 4 as the deck draws it with its .param defaults, or with params where given."""
+    devices = read_deck(path, params)
+    mos = {}
+    for name in BIAS_DEVICES + BIAS_OPTIONAL:
         if name not in devices:
-            raise SizingError(f"the deck has no {name}")
-        tails[name] = devices[name].params.get("m", 1)
+            if name in BIAS_DEVICES:
+                raise SizingError(f"the deck has no {name}")
+            continue
+        kind = devices[name].model.lower().removeprefix("sg13_")
+        mos[name] = (kind, *_size(devices, name), devices[name].params.get("m", 1))
+    if "XMTA" not in mos and "XMPF" not in mos:
+        raise SizingError("the deck has neither XMTA nor XMPF for pair A's fixed half")
+
+    # Mirrors copy by width, so every output must have the length of its input.
+    for source, outputs in MIRRORS.items():
+        for name in outputs:
+            if name in mos and (mos[name][0], mos[name][2]) != (mos[source][0], mos[source][2]):
+                raise SizingError(f"{name} is not a {mos[source][0]} of the length of {source}")
     for name in ("XR1P", "XR2P", "XRE1", "XRSP"):
         if _size(devices, name) != _size(devices, name[:-1] + {"P": "N", "1": "2"}[name[-1]]):
             raise SizingError(f"{name} and its partner differ in size")
+    divider = tuple(_size(devices, name) for name in sorted(devices) if re.fullmatch(r"XRV\d+", name))
     return Design(
         pair_a=_side_units(devices, "XQA", ("x1n", "x1p")),
         pair_b=_side_units(devices, "XQB", ("x1p", "x1n")),
@@ -198,20 +266,54 @@ def read_design(path, reference=REFERENCE):
         injector=_side_units(devices, "XQI", ("x1p", "x1n")),
         r1=_size(devices, "XR1P"), r2=_size(devices, "XR2P"), ea_load=_size(devices, "XRE1"),
         sense=_size(devices, "XRSP"), sense_cap=_size(devices, "XCS"), ea_pair=_size(devices, "XME1"),
-        tails=tails, reference=positive("reference", reference))
+        tails={name: size[3] for name, size in mos.items() if size[0] == "hv_nmos"}, mos=mos, divider=divider,
+        reference=positive("reference", reference))
 
 
 # Gains, poles and currents
 
+def ratio(design, output, source):
+    """Current of a mirror output over its input, from their widths and multiplicities."""
+    if output not in design.mos:
+        return 0.0
+    _, w_out, _, m_out = design.mos[output]
+    _, w_in, _, m_in = design.mos[source]
+    return (w_out * m_out) / (w_in * m_in)
+
+
+def chains(design):
+    """Tail currents of sub-stage 1 at the minimum-gain end, each with its chain of mirrors as (input, output).
+
+    Pair A's fixed half comes from the reference gate (XMTA) or from a pmos copy
+    into its own diode (XMPF), pair B's from the control tail, which the control
+    pair passes whole to its diode at that end.
+    """
+    reference = design.reference
+    copy = reference * ratio(design, "XMCN", "XMR")
+    fixed = []
+    if "XMTA" in design.mos:
+        fixed.append((reference * ratio(design, "XMTA", "XMR"), (("XMR", "XMTA"),)))
+    if "XMPF" in design.mos:
+        fixed.append((copy * ratio(design, "XMPF", "XMP0") * ratio(design, "XMSA", "XMDA"),
+                      (("XMR", "XMCN"), ("XMP0", "XMPF"), ("XMDA", "XMSA"))))
+    steered = (copy * ratio(design, "XMPT", "XMP0") * ratio(design, "XMSB", "XMDB"),
+               (("XMR", "XMCN"), ("XMP0", "XMPT"), ("XMDB", "XMSB")))
+    return {"pair_a": fixed, "pair_b": [steered]}
+
+
 def currents(design):
-    unit = design.reference / design.tails["XMR"]
+    reference = design.reference
+    copy = reference * ratio(design, "XMCN", "XMR")
+    steered = copy * ratio(design, "XMPT", "XMP0")
+    pair_a_min = sum(current for current, _ in chains(design)["pair_a"])
     return {
-        "pair_a_max": unit * (design.tails["XMTA"] + design.tails["XMSA"]),
-        "pair_a_min": unit * design.tails["XMTA"],
-        "pair_b_min": unit * design.tails["XMSB"],
-        "stage2": unit * design.tails["XMT2"],
-        "injector": unit * design.tails["XMTI"],
-        "error_amp": unit * design.tails["XMTE"],
+        "pair_a_max": pair_a_min + steered * ratio(design, "XMSA", "XMDA"),
+        "pair_a_min": pair_a_min,
+        "pair_b_min": steered * ratio(design, "XMSB", "XMDB"),
+        "stage2": reference * ratio(design, "XMT2", "XMR"),
+        "injector": reference * ratio(design, "XMTI", "XMR"),
+        "error_amp": reference * ratio(design, "XMTE", "XMR"),
+        "pmos": copy * (1 + sum(ratio(design, name, "XMP0") for name in ("XMPT", "XMPF", "XMPV"))),
     }
 
 
@@ -362,7 +464,8 @@ def emitter_fault(kit, design, corner):
 
     The input offset is V_T ln of the area ratio, and pair A splits its tail by
     tanh of it. Where the offset at the R1 nodes exceeds the injector's range, the
-    loop can remove only the range.
+    loop can remove only the range. Sub-stage 2 swings its outputs by at most its
+    tail times R2, so the rest passes through a tanh of that swing.
     """
     (units_p, nx_p), (units_n, nx_n) = design.pair_a
     ratio = (units_p * nx_p) / (units_n * nx_n)
@@ -375,16 +478,53 @@ def emitter_fault(kit, design, corner):
     raw_x1 = flow["pair_a_max"] * math.tanh(input_offset / (2 * scale)) * r1 * small
     reach = flow["injector"] * r1
     residual = math.copysign(max(abs(raw_x1) - reach, 0.0), raw_x1)
-    return {"input_offset": input_offset, "raw_x1": raw_x1, "range_x1": reach, "output": a2 * residual,
-            "saturated": abs(raw_x1) > reach}
+    swing = flow["stage2"] * resistance(kit, "rppd", *design.r2, corner.res)
+    return {"input_offset": input_offset, "raw_x1": raw_x1, "range_x1": reach, "residual_x1": residual,
+            "swing": swing, "output": swing * math.tanh(a2 * residual / swing), "saturated": abs(raw_x1) > reach}
 
 
-def supply_current(design):
-    """Supply current at the maximum-gain end: reference, its three pmos copies, and every tail."""
+def supply_current(design, kit, vdd):
+    """Supply current at the maximum-gain end: reference, pmos copies, every tail and the divider."""
     flow = currents(design)
-    unit = design.reference / design.tails["XMR"]
-    return (design.reference + 3 * unit + flow["pair_a_max"] + flow["stage2"] + flow["injector"]
-            + flow["error_amp"])
+    divider = sum(resistance(kit, "rhigh", w, l) for w, l in design.divider)
+    return (design.reference + flow["pmos"] + flow["pair_a_max"] + flow["stage2"] + flow["injector"]
+            + flow["error_amp"] + (positive("vdd", vdd) / divider if divider else 0.0))
+
+
+def control_spread(kit, design, gm_over_id):
+    """k at the minimum-gain end and its spread (1 sigma) from the kit's MOS mismatch constants.
+
+    gm_over_id gives gm/Id (1/V) of every device of the tail chains at the
+    operating point. A device's current error at a fixed gate voltage is gm/Id
+    times its threshold draw plus its current factor draw. An input diode passes
+    its error to the output scaled by the two devices' gm/Id, and a device that
+    both pairs share moves A - B by A - B alone.
+    """
+    flows = chains(design)
+    weights = {}
+    for pair, sign in (("pair_a", 1.0), ("pair_b", -1.0)):
+        for current, chain in flows[pair]:
+            for source, output in chain:
+                scale = _gm_over_id(gm_over_id, output) / _gm_over_id(gm_over_id, source)
+                weights[output] = weights.get(output, 0.0) + sign * current
+                weights[source] = weights.get(source, 0.0) - sign * current * scale
+    parts = {}
+    for name, weight in weights.items():
+        kind, w, l, m = design.mos[name]
+        vt, factor = mos_sigma(kit, kind, w, l, m)
+        slope = _gm_over_id(gm_over_id, name)
+        parts[name] = abs(weight) * math.hypot(slope * vt, factor)
+    tail_a = sum(current for current, _ in flows["pair_a"])
+    tail_b = sum(current for current, _ in flows["pair_b"])
+    sigma = math.sqrt(sum(value ** 2 for value in parts.values()))
+    return {"tail_a": tail_a, "tail_b": tail_b, "difference": tail_a - tail_b, "difference_sigma": sigma,
+            "k": (tail_a - tail_b) / (tail_a + tail_b), "k_sigma": sigma / (tail_a + tail_b), "parts": parts}
+
+
+def _gm_over_id(values, name):
+    if name not in values:
+        raise SizingError(f"no gm/Id of {name}")
+    return positive(f"gm/Id of {name}", values[name])
 
 
 # Headroom

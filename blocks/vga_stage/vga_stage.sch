@@ -75,10 +75,10 @@ C {lab_pin.sym} 430 -300 0 0 {name=l46 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 470 -270 0 1 {name=l47 sig_type=std_logic lab=eb}
 C {lab_pin.sym} 470 -300 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {loads R1} 700 -460 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=R1P w=1u l=7.47u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=R1P w=1u l=7.95u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -330 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 -270 0 0 {name=l50 sig_type=std_logic lab=x1p}
-C {sg13g2_pr/rppd.sym} 850 -300 0 0 {name=R1N w=1u l=7.47u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 850 -300 0 0 {name=R1N w=1u l=7.95u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 850 -330 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 850 -270 0 0 {name=l52 sig_type=std_logic lab=x1n}
 T {sub-stage 2, 2 units per side, and loads R2} 1300 -760 0 0 0.4 0.4 {}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 1470 -30 0 1 {name=l77 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} 1430 0 0 0 {name=l78 sig_type=std_logic lab=eada}
 C {lab_pin.sym} 1470 30 0 1 {name=l79 sig_type=std_logic lab=ei}
 C {lab_pin.sym} 1470 0 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {reference and tails, 10 uA units} 0 -160 0 0 0.4 0.4 {}
+T {reference and fixed tails, 10 uA units} 0 -160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MR l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l81 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l82 sig_type=std_logic lab=iref}
@@ -130,11 +130,6 @@ C {lab_pin.sym} 170 -30 0 1 {name=l85 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 130 0 0 0 {name=l86 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 170 30 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 170 0 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MTA l=1u w=10u ng=2 m=12 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l89 sig_type=std_logic lab=ea}
-C {lab_pin.sym} 280 0 0 0 {name=l90 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 320 30 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 0 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 0 0 0 {name=MTI l=1u w=10u ng=2 m=5 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 -30 0 1 {name=l93 sig_type=std_logic lab=ei}
 C {lab_pin.sym} 430 0 0 0 {name=l94 sig_type=std_logic lab=iref}
@@ -145,12 +140,12 @@ C {lab_pin.sym} 620 -30 0 1 {name=l97 sig_type=std_logic lab=es}
 C {lab_pin.sym} 580 0 0 0 {name=l98 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 620 30 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 0 0 0 {name=MCN l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 0 0 0 {name=MCN l=1u w=10u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 -30 0 1 {name=l101 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 730 0 0 0 {name=l102 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 770 30 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 770 0 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {pmos copies of the reference} 0 160 0 0 0.4 0.4 {}
+T {pmos copies of a 20 uA reference: pair A fixed half (MPF) and control tail (MPT)} 0 160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MP0 l=2u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l105 sig_type=std_logic lab=pref}
 C {lab_pin.sym} -20 300 0 0 {name=l106 sig_type=std_logic lab=pref}
@@ -161,41 +156,33 @@ C {lab_pin.sym} 170 330 0 1 {name=l109 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 130 300 0 0 {name=l110 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 170 270 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 170 300 0 1 {name=l112 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 300 0 0 {name=MPV l=2u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 330 0 1 {name=l113 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 280 300 0 0 {name=l114 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 320 270 0 1 {name=l115 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 300 0 1 {name=l116 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 500 300 0 0 {name=RV w=0.5u l=72u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 270 0 0 {name=l117 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 500 330 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {gain control, vctl high steers to pair A} 700 160 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 300 0 0 {name=MCA l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gain control, vctl high steers to pair A, and the tails of sub-stage 1} 700 160 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 300 0 0 {name=MCA l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 330 0 1 {name=l119 sig_type=std_logic lab=na}
 C {lab_pin.sym} 680 300 0 0 {name=l120 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 720 270 0 1 {name=l121 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 720 300 0 1 {name=l122 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 850 300 0 0 {name=MCB l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 850 300 0 0 {name=MCB l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 330 0 1 {name=l123 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 830 300 0 0 {name=l124 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 870 270 0 1 {name=l125 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 870 300 0 1 {name=l126 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 500 0 0 {name=MDA l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 500 0 0 {name=MDA l=4u w=10u ng=2 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 470 0 1 {name=l127 sig_type=std_logic lab=na}
 C {lab_pin.sym} 680 500 0 0 {name=l128 sig_type=std_logic lab=na}
 C {lab_pin.sym} 720 530 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 500 0 1 {name=l130 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 850 500 0 0 {name=MDB l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 850 500 0 0 {name=MDB l=4u w=10u ng=2 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 470 0 1 {name=l131 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 830 500 0 0 {name=l132 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 870 530 0 1 {name=l133 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 870 500 0 1 {name=l134 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 500 0 0 {name=MSA l=1u w=10u ng=2 m=12 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 500 0 0 {name=MSA l=4u w=10u ng=2 m=18 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 1 {name=l135 sig_type=std_logic lab=ea}
 C {lab_pin.sym} 980 500 0 0 {name=l136 sig_type=std_logic lab=na}
 C {lab_pin.sym} 1020 530 0 1 {name=l137 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 500 0 1 {name=l138 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1150 500 0 0 {name=MSB l=1u w=10u ng=2 m=11 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1150 500 0 0 {name=MSB l=4u w=10u ng=2 m=17 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1170 470 0 1 {name=l139 sig_type=std_logic lab=eb}
 C {lab_pin.sym} 1130 500 0 0 {name=l140 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1170 530 0 1 {name=l141 sig_type=std_logic lab=vss}
@@ -230,3 +217,30 @@ T {bridge of the injector bases at the IF} 1300 620 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 700 0 0 {name=CEA model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 670 0 0 {name=l161 sig_type=std_logic lab=eada}
 C {lab_pin.sym} 1600 730 0 0 {name=l162 sig_type=std_logic lab=eadb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 300 0 0 {name=MPF l=2u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 330 0 1 {name=l201 sig_type=std_logic lab=na}
+C {lab_pin.sym} 280 300 0 0 {name=l202 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 320 270 0 1 {name=l203 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 300 0 1 {name=l204 sig_type=std_logic lab=vdd}
+T {control reference at 2/7 of vdd} 0 760 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 0 900 0 0 {name=RV1 w=0.5u l=18u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 870 0 0 {name=l210 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 930 0 0 {name=l211 sig_type=std_logic lab=vd1}
+C {sg13g2_pr/rhigh.sym} 150 900 0 0 {name=RV2 w=0.5u l=18u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 870 0 0 {name=l212 sig_type=std_logic lab=vd1}
+C {lab_pin.sym} 150 930 0 0 {name=l213 sig_type=std_logic lab=vd2}
+C {sg13g2_pr/rhigh.sym} 300 900 0 0 {name=RV3 w=0.5u l=18u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 870 0 0 {name=l214 sig_type=std_logic lab=vd2}
+C {lab_pin.sym} 300 930 0 0 {name=l215 sig_type=std_logic lab=vd3}
+C {sg13g2_pr/rhigh.sym} 450 900 0 0 {name=RV4 w=0.5u l=18u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 450 870 0 0 {name=l216 sig_type=std_logic lab=vd3}
+C {lab_pin.sym} 450 930 0 0 {name=l217 sig_type=std_logic lab=vd4}
+C {sg13g2_pr/rhigh.sym} 600 900 0 0 {name=RV5 w=0.5u l=18u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 870 0 0 {name=l218 sig_type=std_logic lab=vd4}
+C {lab_pin.sym} 600 930 0 0 {name=l219 sig_type=std_logic lab=vref}
+C {sg13g2_pr/rhigh.sym} 750 900 0 0 {name=RV6 w=0.5u l=18u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 750 870 0 0 {name=l220 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 750 930 0 0 {name=l221 sig_type=std_logic lab=vd6}
+C {sg13g2_pr/rhigh.sym} 900 900 0 0 {name=RV7 w=0.5u l=18u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 870 0 0 {name=l222 sig_type=std_logic lab=vd6}
+C {lab_pin.sym} 900 930 0 0 {name=l223 sig_type=std_logic lab=vss}

@@ -123,8 +123,12 @@ def comparisons(results, kit=None):
     room = sizing.headroom(kit, design, slow)
     rows.append(("emitters of sub-stage 2 (V)", "slow", room["emitter2_v"], results["design4"]["slow"]["e2_v"],
                  "difference", 0.05))
-    rows.append(("supply current (mA)", "tt", sizing.supply_current(design) * 1e3, simulated["idd_ma"],
-                 "ratio", (0.85, 1.15)))
+    rows.append(("supply current (mA)", "tt", sizing.supply_current(design, kit, typical.vdd) * 1e3,
+                 simulated["idd_ma"], "ratio", (0.85, 1.15)))
+    spread = sizing.control_spread(kit, design, simulated["gm_over_id_min"])
+    sampled = results["mismatch"]["design4"]["tt"]
+    rows.append(("A - B at the minimum-gain end, 1 sigma (uA)", f"tt, {sampled['samples']} seeds",
+                 spread["difference_sigma"] * 1e6, sampled["difference_sigma_ua"], "ratio", (0.8, 1.2)))
     return rows
 
 
@@ -165,6 +169,17 @@ def first_cut_title():
             f"and control pair of w = {sizes['control_width']})")
 
 
+def degenerated_title(name):
+    """The resistor of a degenerated attempt, from its name."""
+    return f"{name.removeprefix('degenerated_').removesuffix('k')} kohm in each source"
+
+
+def degenerated_names(attempts):
+    """The degenerated attempts, by rising resistor."""
+    names = [name for name in attempts if name.startswith("degenerated_")]
+    return sorted(names, key=lambda name: float(name.removeprefix("degenerated_").removesuffix("k")))
+
+
 def render(results, kit=None):
     kit = kit or models.read()
     d4 = results["design4"]
@@ -177,13 +192,20 @@ def render(results, kit=None):
             ("f_hp_mhz", "high-pass corner (MHz)", "{:.2f}"), ("idd_ma", "supply current (mA)", "{:.3f}"),
             ("loop_dc", "loop gain T", "{:.1f}"), ("phase_margin_deg", "loop phase margin (deg)", "{:.0f}"),
             ("vce_max_v", "largest Vce (V)", "{:.2f}"), ("tail_margin_v", "least tail margin (V)", "{:.3f}"),
-            ("e2_v", "emitters of sub-stage 2 (V)", "{:.3f}"), ("control_ratio_min", "k at the min-gain end", "{:.3f}"))
+            ("e2_v", "emitters of sub-stage 2 (V)", "{:.3f}"), ("control_ratio_min", "k at the min-gain end", "{:.3f}"),
+            ("difference_min_ua", "A - B at the min-gain end (uA)", "{:.2f}"))
     text += table("Design 4 on the schematic", ["figure"] + names,
                   [[label] + [form.format(d4[name][key]) for name in names] for key, label, form in keys])
 
-    first = results["first_cut"]
+    attempts = results["attempts"]
+    first = attempts["first_cut"]["corners"]
     text += table(first_cut_title(), ["figure"] + names,
                   [[label] + [form.format(first[name][key]) for name in names] for key, label, form in keys])
+    before = attempts["before_repair"]["corners"]
+    sizes = study.BEFORE_REPAIR
+    text += table(f"Design 4 before the repair of its bias (bias = {sizes['bias']}, R1 of l = {sizes['r1_length']}, "
+                  f"control pair of w = {sizes['control_width']})", ["figure"] + names,
+                  [[label] + [form.format(before[name][key]) for name in names] for key, label, form in keys])
 
     # margins on the rows
     lines = []
@@ -238,6 +260,75 @@ def render(results, kit=None):
     text += table("Design 4 at the typical corner over temperature",
                   ["reference", "temperature (C)", "max gain (dB)", "min gain (dB)", "bandwidth (MHz)",
                    "supply current (mA)", "loop gain T"], lines)
+
+    # degenerated control pair
+    keys = (("gain_max_db", "max gain (dB)", "{:.2f}"), ("gain_min_db", "min gain (dB)", "{:.2f}"),
+            ("cs_v", "control tail node cs, max-gain end (V)", "{:.3f}"),
+            ("margin_pt_v", "MPT above its saturation voltage, max-gain end (V)", "{:.3f}"),
+            ("tail_a_ua", "pair A tail, max-gain end (uA)", "{:.1f}"),
+            ("control_off_ua", "MCA, min-gain end (uA)", "{:.2f}"), ("control_ratio_min", "k at the min-gain end", "{:.3f}"))
+    rows = {"design 4": {name: d4[name] for name in study.ATTEMPT_CORNERS},
+            **{degenerated_title(name): attempts[name]["corners"] for name in degenerated_names(attempts)}}
+    lines = []
+    for title, corners in rows.items():
+        for name in sorted(corners, key=names.index):
+            lines.append([title, name] + [form.format(corners[name][key]) for key, _, form in keys])
+    text += table("Control pair with and without source resistors", ["control pair", "corner"] + [label for _, label, _ in keys],
+                  lines)
+
+    # mismatch samples
+    lines = []
+    for design, label in (("design4", "design 4"), ("before_repair", "before the repair")):
+        for corner in sorted(results["mismatch"][design], key=names.index):
+            row = results["mismatch"][design][corner]
+            lines.append([label, corner, row["samples"], row["failures"], f"{row['gain_min_worst_db']:.2f}",
+                          row["gain_min_above_0"], f"{row['gain_max_least_db']:.2f}",
+                          f"{row['gain_max_mean_db']:.2f} ± {row['gain_max_sigma_db']:.2f}", row["gain_max_below_target"],
+                          f"{row['difference_mean_ua']:.2f} ± {row['difference_sigma_ua']:.2f}",
+                          f"{row['k_mean']:.4f} ± {row['k_sigma']:.4f}", f"{row['k_least']:.4f}"])
+    text += table("Mismatch samples with the drive of the stage's benches (seeds from 1)",
+                  ["design", "corner", "seeds", "not converged", "worst min gain (dB)", "min gain above 0 dB",
+                   "least max gain (dB)", "max gain, mean ± sigma (dB)", f"max gain below {study.GAIN_TARGET_DB:g} dB",
+                   "A - B at the min-gain end, mean ± sigma (uA)", "k, mean ± sigma", "least k"], lines)
+
+    # k at the minimum-gain end
+    design = sizing.read_design(DESIGN4)
+    lines = []
+    for name in names:
+        spread = sizing.control_spread(kit, design, d4[name]["gm_over_id_min"])
+        sampled = results["mismatch"]["design4"].get(name)
+        lines.append([name, f"{d4[name]['control_ratio_min']:.4f}", f"{d4[name]['difference_min_ua']:.2f}",
+                      f"{spread['k_sigma']:.4f}", f"{spread['difference_sigma'] * 1e6:.2f}",
+                      f"{sampled['k_sigma']:.4f}" if sampled else "not run",
+                      f"{sampled['difference_sigma_ua']:.2f}" if sampled else "not run"])
+    text += table("k at the minimum-gain end and its spread (1 sigma)",
+                  ["corner", "k", "A - B (uA)", "sigma of k, sizing", "sigma of A - B, sizing (uA)",
+                   "sigma of k, samples", "sigma of A - B, samples (uA)"], lines)
+
+    # control law
+    header = ["corner", "temperature (C)", "gain at 0.15 V (dB)", "gain at 1.2 V (dB)", "span (V)",
+              "largest slope (dB/V)", "steepest at (V)", "gain there (dB)", f"gain at {study.VCTL_MIDDLE:g} V (dB)",
+              "falling steps"]
+    for design, title in (("design4", "Control law of design 4 with the PTAT reference"),
+                          ("before_repair", "Control law before the repair"),
+                          *((name, f"Control law with the control pair of {degenerated_title(name)}")
+                            for name in degenerated_names(attempts))):
+        lines = []
+        for key, row in results["law"][design].items():
+            corner, temp = key.split("/")
+            lines.append([corner, temp, f"{row['gain_low_db']:.2f}", f"{row['gain_high_db']:.2f}",
+                          f"{row['span_from_v']:.3f} to {row['span_to_v']:.3f}", f"{row['slope_db_per_v']:.0f}",
+                          f"{row['steepest_v']:.3f}", f"{row['gain_steepest_db']:.2f}", f"{row['gain_middle_db']:.2f}",
+                          row["falls"]])
+        text += table(title, header, sorted(lines, key=lambda line: (names.index(line[0]), float(line[1]))))
+
+    # three stages in a chain
+    chain = results["chain"]
+    keys = (("gain_max_db", "max gain (dB)", "{:.2f}"), ("gain_min_db", "min gain (dB)", "{:.2f}"),
+            ("f_hp_mhz", "high-pass corner (MHz)", "{:.2f}"), ("peaking_db", "peaking (dB)", "{:.2f}"),
+            ("f_peak_mhz", "peak at (MHz)", "{:.1f}"), ("bw_mhz", "bandwidth (MHz)", "{:.0f}"))
+    text += table("Three stages in a chain, 1 pF on each output of the last", ["figure"] + names,
+                  [[label] + [form.format(chain[name][key]) for name in names] for key, label, form in keys])
 
     # design 3
     d3 = results["design3"]

@@ -2,6 +2,7 @@
 """Sizing study of the VGA stage"""
 
 import argparse
+import concurrent.futures
 import json
 import math
 import os
@@ -24,6 +25,8 @@ from lewtile import models, spice  # noqa: E402
 LIMITS = os.path.join(ROOT, "signoff", "vga_stage.limits.toml")
 DESIGN4 = os.path.join(HERE, "design4.spice")
 DESIGN3 = os.path.join(HERE, "design3.spice")
+STAGE = os.path.join(HERE, "stage.spice")
+COMMON = os.path.join(ROOT, "blocks", "vga_stage", "bench", "common.inc")
 REFERENCE = sizing.REFERENCE
 C_OUT = sizing.C_OUT
 VCTL_MIN_GAIN = 0.15
@@ -37,9 +40,32 @@ TEMPERATURES = (-40.0, 85.0)
 DESIGN3_LOAD_OHM = 470.0
 DESIGN3_TRIM_STEP = 0.04
 
-# Sizes of the first cut, as parameters of the design 4 deck
-FIRST_CUT = {"tail2_units": 22, "injector_nx": 2, "bridge": 0, "copy_width": "80u", "copy_fingers": 8,
-             "vref_length": "77u", "control_width": "40u", "control_fingers": 4}
+# Sizes of the earlier attempts, as parameters of the design 4 deck
+FIRST_CUT = {"bias": 1, "r1_length": "7.47u", "tail2_units": 22, "injector_nx": 2, "bridge": 0,
+             "copy_width": "80u", "copy_fingers": 8, "vref_length": "77u", "control_width": "40u",
+             "control_fingers": 4}
+BEFORE_REPAIR = {"bias": 1, "r1_length": "7.47u", "control_width": "80u", "control_fingers": 8}
+
+# Source resistors of the degenerated control pair, rppd of this width
+DEGENERATION_OHM = (5e3, 15e3)
+DEGENERATION_WIDTH = 1.0
+
+# Mismatch samples with the drive of the stage's benches
+MISMATCH_SEEDS = 200
+MISMATCH_SEEDS_BEFORE = 40
+MISMATCH_CORNERS = ("tt", "slow", "res_low")
+MISMATCH_CORNERS_BEFORE = ("slow",)
+
+# Control law, on a grid that holds the middle of the control range, coarse where the gain is flat
+LAW_STEP = 0.015
+LAW_FINE_END = 0.75
+LAW_COARSE_STEP = 0.075
+LAW_TEMPERATURES = (-40.0, 27.0, 85.0)
+LAW_END_DB = 1.0
+VCTL_MIDDLE = (VCTL_MIN_GAIN + VCTL_MAX_GAIN) / 2
+
+# Corners of the degenerated attempts, and of the laws of every attempt
+ATTEMPT_CORNERS = ("tt", "slow")
 
 # Root searches, limited by a count of steps
 SEARCH_STEPS = 50
@@ -113,7 +139,8 @@ def design4_jobs(tag, design, corners, temp=None, reference=REFERENCE, sizes=Non
         for end, vctl in (("max", VCTL_MAX_GAIN), ("min", VCTL_MIN_GAIN)):
             params = base_params(vctl=vctl, iref=reference, **(sizes or {}))
             jobs.append(spice.Job(f"{tag}/op_{end}/{corner.name}", bench("bench_op.sp"), corner,
-                                  ("idd_ma", "vce_c_v", "margin_2_v"), temp=temp, params=params, includes=(design,)))
+                                  ("idd_ma", "vce_c_v", "margin_2_v", "tail_a_ua", "tail_b_ua", "mca_ua", "gmid_xmsb"),
+                                  temp=temp, params=params, includes=(design,)))
             jobs.append(spice.Job(f"{tag}/gain_{end}/{corner.name}", bench("bench_gain.sp"), corner,
                                   ("gain_70_db", "phase_70_deg"), temp=temp, params=params, includes=(design,)))
         params = base_params(vctl=VCTL_MAX_GAIN, iref=reference, **(sizes or {}))
@@ -148,9 +175,13 @@ def collect(tag, results, corners):
             row[key] = results[f"{tag}/ac/{name}"][key]
         for key in ("loop_dc", "f_unity_mhz", "phase_margin_deg", "ea_gain_dc", "injector_gain_dc", "stage2_gain_dc"):
             row[key] = results[f"{tag}/loop/{name}"][key]
-        for key in ("out_cm_v", "x1_cm_v", "e1_v", "e2_v", "ei_v", "vref_v", "tail_a_ua", "tail_2_ua", "tail_i_ua",
-                    "margin_2_v", "margin_pt_v", "margin_i_v"):
+        for key in ("out_cm_v", "x1_cm_v", "e1_v", "e2_v", "ei_v", "vref_v", "cs_v", "tail_a_ua", "tail_2_ua",
+                    "tail_i_ua", "margin_2_v", "margin_pt_v", "margin_i_v"):
             row[key] = op_max[key]
+        row["difference_min_ua"] = op_min["tail_a_ua"] - op_min["tail_b_ua"]
+        row["control_off_ua"] = op_min["mca_ua"]
+        row["gm_over_id_min"] = {key.removeprefix("gmid_").upper(): value for key, value in op_min.items()
+                                 if key.startswith("gmid_")}
         table[name] = row
     return table
 
@@ -271,11 +302,141 @@ def least_split_tail(corners, root, workers):
         record[tail] = {corner.name: results[f"split/{tail * 1e6:.4f}/{corner.name}"]["gain_70_db"] for corner in corners}
         return min(record[tail].values())
 
-    low, high = 50e-6, 600e-6
+    low, high = 50e-6, 400e-6
     tail = least(gain, GAIN_TARGET_DB, low, high, TAIL_TOLERANCE)
     if tail is None:
         raise SystemExit(f"study: no pair A tail up to {high * 1e3:g} mA gives design 4 {GAIN_TARGET_DB:g} dB")
     return {"least_tail1_ma": tail * 1e3, "tail2_ma": tail2 * 1e3, "corners": record[tail]}
+
+
+def resistor_length(kit, kind, width, ohm):
+    """Drawn length (um, on the 5 nm grid) of a straight resistor of ohm at the typical corner."""
+    weff = width * 1e-6 + kit.width_delta[kind]
+    length = (ohm - 2 * kit.head[kind] / (width * 1e-6)) * weff / kit.rsh[kind]["typ"] * 1e6
+    return round(length / 0.005) * 0.005
+
+
+def degenerated(kit):
+    """Deck parameters of the degenerated control pair, by name."""
+    return {f"degenerated_{ohm / 1e3:g}k": {"degeneration": 1,
+                                           "degeneration_length": f"{resistor_length(kit, 'rppd', DEGENERATION_WIDTH, ohm)}u"}
+            for ohm in DEGENERATION_OHM}
+
+
+def run_counted(jobs, root, workers):
+    """Run jobs as run_all does, but keep going past a run that fails and return the failures by name."""
+    results, failures = {}, {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = {pool.submit(spice.run, job, os.path.join(root, job.name)): job for job in jobs}
+        for count, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            job = futures[future]
+            try:
+                results[job.name] = future.result()
+            except spice.SpiceError as error:
+                failures[job.name] = str(error)
+            if count % 100 == 0 or count == len(jobs):
+                print(f"spice: {count} of {len(jobs)} runs done, {len(failures)} failed")
+    return results, failures
+
+
+def mismatch_jobs(tag, corners, seeds, sizes=None):
+    params = base_params(vctl_min=VCTL_MIN_GAIN, **(sizes or {}))
+    return [spice.Job(f"{tag}/{corner.name}/{seed}", bench("bench_mismatch.sp"), corner,
+                      ("gain_max_db", "gain_min_db", "tail_a_ua", "tail_b_ua"), seed=seed, params=params,
+                      includes=(DESIGN4, STAGE, COMMON)) for corner in corners for seed in seeds]
+
+
+def mismatch_figures(tag, results, failures, corners, seeds):
+    """Both gain ends and the tails of sub-stage 1 over the samples of each corner.
+
+    A sample that failed to run counts against its corner and is kept out of
+    every other figure.
+    """
+    table = {}
+    for corner in corners:
+        names = [f"{tag}/{corner.name}/{seed}" for seed in seeds]
+        failed = [seed for seed, name in zip(seeds, names) if name in failures]
+        runs = [results[name] for name in names if name in results]
+        if len(runs) + len(failed) != len(seeds):
+            raise ValueError(f"{tag} at {corner.name}: {len(seeds) - len(runs) - len(failed)} samples have no outcome")
+        row = {"samples": len(seeds), "failures": len(failed), "failed_seeds": failed}
+        if len(runs) >= 2:
+            low = [run["gain_min_db"] for run in runs]
+            high = [run["gain_max_db"] for run in runs]
+            difference = [run["tail_a_ua"] - run["tail_b_ua"] for run in runs]
+            ratio = [(run["tail_a_ua"] - run["tail_b_ua"]) / (run["tail_a_ua"] + run["tail_b_ua"]) for run in runs]
+            row.update({
+                "gain_min_worst_db": max(low), "gain_min_mean_db": statistics.mean(low),
+                "gain_min_above_0": sum(value > 0 for value in low),
+                "gain_max_least_db": min(high), "gain_max_mean_db": statistics.mean(high),
+                "gain_max_sigma_db": statistics.stdev(high),
+                "gain_max_below_target": sum(value < GAIN_TARGET_DB for value in high),
+                "difference_mean_ua": statistics.mean(difference), "difference_sigma_ua": statistics.stdev(difference),
+                "difference_least_ua": min(difference),
+                "k_mean": statistics.mean(ratio), "k_sigma": statistics.stdev(ratio), "k_least": min(ratio),
+                "k_greatest": max(ratio)})
+        table[corner.name] = row
+    return table
+
+
+def law_jobs(tag, corners, temps, sizes=None):
+    fine = round((LAW_FINE_END - VCTL_MIN_GAIN) / LAW_STEP) + 1
+    coarse = round((VCTL_MAX_GAIN - LAW_FINE_END) / LAW_COARSE_STEP)
+    params = base_params(law_start=VCTL_MIN_GAIN, law_step=LAW_STEP, law_points=fine, law_coarse_step=LAW_COARSE_STEP,
+                         law_coarse_points=coarse, **(sizes or {}))
+    wanted = tuple(f"{name}_{index}" for index in range(fine + coarse) for name in ("vctl", "gain"))
+    return [spice.Job(f"{tag}/{corner.name}/{temp:g}", bench("bench_law.sp"), corner, wanted, temp=temp,
+                      params=params, includes=(DESIGN4, STAGE, COMMON)) for corner in corners for temp in temps]
+
+
+def law_points(figures):
+    """(vctl, gain) points of a law run, in the order of the run."""
+    points = []
+    while f"gain_{len(points)}" in figures:
+        index = len(points)
+        if f"vctl_{index}" not in figures:
+            raise ValueError(f"the law run printed gain_{index} but no vctl_{index}")
+        points.append((round(figures[f"vctl_{index}"], 6), figures[f"gain_{index}"]))
+    return points
+
+
+def crossing(points, level):
+    """vctl where the gain first reaches level, between two points of the sweep."""
+    for (before, gain_before), (after, gain_after) in zip(points, points[1:]):
+        if gain_before < level <= gain_after:
+            return before + (after - before) * (level - gain_before) / (gain_after - gain_before)
+    return None
+
+
+def control_law(points, middle=VCTL_MIDDLE, end_db=LAW_END_DB):
+    """Span, steepest slope and middle gain of a gain sweep over vctl, as (vctl, gain in dB) points.
+
+    The span runs from end_db above the gain at the low end of the sweep to
+    end_db below the gain at its high end.
+    """
+    if len(points) < 3:
+        raise ValueError("a control law needs at least three points")
+    low, high = points[0][1], points[-1][1]
+    if high - low <= 2 * end_db:
+        raise ValueError(f"the gain moves by {high - low:.2f} dB only")
+    steps = [(gain_after - gain_before) / (after - before)
+             for (before, gain_before), (after, gain_after) in zip(points, points[1:])]
+    steepest = max(range(len(steps)), key=lambda index: steps[index])
+    middles = [gain for control, gain in points if abs(control - middle) < 1e-6]
+    if not middles:
+        raise ValueError(f"the sweep has no point at {middle} V")
+    return {"gain_low_db": low, "gain_high_db": high, "span_from_v": crossing(points, low + end_db),
+            "span_to_v": crossing(points, high - end_db), "slope_db_per_v": steps[steepest],
+            "steepest_v": (points[steepest][0] + points[steepest + 1][0]) / 2,
+            "gain_steepest_db": (points[steepest][1] + points[steepest + 1][1]) / 2, "gain_middle_db": middles[0],
+            "falls": sum(step < 0 for step in steps)}
+
+
+def chain_jobs(corners):
+    params = base_params(vctl_min=VCTL_MIN_GAIN)
+    return [spice.Job(f"chain/{corner.name}", bench("bench_chain.sp"), corner,
+                      ("gain_max_db", "gain_min_db", "f_hp_mhz", "bw_mhz", "peaking_db", "f_peak_mhz"),
+                      params=params, includes=(DESIGN4, STAGE, COMMON)) for corner in corners]
 
 
 def design3(corners, root, workers):
@@ -311,6 +472,35 @@ def design3(corners, root, workers):
     return {"load_ohm": DESIGN3_LOAD_OHM, "least_tail_units": units, "corners": record[units]}
 
 
+class Clock:
+    """CPU time of the ngspice runs of each part of the study, printed as the next part begins."""
+
+    def __init__(self):
+        self.start = self.mark = self.now()
+        self.running = False
+
+    @staticmethod
+    def now():
+        times = os.times()
+        return times.children_user + times.children_system
+
+    def part(self, title):
+        if self.running:
+            print(f"study: {self.now() - self.mark:.0f} CPU-s of ngspice")
+        self.mark, self.running = self.now(), True
+        print(title)
+
+    def total(self):
+        return self.now() - self.start
+
+
+def failures_of(results):
+    """What fails the study: a vctl sweep that is not monotonic or flips its phase, and every sample that did not run."""
+    found = [f"vctl sweep: {miss}" for miss in results["sweep_misses"]]
+    found += [f"a mismatch sample did not run: {error}" for _, error in sorted(results["mismatch"]["failed_runs"].items())]
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the sizing study of the VGA stage on the kit's models.")
     parser.add_argument("--out", default="build/study")
@@ -323,17 +513,25 @@ def main(argv=None):
     typical = corners[0]
     kit = models.read()
     results = {"reference_ua": REFERENCE * 1e6, "vctl_min_gain": VCTL_MIN_GAIN, "vctl_max_gain": VCTL_MAX_GAIN}
+    clock = Clock()
 
-    print(f"study: design 4 and its first cut at {len(corners)} corners, {workers} workers")
-    runs = spice.run_all(design4_jobs("design4", DESIGN4, corners)
-                         + design4_jobs("first_cut", DESIGN4, corners, sizes=FIRST_CUT), root, workers)
+    attempts = {"first_cut": FIRST_CUT, "before_repair": BEFORE_REPAIR, **degenerated(kit)}
+    results["attempts"] = {name: {"sizes": sizes} for name, sizes in attempts.items()}
+    clock.part(f"study: design 4 and {len(attempts)} earlier attempts at {len(corners)} corners, {workers} workers")
+    chosen = {name: corners if name in ("first_cut", "before_repair") else
+              [corner for corner in corners if corner.name in ATTEMPT_CORNERS] for name in attempts}
+    jobs = design4_jobs("design4", DESIGN4, corners)
+    for name, sizes in attempts.items():
+        jobs += design4_jobs(name, DESIGN4, chosen[name], sizes=sizes)
+    runs = spice.run_all(jobs, root, workers)
     results["design4"] = collect("design4", runs, corners)
-    results["first_cut"] = collect("first_cut", runs, corners)
+    for name in attempts:
+        results["attempts"][name]["corners"] = collect(name, runs, chosen[name])
 
-    print("study: vctl sweep at the typical corner")
+    clock.part("study: vctl sweep at the typical corner")
     results["sweep"], results["sweep_misses"] = sweep(typical, root, workers)
 
-    print(f"study: Monte Carlo at the typical corner, {SEEDS_CLOSED} seeds with the loop and {SEEDS_OPEN} without")
+    clock.part(f"study: Monte Carlo at the typical corner, {SEEDS_CLOSED} seeds with the loop and {SEEDS_OPEN} without")
     closed, opened, faulty = range(1, SEEDS_CLOSED + 1), range(1, SEEDS_OPEN + 1), range(1, SEEDS_FAULT + 1)
     open_design = variant("open_loop", root)
     emitter_design = variant("emitter_halved", root)
@@ -344,14 +542,14 @@ def main(argv=None):
                          "open": offset_figures("offset/open", runs, opened),
                          "emitter_halved": offset_figures("offset/emitter_halved", runs, faulty)}
 
-    print("study: sub-stage 1 tails doubled")
+    clock.part("study: sub-stage 1 tails doubled")
     doubled = variant("tail_doubled", root)
     runs = spice.run_all(design4_jobs("tail_doubled", doubled, corners)
                          + offset_jobs("tail_doubled/offset", doubled, typical, faulty), root, workers)
     results["tail_doubled"] = {"corners": collect("tail_doubled", runs, corners),
                                "offset": offset_figures("tail_doubled/offset", runs, faulty)}
 
-    print("study: temperature with a constant and a PTAT reference")
+    clock.part("study: temperature with a constant and a PTAT reference")
     results["temperature"] = {}
     for reference in ("constant", "ptat"):
         for temp in TEMPERATURES:
@@ -361,26 +559,56 @@ def main(argv=None):
                                  progress=None)
             results["temperature"][f"{reference}/{temp:g}"] = collect(tag, runs, [typical])[typical.name]
 
-    print("study: design 3, least tail with trimmed loads")
+    clock.part(f"study: {MISMATCH_SEEDS} mismatch seeds at {', '.join(MISMATCH_CORNERS)} with the benches' drive, "
+               f"{MISMATCH_SEEDS_BEFORE} before the repair at {', '.join(MISMATCH_CORNERS_BEFORE)}")
+    sampled = [corner for corner in corners if corner.name in MISMATCH_CORNERS]
+    sampled_before = [corner for corner in corners if corner.name in MISMATCH_CORNERS_BEFORE]
+    seeds, seeds_before = list(range(1, MISMATCH_SEEDS + 1)), list(range(1, MISMATCH_SEEDS_BEFORE + 1))
+    runs, failures = run_counted(mismatch_jobs("mismatch/design4", sampled, seeds)
+                                 + mismatch_jobs("mismatch/before_repair", sampled_before, seeds_before, BEFORE_REPAIR),
+                                 root, workers)
+    results["mismatch"] = {"design4": mismatch_figures("mismatch/design4", runs, failures, sampled, seeds),
+                           "before_repair": mismatch_figures("mismatch/before_repair", runs, failures, sampled_before,
+                                                             seeds_before),
+                           "failed_runs": failures}
+
+    temps = ", ".join(f"{temp:g}" for temp in LAW_TEMPERATURES)
+    clock.part(f"study: control law at {len(corners)} corners and {temps} C, "
+               f"and of the earlier attempts at {', '.join(ATTEMPT_CORNERS)}")
+    jobs = law_jobs("law/design4", corners, LAW_TEMPERATURES)
+    for name in ("before_repair", *degenerated(kit)):
+        jobs += law_jobs(f"law/{name}", [corner for corner in corners if corner.name in ATTEMPT_CORNERS],
+                         (typical.temp,), attempts[name])
+    runs = spice.run_all(jobs, root, workers)
+    results["law"] = {}
+    for name in runs:
+        _, design, corner, temp = name.split("/")
+        results["law"].setdefault(design, {})[f"{corner}/{temp}"] = control_law(law_points(runs[name]))
+
+    clock.part("study: three stages in a chain")
+    runs = spice.run_all(chain_jobs(corners), root, workers)
+    results["chain"] = {corner.name: runs[f"chain/{corner.name}"] for corner in corners}
+
+    clock.part("study: design 3, least tail with trimmed loads")
     results["design3"] = design3(corners, root, workers)
 
-    print("study: least tail of one pair, for the gain-bandwidth bound")
+    clock.part("study: least tail of one pair, for the gain-bandwidth bound")
     results["single_pair"] = least_single_pair(kit, corners, root, workers)
 
-    print("study: least pair A tail of design 4 with ideal tails")
+    clock.part("study: least pair A tail of design 4 with ideal tails")
     results["split"] = least_split_tail(corners, root, workers)
 
+    clock.part(f"study: {clock.total() / 60:.1f} CPU-min of ngspice in all")
     path = os.path.join(root, "results.json")
     with open(path, "w") as handle:
         json.dump(results, handle, indent=1, sort_keys=True)
     print(f"study: wrote {path}")
-    for miss in results["sweep_misses"]:
-        print(f"study: vctl sweep: {miss}")
-    if results["sweep_misses"]:
-        print("study: FAIL, the gain control sweep flips its phase or is not monotonic")
-        return 1
-    print("study: done")
-    return 0
+    found = failures_of(results)
+    for line in found:
+        print(f"study: FAIL, {line}")
+    if not found:
+        print("study: done")
+    return 1 if found else 0
 
 
 if __name__ == "__main__":

@@ -23,7 +23,7 @@ You do not install the Python packages yourself. `make test` creates a virtual e
 | `make` | builds every layout and netlist under `build/`, runs the sizing study, and runs `signoff run` on `signoff/primitives.toml` and `signoff/vga_stage.toml` |
 | `make checks` | runs the centroid, guard ring and area checks on every swept GDS |
 | `make balance` | holds the matched nets of every swept 2-D pair within 2% in wiring capacitance |
-| `make study` | runs the sizing study of the VGA stage into `build/study/results.json` (about 7 minutes of one core, spread over `JOBS` workers) |
+| `make study` | runs the sizing study of the VGA stage into `build/study/results.json` (about 22 minutes of one core, spread over `JOBS` workers) |
 | `make figures` | rewrites `doc/sizing_figures.rst` from the last study run |
 | `make test` | installs what it needs, runs the layout checks, the 2-D pair balance, the sizing study and pytest, then both sign-off runs whole, fails when any of them fails, and prints `signoff/pending` |
 | `.ci/run` | what CI runs: installs every package it uses and calls `make test` with an empty `HOME` |
@@ -134,31 +134,36 @@ The mirror's error comes mostly from its source bar, whose drop lowers the gate 
 
 The stage is drawn in xschem as `blocks/vga_stage/vga_stage.sch`, with the symbol `vga_stage.sym`, from kit devices only. It is design 4 of the sizing study: two DC-coupled npn13G2 gain sub-stages with rppd loads, sg13_hv_nmos tails from a 10 µA reference, an sg13_hv_pmos control pair that steers half of sub-stage 1's tail between pair A and the cross-coupled pair B, and an offset loop that drives the thesis's injector at the outputs of sub-stage 1. `make netlists` writes `build/netlist/vga_stage.spice` from the schematic.
 
+Both halves of pair A's tail and pair B's tail come from one 20 µA pmos reference (MP0): a copy of it (MPF) holds pair A's fixed half, another (MPT) feeds the control pair, and the two diodes MDA and MDB drive long-channel mirrors of 18 and 17 units into pair A and pair B. At the minimum-gain end pair A therefore carries 120 µA and pair B 113 µA from matched groups of one reference, and the control ratio k stays at 0.031 to 0.033 at every corner. The control pair compares `vctl` with 2/7 of `vdd`, taken from a divider of seven rhigh units, so the end of the control range is complete at every corner and temperature.
+
 | port | direction | description |
 |---|---|---|
 | `vdd` | supply | 1.5 V ±5% |
 | `vss` | ground | ground and substrate |
 | `inp`, `inn` | input | differential input, DC-coupled at the output common mode of an identical stage |
 | `outp`, `outn` | output | differential output, for 1 pF to ground on each side |
-| `vctl` | input | gain control, 0.15 V for the least gain and 1.2 V for the most, high impedance |
+| `vctl` | input | gain control, 0.15 V for the least gain and 1.2 V for the most, high impedance; the gain range is crossed between about 0.2 and 0.55 V |
 | `iref` | input | reference current sunk into the stage, 10 µA at 27 °C and proportional to absolute temperature |
 
-The benches in `blocks/vga_stage/bench/` drive the inputs at the stage's own output common mode, count the reference current in the supply current, and run the Vce step `python3 -m lewtile.checks.vce` after each run. That step prints the greatest npn13G2 collector-emitter voltage over every analysis of the run as `vce_max_v`, and exits non-zero only when it cannot read the run.
+The benches in `blocks/vga_stage/bench/` share their supply, reference, drive and loads through `bench/common.inc`. They drive the inputs at the stage's own output common mode, count the reference current in the supply current, and run the Vce step `python3 -m lewtile.checks.vce` after each run. That step prints the greatest npn13G2 collector-emitter voltage over every analysis of the run as `vce_max_v`, and exits non-zero only when it cannot read the run. The reference source follows `vdd` while ngspice steps its sources in the search for an operating point, and is exactly its PTAT value at the solution.
 
-`signoff run signoff/vga_stage.toml` holds the schematic to every row until the layout exists. On 2026-12-19 its run gave these worst figures on the schematic, with no wiring parasitics:
+`signoff run signoff/vga_stage.toml` holds the schematic to every row until the layout exists. Besides the specification's rows it holds three rows of the project: min_gain_mismatch and max_gain_mismatch hold the gain rows at every one of 40 mismatch samples at tt, slow and res_low, and min_gain_temperature holds the minimum gain at -40 °C and 85 °C at the same corners. On 2026-12-20 its run gave these worst figures on the schematic, with no wiring parasitics:
 
 | row | worst figure | corner | limit |
 |---|---|---|---|
-| max_gain | 18.96 dB | res_low | at least 18 dB |
-| min_gain | -2.41 dB | slow | at most 0 dB |
-| bandwidth | 398.6 MHz | slow | at least 300 MHz |
-| passband_peaking | 0.68 dB | res_high | at most 1 dB |
-| hp_corner | 1.34 MHz | res_high | at most 2 MHz |
-| gain_agreement | 0.031 dB | res_high | at most 0.2 dB |
-| supply_current | 0.602 mA | fast | at most 1.0 mA |
-| output_offset | -5.99 mV at 3 sigma of 40 samples | tt | within ±10 mV |
-| vce_* | 1.038 V | res_high (tran) | at most 1.4 V |
-| iip3 (stretch) | -28.7 dBm | res_high | at least -40 dBm |
+| max_gain | 19.38 dB | res_low | at least 18 dB |
+| min_gain | -5.80 dB | res_high | at most 0 dB |
+| bandwidth | 392.5 MHz | slow | at least 300 MHz |
+| passband_peaking | 0.72 dB | res_high | at most 1 dB |
+| hp_corner | 1.41 MHz | res_high | at most 2 MHz |
+| gain_agreement | 0.038 dB | res_high | at most 0.2 dB |
+| supply_current | 0.635 mA | fast | at most 1.0 mA |
+| output_offset | -6.39 mV at 3 sigma of 40 samples | tt | within ±10 mV |
+| min_gain_mismatch | -3.67 dB | slow, sample 31 | at most 0 dB at every sample |
+| max_gain_mismatch | 18.57 dB | res_low, sample 24 | at least 18 dB at every sample |
+| min_gain_temperature | -4.91 dB | slow, 85 °C | at most 0 dB |
+| vce_* | 1.056 V | res_high (tran) | at most 1.4 V |
+| iip3 (stretch) | -29.1 dBm | res_high | at least -40 dBm |
 | noise_figure (stretch) | 12.7 dB | fast | at most 20 dB |
 
 The rows that wait for the layout, the model or a primitive stand on `signoff/pending`.
