@@ -43,11 +43,12 @@ build/netlist/vga_stage.spice: blocks/vga_stage/vga_stage.sch blocks/vga_stage/v
 		--tcl "set top_is_subckt 1; set undo_type memory" -n -s -q -x -o build/netlist $<
 	@grep -q "^\.subckt vga_stage " $@ || { echo "make: xschem wrote no .subckt vga_stage"; exit 1; }
 
-# judge every swept cell from its GDS alone, and its area report against its bounding box
+# judge every swept cell from its GDS alone, and its area report against its bounding box;
+# a single MIM (mim_cap) has no matched groups, so the centroid check leaves it out
 checks: layouts
-	$(PYTHON) -m lewtile.checks.centroid build/gds/*.gds
-	$(PYTHON) -m lewtile.checks.guard_ring build/gds/*.gds
-	$(PYTHON) -m lewtile.checks.area build/gds/*.gds
+	$(PYTHON) -m lewtile.checks.centroid $$(ls build/gds/guard_ring_*.gds | grep -v '/guard_ring_mim_cap_')
+	$(PYTHON) -m lewtile.checks.guard_ring build/gds/guard_ring_*.gds
+	$(PYTHON) -m lewtile.checks.area build/gds/guard_ring_*.gds
 
 # hold the matched nets of every 2-D pair within 2% of each other in wiring capacitance
 balance: layouts netlists

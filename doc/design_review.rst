@@ -14,8 +14,11 @@ corner, with small ngspice decks on the kit's models where a number was needed,
 and only faults that a failing case could show were kept. The plan was then
 fixed. The table keeps the findings R1 to R15 of the design review of the first
 plan, R16 to R21 of the second review, which took the plan after it changed
-to two gain sub-stages, and R27, which an independent check of the signed-off
-schematic found later. A finding is marked built when its fix and the test or run that covers it
+to two gain sub-stages, R22 to R26 of the third review, which took the plan of
+the stage layout, and R27, which an independent check of the signed-off
+schematic found later. The third review gives no severity for R22 to R26; the
+severity given to them here is the project's own: each is serious, because
+its failing case breaks a row, the sign-off or a check of the clean design. A finding is marked built when its fix and the test or run that covers it
 exist today, and not yet built when they wait for the part named.
 
 .. list-table:: Findings
@@ -56,7 +59,7 @@ exist today, and not yet built when they wait for the part named.
        0.1 V inside the rails.
      - The ``dc`` and ``ac`` benches of ``signoff/vga_stage.toml`` at both ends
        of ``vctl`` at the five corners, and design 4 of the sizing study, which
-       prints both tail currents and k at the minimum-gain end (0.031 to
+       prints both tail currents and k at the minimum-gain end (0.030 to
        0.033).
      - built on the schematic
    * - R3
@@ -143,7 +146,7 @@ exist today, and not yet built when they wait for the part named.
        the input and a correction near 165 mV, so the loop saturates.
      - The ``[[fault]]`` emitter_halved of ``signoff/vga_stage.toml`` fails
        output_offset/schematic, and the sizing study runs the same patch on its
-       deck (mean +60.1 mV against a hand prediction of 63 mV with the loop
+       deck (mean +59.6 mV against a hand prediction of 62 mV with the loop
        saturated).
      - built on the schematic
    * - R10
@@ -155,8 +158,8 @@ exist today, and not yet built when they wait for the part named.
      - The design aims at a true 3σ of 8.3 mV, with T ≥ 10 at tt and T ≥ 7 at
        every corner, a correction range of 1.5 times the raw 3σ and error
        amplifier devices of at least 68 µm².
-     - The offset budget of ``blocks/vga_stage/sizing.py`` (6.04 mV at 3 sigma)
-       against 400 seeds of the study (6.25 mV), held within 20% by
+     - The offset budget of ``blocks/vga_stage/sizing.py`` (5.47 mV at 3 sigma)
+       against 400 seeds of the study (6.23 mV), held within 20% by
        ``tests/test_study.py``.
      - built
    * - R11
@@ -201,8 +204,8 @@ exist today, and not yet built when they wait for the part named.
        amplifier.
      - minor
      - The sizing study sweeps T over the five corners.
-     - The sizing study sweeps T over the five corners (9.0 at res_low to 24.7
-       at res_high, 15.6 at tt).
+     - The sizing study sweeps T over the five corners (8.2 at res_low to 22.2
+       at res_high, 14.1 at tt).
      - built
    * - R15
      - The tail mirrors cost area the plan left out.
@@ -212,8 +215,8 @@ exist today, and not yet built when they wait for the part named.
      - The overdrive is chosen against the area budget, and the area estimate
        is now about 12,000 µm².
      - The sizing study chose a 10 µA tail unit of w = 10 µm and l = 1 µm for
-       the tails on the reference (35 units, 350 µm² of gate) and units of
-       l = 4 µm for the tails of sub-stage 1 (41 units, 1,640 µm²), and the
+       the tails on the reference (36 units, 360 µm² of gate) and units of
+       l = 2 µm for the tails of sub-stage 1 (41 units, 820 µm²), and the
        tail of sub-stage 2 keeps 0.179 V above its saturation voltage at the
        slow corner. The drawn area waits for the layout.
      - built in the study, layout not yet built
@@ -235,8 +238,8 @@ exist today, and not yet built when they wait for the part named.
      - serious
      - Pair A of 4 units and an injector of 50 µA into R1, which moves the R1
        nodes by 95 mV at its least corner.
-     - The study's 200 seeds with the loop opened (17.6 mV at the R1 nodes)
-       and 400 with it closed (-6.28 to +6.23 mV), and the range check of
+     - The study's 200 seeds with the loop opened (17.3 mV at the R1 nodes)
+       and 400 with it closed (-6.28 to +6.18 mV), and the range check of
        ``blocks.vga_stage.sizing.misses`` with its tests.
      - built
    * - R18
@@ -246,21 +249,25 @@ exist today, and not yet built when they wait for the part named.
        the supply current near 0.8 mA.
      - minor
      - None to the design. The study ran the patch, which now doubles MSA and
-       MSB, at the five corners: the supply current stays at 0.772 to
-       0.869 mA, and the min_gain row fails at res_high only (+0.04 dB),
-       because k at the minimum-gain end does not change.
-     - The ``[[fault]]`` tail_ratio_min_gain fails min_gain/schematic. The
-       ``[[fault]]`` tail_ratio_supply is not caught and stands on the pending
-       list as a listed miss, with the sizing study's run of the same patch as
-       its reason. The ``[[fault]]`` tail_ratio_bank doubles ``m`` of every
-       output on the ``iref`` gate (MT2, MTI, MTE and MCN), and with MCN the
-       pmos reference that feeds the tails of sub-stage 1, so it fails
-       supply_current/schematic. In the fault's run of ``signoff run
-       signoff/vga_stage.toml`` on 2026-12-20 the ``dc`` bench gave 1.152 mA
-       at tt, 1.027 mA at slow, 1.216 mA at fast, 1.123 mA at res_low and
-       1.170 mA at res_high, so the row fails at every corner. The same run
-       caught tail_ratio_min_gain at res_high alone (+0.076 dB), a small margin
-       that the next change to the gain can take away.
+       MSB, at the five corners: the supply current stays at 0.782 to
+       0.881 mA, and because k at the minimum-gain end does not change, the
+       minimum gain rises to -0.15 dB at res_high, inside the min_gain row,
+       where the design as first repaired gave +0.04 dB, outside it.
+     - The ``[[fault]]`` tail_ratio_min_gain is no longer caught: in the
+       fault's run of ``signoff run signoff/vga_stage.toml`` on 2026-12-20,
+       on the schematic that draws the layout's devices, the minimum gain with
+       MSA and MSB doubled is -0.116 dB at res_high, inside the min_gain row,
+       so the entry stands on the pending list as a listed miss. The same patch
+       is caught by the ``[[fault]]`` tail_ratio_min_gain_mismatch, which
+       fails min_gain_mismatch/schematic: 32 of its 120 samples are above
+       0 dB, the worst +1.77 dB at tt, sample 31. The ``[[fault]]``
+       tail_ratio_supply is not caught (0.781 to 0.881 mA) and stands on the
+       pending list as a listed miss. The ``[[fault]]`` tail_ratio_bank doubles
+       ``m`` of every output on the ``iref`` gate (MT2, MTI, MTE and MCN), and
+       with MCN the pmos reference that feeds the tails of sub-stage 1, so it
+       fails supply_current/schematic: the same run's ``dc`` bench gave
+       1.172 mA at tt, 1.045 mA at slow, 1.237 mA at fast, 1.144 mA at res_low
+       and 1.193 mA at res_high.
      - built
    * - R19
      - The split probe never reads Vce.
@@ -287,12 +294,99 @@ exist today, and not yet built when they wait for the part named.
      - With a constant reference the gain at tt falls to 17.2 dB at 85 °C.
      - minor
      - The study runs design 4 at -40 °C and 85 °C with a constant and with a
-       PTAT reference. With a constant one the gain falls from 25.5 to
-       18.7 dB, and with a PTAT one it stays at 21.5 dB, so ``iref`` is
-       specified as PTAT.
+       PTAT reference. With a constant one the gain falls from 25.3 to
+       18.6 dB, and with a PTAT one it stays at 21.3 to 21.4 dB, so ``iref``
+       is specified as PTAT.
      - The temperature runs of the sizing study. The datasheet will state the
        reference.
      - built in the study, datasheet not yet built
+   * - R22
+     - Half-width tail units change every tail current.
+     - The plan drew each odd group of the tail bank as twice as many
+       half-width units, with two fingers of 2.5 µm each. signoff's LVS passes
+       it, because parallel devices are merged by W and the finger count is not
+       compared, but the simulated tails fall by about 7%: 17.63 dB at
+       res_low against 18.96 dB on the schematic, at 0.539 mA.
+     - serious
+     - A finger width is never changed. Every drawn finger has the schematic's
+       w/ng, and an odd group sits at the centre of its array or is drawn as
+       single fingers of the schematic's width on their own diffusion.
+     - ``tests/test_mos_array.py::test_every_drawn_finger_keeps_the_width_of_its_unit``
+       holds every drawn finger of every swept MOS array and mirror to its
+       w/ng. The same test on the stage layout waits for the layout.
+     - built for the swept arrays, stage layout not yet built
+   * - R23
+     - Load resistors drawn as chains of another length.
+     - R1 (one rppd of w = 1 µm, l = 7.47 µm) and R2 (one of w = 2 µm,
+       l = 2.045 µm) were swept as chains of 2 x 3.6 µm and 2 x 0.885 µm,
+       which fail signoff's LVS, because it adds the lengths of series units
+       and holds sizes within 1%. Chains of two units of half the length pass
+       it but add a pair of contact ends: R2 becomes 335 ohm, the bandwidth at
+       slow falls from 348 to 323 MHz and the minimum gain at slow rises from
+       -2.44 to -1.34 dB.
+     - serious
+     - The layout draws exactly the devices of the schematic. The schematic
+       draws R1 as two parallel rppd units of w = 0.5 µm, l = 8.05 µm, R2 as
+       two of w = 1 µm, l = 2.045 µm, each error amplifier load as two
+       parallel rhigh units of 18 µm and each side of the lowpass as four
+       rhigh units of 45 µm in series, and ``res_array`` places parallel units
+       and rhigh chains.
+     - ``tests/test_vga_stage.py`` holds every device of the schematic to the
+       study's deck, ``m`` included, and reads the loads as parallel units.
+       The sizing study runs the schematic's devices at the five corners and
+       over mismatch (attempt 12 below). The loads are swept as ``res_array``
+       cells of ``signoff/primitives.toml``. The stage's rows are rerun on the
+       changed schematic by ``signoff run signoff/vga_stage.toml``.
+     - built on the schematic and as swept cells, stage layout not yet built
+   * - R24
+     - The stage's faults cannot be built on a layout that follows the
+       schematic.
+     - ``hbt_pair`` took one even ``Nx`` for both sides, so the emitter fault
+       (``Nx`` = 1 on one side of pair A) and the injector (units of
+       ``Nx`` = 1) could not be drawn. The whole-bank tail fault drew the
+       reference at half width, which R22 forbids, and the fault entries
+       rebuild only the netlist, so a patched schematic would be compared with
+       an unpatched GDS and a stale extraction.
+     - serious
+     - ``hbt_pair`` takes an ``Nx`` per side and any legal ``Nx`` from 1 to
+       10. The whole-bank fault doubles ``m`` of every output on the ``iref``
+       gate. Every fault entry of the stage rebuilds the netlist, the GDS and
+       the chosen extraction, after deleting the old extraction.
+     - ``tests/test_hbt_pair.py::test_sides_of_any_legal_nx_share_one_centroid``
+       (``Nx`` 1 against 1, 1 against 8, 8 against 1, 3 against 5), and the
+       injector of two units of ``Nx`` = 1 per side and a pair of ``Nx`` 1
+       against 8 swept in ``signoff/primitives.toml``. The fault entries that
+       rebuild the GDS and the extraction wait for the stage layout.
+     - built in ``hbt_pair``, fault entries not yet built
+   * - R25
+     - The guard ring check fails the clean stage.
+     - The check requires the ring to reach a pin named ``sub`` and every MOS,
+       rppd, rhigh and MIM device to lie in a ring. The stage has no ``sub``
+       port, and the plan ringed only the bipolar core and the tail bank, so
+       the check fails on the clean stage, and the tail bank's substrate ties
+       keep ``vss`` on the substrate, so LVS does not see a deleted core ring.
+     - serious
+     - Every block of the stage sits in its own ring, and the check takes the
+       name of the cell's substrate net (``sub`` for a primitive, ``vss`` for
+       the stage).
+     - A test that shows the check passing on the clean stage and failing with
+       the core's ring deleted. It waits for the stage layout.
+     - not yet built
+   * - R26
+     - The emitter budget is spent inside the device cells.
+     - In the swept ``hbt_pair_1d_u4_nx2`` the Metal2 emitter bar between the
+       end units is 34.4 squares (3.0 ohm), and its Metal4 strap joins through
+       single via cuts of about 18 ohm each, so the path is about 2.9 ohm
+       against a budget of 1.4 ohm, and the 3 ohm output budget is below the
+       single Via1 and Via2 cuts of each collector (about 9 ohm).
+     - serious
+     - The wiring check puts its ports on the PCell pin shapes and budgets
+       what the rows depend on: the difference between the A-side and B-side
+       emitter paths from the tail feed (at most 0.5 ohm) and each load path
+       from the ``vdd`` pin to the collector pins (at most 1% of the load).
+       Collector and load straps use via arrays.
+     - The wiring check on the extracted stage. It waits for the stage layout.
+     - not yet built
    * - R27
      - The ends of the gain range do not survive mismatch and temperature.
      - Before the repair, pair A's fixed tail (MTA on the reference gate) and
@@ -305,8 +399,8 @@ exist today, and not yet built when they wait for the part named.
        the whole range crossed within about 0.3 V of ``vctl``.
      - serious
      - Every tail of sub-stage 1 comes from one 20 µA pmos reference through
-       matched copies (MPF, MPT) and long-channel mirrors of 3 into 18 and 17
-       units, so k at the minimum-gain end is 0.031 to 0.033 at every corner.
+       matched copies (MPF, MPT) and mirrors of 3 into 18 and 17 units, so k
+       at the minimum-gain end is 0.030 to 0.033 at every corner.
        The control pair's reference is 2/7 of vdd from a divider of seven
        rhigh units. Three project rows hold the gain rows over mismatch and
        temperature.
@@ -315,8 +409,8 @@ exist today, and not yet built when they wait for the part named.
        and 85 °C at the same corners) of ``signoff/vga_stage.toml``. The sizing
        study's 200 seeds at tt, slow and res_low with the benches' drive: none
        of 600 fails to converge (the study fails if one does), the worst
-       minimum gain is -2.84 dB (slow), the least maximum gain 18.50 dB
-       (res_low), and A - B is 7.13 ± 1.15 µA at tt against 1.07 µA (1 sigma)
+       minimum gain is -1.92 dB (slow), the least maximum gain 18.26 dB
+       (res_low), and A - B is 7.14 ± 1.85 µA at tt against 1.76 µA (1 sigma)
        from ``blocks.vga_stage.sizing``, held within 20% by
        ``tests/test_study.py``.
      - built on the schematic
@@ -326,7 +420,10 @@ Design attempts
 
 The sizing study (``doc/sizing.rst``) compares the designs on the schematic at
 the five corners of the specification, with the figures that ``make study``
-gives. The layout will be drawn for design 4 with its repaired bias.
+gives. Every attempt below is rebuilt by the study from parameters of its
+design 4 deck, except where a row names the lead's exploration decks. The
+layout will be drawn for attempt 12, design 4 with its repaired bias and the
+devices that the layout places.
 
 .. list-table:: Designs compared
    :header-rows: 1
@@ -358,9 +455,12 @@ gives. The layout will be drawn for design 4 with its repaired bias.
        A - B at the minimum-gain end is 13.15 ± 5.13 µA (R27). Its control law
        reaches 122 dB/V at tt.
    * - 4
-     - design 4 with the repaired bias (one 20 µA pmos reference, copies MPF
-       and MPT, long-channel mirrors of 3 into 18 and 17 units, the control
-       reference from a divider of seven rhigh units, R1 of l = 7.95 µm)
+     - design 4 with the repaired bias, as first repaired (one 20 µA pmos
+       reference, copies MPF and MPT, mirrors of l = 4 µm of 3 into 18 and 17
+       units, the control reference from a divider of seven rhigh units, R1
+       as one rppd of w = 1 µm, l = 7.95 µm, R2 of w = 2 µm, one 360 µm rhigh
+       lowpass unit and a 23 µm cap_cmim, error amplifier loads of one 18 µm
+       unit and a tail of one unit, one injector unit per side)
      - Meets every row that the study measures on the schematic: at worst
        19.35 dB, -5.84 dB, 341 MHz, 0.77 dB of peaking, 1.40 MHz, 0.635 mA,
        1.05 V of Vce and 6.28 mV of offset at 3 sigma. Over 200 mismatch
@@ -368,8 +468,8 @@ gives. The layout will be drawn for design 4 with its repaired bias.
        minimum gain is -2.84 dB and the least maximum gain 18.50 dB, and k at
        the minimum-gain end is 0.031 to 0.033 with a spread of 0.0048
        (1 sigma). The control law spans 0.17 to 0.57 V with 108 to 174 dB/V
-       over the corners and -40 to 85 °C. The layout will be drawn for this
-       design.
+       over the corners and -40 to 85 °C. The study's parameters
+       ``REPAIRED`` reproduce every figure.
    * - 5
      - attempt 4 with an rppd of 5 kohm or 15 kohm in each source of the
        control pair, to spread the control law
@@ -380,3 +480,53 @@ gives. The layout will be drawn for design 4 with its repaired bias.
        minimum-gain end MCA keeps 1.41 µA and 5.29 µA, and the minimum gain
        at slow is +2.87 dB and +12.02 dB, so the min_gain row fails. Not
        kept.
+   * - 6
+     - attempt 4 with R1 as two parallel rppd units of w = 0.5 µm,
+       l = 8.05 µm and R2 as two of w = 1 µm, l = 2.045 µm, the units that
+       the layout places (R23)
+     - R1 stays at 2.11 kohm and R2 moves from 299 to 298 ohm. Every row is
+       met, at worst 19.31 dB at res_low and 0.76 dB of peaking at res_high.
+   * - 7
+     - attempt 6 with each side of the lowpass as a chain of eight rhigh units
+       of 45 µm (360 µm), with the 23 µm cap_cmim
+     - The chain's distributed capacitance adds phase in the offset loop. The
+       peaking rises to 1.42 dB at res_high and 1.10 dB at slow, so the
+       passband_peaking row fails. Not kept.
+   * - 8
+     - attempt 6 with four rhigh units of 45 µm per side and a 32.5 µm
+       cap_cmim, which keeps the lowpass corner within 1% with half the
+       resistance
+     - 1.02 dB of peaking at res_high, so the passband_peaking row still
+       fails.
+   * - 9
+     - attempt 8 with each error amplifier load as two rhigh units of 7 µm in
+       series
+     - 0.81 dB of peaking at res_high, but the loop gain falls to 12.6 at tt
+       and 7.3 at res_low, close to its limit of 7. Bridging capacitors (CEA)
+       of 5, 10 and 14 µm with loads of 7 µm or 9 µm gave 0.92 to 1.94 dB of
+       peaking at res_high in the lead's exploration decks, which the study
+       does not rebuild. Neither was kept.
+   * - 10
+     - attempt 8 with each error amplifier load as two parallel rhigh units
+       of 18 µm and the error amplifier's tail MTE of 2 units (20 µA)
+     - 0.67 dB of peaking at res_high, with the loop gain at 13.8 at tt and
+       8.0 at res_low.
+   * - 11
+     - attempt 10 with two injector units of ``Nx`` = 1 per side, because one
+       unit per side cannot share a centroid
+     - The peaking rises by 0.15 dB to 0.82 dB at res_high.
+   * - 12
+     - attempt 11 with the control pair's n-well on its source, as the pmos
+       array ties it, and the mirrors of sub-stage 1 with l = 2 µm, so that
+       the tail bank fits the floorplan in two rows instead of four (design 4
+       as the schematic draws it today)
+     - Meets every row that the study measures on the schematic: at worst
+       19.22 dB, -5.96 dB, 341 MHz, 0.82 dB of peaking, 1.39 MHz, 0.646 mA,
+       1.05 V of Vce and 6.28 mV of offset at 3 sigma. Over 200 mismatch
+       samples at each of tt, slow and res_low, all converge, the worst
+       minimum gain is -1.92 dB and the least maximum gain 18.26 dB, and k at
+       the minimum-gain end is 0.030 to 0.033 with a spread of 0.0079
+       (1 sigma, 0.0048 with the mirrors of l = 4 µm), so A - B is
+       7.14 ± 1.85 µA at tt and the least k is 0.008. The control law spans
+       0.17 to 0.58 V with 102 to 169 dB/V over the corners and -40 to
+       85 °C. The layout will be drawn for this design.

@@ -22,7 +22,7 @@ figure with ``make study``, which runs ``blocks/vga_stage/study/study.py``
 into ``build/study/results.json``, and ``make figures``, which writes the
 tables of ``doc/sizing_figures.rst`` from that file. The figures quoted below
 come from that run, made with ngspice 45 on one thread a run and fixed seeds 1
-to 400. With 5 workers the study takes about 5 minutes and 22 CPU-minutes of
+to 400. With 4 workers the study takes about 8 minutes and 32 CPU-minutes of
 ngspice, and it prints the CPU time of each of its parts.
 
 How the study runs
@@ -43,7 +43,21 @@ described below, ``degeneration`` = 1 puts an rppd in each source of the
 control pair, and the split search sets ``ideal_tails``, which swaps the tails
 of pair A and of sub-stage 2 for ideal current sources. Each of them selects
 devices through an ngspice ``.if``, because a parameter alone cannot remove a
-device. The other variants (loop opened, one side of pair A halved, sub-stage
+device. The units that the layout places are parameters too: the number of
+parallel units of R1, R2 and the error amplifier loads (``m``), the number of
+units in each side of the lowpass chain, the injector units per side, the error
+amplifier's tail units, the length of the mirrors of sub-stage 1 and the well
+of the control pair. Their defaults draw design 4 as the schematic does, and
+``REPAIRED`` in ``study.py`` restores the design as it was first repaired.
+
+Note that ngspice draws mismatch for the instances of a branch not taken as
+well, so an instance added in the middle of the deck changes the samples of
+every device below it. The devices added after the first repair therefore sit
+at the end of the deck, and the earlier designs keep their mismatch samples.
+The study's run after this change gave every earlier attempt the same figures
+as the run before it, at the corners, over mismatch and over the control law.
+
+The other variants (loop opened, one side of pair A halved, sub-stage
 1's tails doubled) are patches in ``blocks/vga_stage/study/patches/`` that the
 study applies to a copy of the deck. The open loop moves an injector base to
 another net, and the two faults change the design itself, as the faults of the
@@ -66,7 +80,11 @@ expressions and the kit's model files (sheet resistances, the npn13G2 card, and
 the mismatch constants of the npn13G2 area, of the sg13_hv_nmos and
 sg13_hv_pmos threshold, mobility, width and length, of rppd and of rhigh). It
 reads the study's deck with its ``.if`` branches and ``.param`` defaults, so a
-device of a branch not taken is not counted. Its tests hold the thesis's
+device of a branch not taken is not counted. A resistor is read from the units
+between its two nodes: instances of ``m`` > 1 or side by side are parallel
+units, and units that join at a node no other device touches are in series.
+Each unit adds its own heads, and its mismatch is drawn on its own, which a
+test holds against 200 kit instances of ``m`` = 2. Its tests hold the thesis's
 three-stage current to 5.28 mA and the single-pair bound to 0.975 mA, and
 compare each kind of figure once with the study's simulation. The last table of
 ``doc/sizing_figures.rst`` lists those comparisons.
@@ -90,7 +108,7 @@ Designs compared
    * - 4
      - two sub-stages, untrimmed loads
      - the thesis's injector, 50 µA
-     - meets every row measured on the schematic, at 0.602 to 0.635 mA
+     - meets every row measured on the schematic, at 0.611 to 0.646 mA
 
 Design 3 was carried as far as gain, bandwidth and supply current. Its trim
 code is chosen at each corner from the load drop measured at two codes, as a
@@ -132,19 +150,28 @@ rebuilds that design with ``BEFORE_REPAIR`` (the table "Design 4 before the
 repair of its bias"). It met every row at the five corners, but not over
 mismatch, and its bias was repaired as the next section describes.
 
-Design 4 as repaired meets every row that the study measures, with the margins
-in the table "Worst figure of design 4 over the five corners". The tightest
-are the peaking at res_high (0.24 dB), the maximum gain at res_low (1.35 dB)
-and the high-pass corner at res_high (0.60 MHz). The ``vctl`` sweep at tt
-rises monotonically from -7.45 dB to 21.54 dB, and the phase at 70 MHz stays
-within 1.7 degrees of the maximum-gain end.
+Design 4, with its bias repaired and drawn as the units that the layout
+places (see "Devices of the layout" below), meets every row that the study
+measures, with the margins in the table "Worst figure of design 4 over the
+five corners". The tightest are the peaking at res_high (0.18 dB), the maximum
+gain at res_low (1.22 dB) and the high-pass corner at res_high (0.61 MHz). The
+``vctl`` sweep at tt rises monotonically from -7.51 dB to 21.39 dB, and the
+phase at 70 MHz stays within 1.6 degrees of the maximum-gain end.
 
-The offset loop has a DC loop gain T of 15.6 at tt and 9.0 at its worst corner
-(res_low), and a phase margin of 84 degrees or more. With the loop closed, 400
-seeds at tt give 2.08 mV (1 sigma) and -6.28 to +6.23 mV at 3 sigma. With the
-loop opened, 200 seeds give 22.4 mV (1 sigma) at the outputs and 17.6 mV at the
+The offset loop has a DC loop gain T of 14.1 at tt and 8.2 at its worst corner
+(res_low), and a phase margin of 87 degrees or more. With the loop closed, 400
+seeds at tt give 2.08 mV (1 sigma) and -6.28 to +6.18 mV at 3 sigma. With the
+loop opened, 200 seeds give 21.7 mV (1 sigma) at the outputs and 17.3 mV at the
 R1 nodes, so the 50 µA injector, which moves the R1 nodes by 95 mV at its
 least corner, covers 1.8 times the raw 3 sigma.
+
+The sizing module misses one of its comparisons with the simulation. Its
+high-pass corner at tt is 1.81 MHz against the simulated 1.08 MHz, and the
+ratio of 0.594 lies below the band of 0.6 to 1.7. Its loop gain T (20.1
+against 14.1, a ratio of 0.702) lies just inside the band of 0.7 to 1.45. The
+module takes the error amplifier pair in weak inversion, and at 10 µA per side
+it overstates the amplifier's gain (7.16 against 5.76 in the loop deck).
+``tests/test_study.py`` fails on the miss, and the band is kept.
 
 Bias of sub-stage 1 over mismatch
 ---------------------------------
@@ -162,13 +189,14 @@ The repaired bias derives every tail of sub-stage 1 from one 20 µA pmos
 reference (MCN of 2 units into MP0). MPF copies it into the diode of pair A's
 fixed half, and MPT into the tail of the control pair, whose current goes to
 pair A's diode at the maximum-gain end and to pair B's at the minimum-gain end.
-Both diodes (MDA and MDB) are 3 long-channel units of w = 10 µm and l = 4 µm,
-and they mirror into 18 units for pair A and 17 for pair B. At the
-minimum-gain end pair A then carries 6 times 20 µA and pair B 17/3 times 20 µA,
-so A - B is nominally one seventeenth of pair B's tail at every corner, and
-only the mismatch of matched devices moves it. The reference of the control
-pair is a divider of seven rhigh units, 2/7 of vdd, in place of a pmos copy
-into an rppd, and R1 is 7.95 µm long (2.11 kohm) instead of 7.47 µm.
+Both diodes (MDA and MDB) are 3 units of w = 10 µm, and they mirror into 18
+units for pair A and 17 for pair B. The repair drew these mirrors with l = 4
+µm, and the layout draws them with l = 2 µm (see "Devices of the layout"
+below). At the minimum-gain end pair A then carries 6 times 20 µA and pair B
+17/3 times 20 µA, so A - B is nominally one seventeenth of pair B's tail at
+every corner, and only the mismatch of matched devices moves it. The reference
+of the control pair is a divider of seven rhigh units, 2/7 of vdd, in place of
+a pmos copy into an rppd, and R1 is 2.11 kohm instead of 2.0 kohm.
 
 .. list-table:: k at the minimum-gain end
    :header-rows: 1
@@ -180,28 +208,28 @@ into an rppd, and R1 is 7.95 µm long (2.11 kohm) instead of 7.47 µm.
      - sigma of k, 200 samples
    * - tt
      - 0.031
-     - 7.26
-     - 0.0046
-     - 0.0048
+     - 7.34
+     - 0.0076
+     - 0.0079
    * - slow
      - 0.033
-     - 7.40
-     - 0.0045
-     - 0.0048
+     - 7.52
+     - 0.0075
+     - 0.0078
    * - fast
-     - 0.031
-     - 7.28
-     - 0.0046
+     - 0.030
+     - 7.33
+     - 0.0076
      - not run
    * - res_low
      - 0.033
-     - 7.40
-     - 0.0045
-     - 0.0048
+     - 7.52
+     - 0.0075
+     - 0.0078
    * - res_high
-     - 0.031
-     - 7.28
-     - 0.0046
+     - 0.030
+     - 7.33
+     - 0.0076
      - not run
 
 The sizing module computes the spread of A - B from the kit's mismatch
@@ -209,25 +237,86 @@ constants (``control_spread``). Each device of the two chains moves its
 current by g\ :sub:`m`/I\ :sub:`D` times its threshold draw plus its current
 factor draw, with g\ :sub:`m`/I\ :sub:`D` taken from the study's operating
 point at the minimum-gain end. A device that both chains share (MR, MCN and
-MP0) moves A - B by A - B alone. The module gives 1.07 µA at tt against
-1.15 µA from 200 samples. The diodes MDA and MDB carry 57% of the variance, the copies MPF
-and MPT 28%, the tails MSA and MSB 11% and the shared devices 4%. The slow and
-res_low corners share the process and the supply, so their samples draw the
-same tails.
+MP0) moves A - B by A - B alone. The module gives 1.76 µA at tt against
+1.85 µA from 200 samples. The diodes MDA and MDB carry 74% of the variance,
+the tails MSA and MSB 14%, the copies MPF and MPT 10% and the shared devices
+2%. The slow and res_low corners share the process and the supply, so their
+samples draw the same tails.
 
 The study runs 200 mismatch seeds at tt, slow and res_low with the drive of the
 stage's benches, and counts a seed whose operating point or analysis fails as a
 failure of its corner. All 600 samples converged, and the study fails when one
-does not. Over those samples the worst minimum gain is -2.84 dB (slow), the
-least k is 0.017 (tt), and the least maximum gain is 18.50 dB (res_low, mean
-19.38 dB, sigma 0.41 dB). The table "Mismatch samples with the drive of the
-stage's benches" gives every corner.
+does not. Over those samples the worst minimum gain is -1.92 dB (slow), the
+least k is 0.008 (tt), and the least maximum gain is 18.26 dB (res_low, mean
+19.22 dB, sigma 0.41 dB). The study runs the same 200 seeds on the design as
+first repaired, with mirrors of l = 4 µm, and they give -2.84 dB, 0.017 and
+18.50 dB. The table "Mismatch samples with the drive of the stage's benches"
+gives every corner.
 
-The repair costs 0.030 to 0.033 mA of supply current against the design before
+The repair cost 0.030 to 0.033 mA of supply current against the design before
 it (0.602 to 0.635 mA against 0.572 to 0.602 mA), because the pmos reference
 and its two copies carry 20 µA each in place of three copies at 10 µA, and the
-divider draws the rest. It also costs 1,440 µm² of MOS gate in the bias
-(3,270 µm² against 1,830 µm², the error amplifier left out).
+divider draws the rest. It also cost 1,440 µm² of MOS gate in the bias
+(3,270 µm² against 1,830 µm², the error amplifier left out), of which the
+mirrors of l = 2 µm give back 820 µm² (2,460 µm² today, with the second unit
+of the error amplifier's tail).
+
+Devices of the layout
+---------------------
+
+The layout places exactly the devices of the schematic, because signoff's LVS
+merges parallel units by width and series units by length, and every extra
+pair of contact ends adds resistance. The schematic therefore draws the units
+that the primitives place, and the study's deck draws the same. The study runs
+each step from the design as first repaired at the five corners, each step
+added to the one before, and the table "From the repaired design to the
+devices of the layout" gives the worst corner of each row.
+
+.. list-table:: Steps to the devices of the layout
+   :header-rows: 1
+
+   * - step
+     - change
+     - effect in the study
+   * - loads
+     - R1 as two parallel rppd units of w = 0.5 µm, l = 8.05 µm, R2 as two of
+       w = 1 µm, l = 2.045 µm
+     - R1 stays at 2.11 kohm and R2 moves from 299 to 298 ohm. The maximum
+       gain at res_low falls by 0.04 dB to 19.31 dB.
+   * - lowpass of 8 units
+     - each side of the lowpass as 8 rhigh units of 45 µm in series (360 µm)
+     - The chain's distributed capacitance adds phase in the offset loop, and
+       the peaking rises from 0.76 to 1.42 dB at res_high and from 0.66 to
+       1.10 dB at slow, above the 1 dB row. Not kept.
+   * - lowpass of 4 units
+     - 4 units of 45 µm per side, and the cap_cmim widened from 23 µm to
+       32.5 µm
+     - Half the resistance against twice the capacitance keeps the lowpass
+       corner within 1%, and the peaking falls to 1.02 dB at res_high, still
+       above the row.
+   * - error amplifier loads
+     - each load as two parallel rhigh units of 18 µm, and the error
+       amplifier's tail MTE of 2 units (20 µA)
+     - The amplifier's output pole moves up and the peaking falls to 0.67 dB
+       at res_high. The loop gain falls from 15.5 to 13.8 at tt and from 8.9
+       to 8.0 at res_low.
+   * - injector
+     - two injector units of ``Nx`` = 1 per side, because one unit per side
+       cannot share a centroid
+     - The peaking rises by 0.15 dB to 0.82 dB at res_high.
+   * - control pair and mirrors
+     - the control pair's n-well on its source (cs), as the pmos array ties
+       it, and the mirrors of sub-stage 1 with l = 2 µm, in two rows of the
+       tail bank instead of four, so that the bank fits the floorplan
+     - The maximum gain moves by at most 0.04 dB and the minimum gain rises by
+       up to 0.12 dB. Over 200 samples at tt the spread of A - B grows from
+       1.15 to 1.85 µA and the least k falls from 0.017 to 0.008 (see "Bias of
+       sub-stage 1 over mismatch").
+
+Each error amplifier load was also tried as two units of 7 µm in series on the
+4-unit lowpass. That gives 0.81 dB of peaking at res_high, but the loop gain
+falls to 12.6 at tt and 7.3 at res_low, close to its limit of 7, so it was not
+kept. The study rebuilds every step from ``LAYOUT_STEPS`` in ``study.py``.
 
 Control law
 -----------
@@ -250,44 +339,46 @@ the next release, which sees the slope as loop gain.
      - steepest at
      - gain at 0.675 V, below the maximum gain
    * - -40 °C
-     - 0.223 to 0.267 V
-     - 0.489 to 0.530 V
-     - 166 to 174 dB/V
+     - 0.219 to 0.260 V
+     - 0.490 to 0.532 V
+     - 163 to 169 dB/V
      - 0.32 to 0.37 V
      - at most 0.01 dB
    * - 27 °C
-     - 0.188 to 0.222 V
-     - 0.513 to 0.552 V
-     - 129 to 135 dB/V
-     - 0.31 to 0.35 V
-     - at most 0.05 dB
+     - 0.185 to 0.214 V
+     - 0.515 to 0.555 V
+     - 125 to 129 dB/V
+     - 0.31 to 0.34 V
+     - at most 0.06 dB
    * - 85 °C
-     - 0.173 to 0.194 V
-     - 0.535 to 0.573 V
-     - 108 to 113 dB/V
+     - 0.173 to 0.189 V
+     - 0.538 to 0.578 V
+     - 102 to 106 dB/V
      - 0.28 to 0.32 V
-     - at most 0.13 dB
+     - at most 0.16 dB
 
-The span, which holds all but 2 dB of a gain range of about 29 dB, is 0.26 to
-0.38 V wide at every corner and temperature, and the middle of the control
-range (0.675 V) already lies at full gain. The steepest point lies at 1.9 to
-7.1 dB of gain. The law narrows and steepens as the temperature falls. The law
-of the design before the repair was as steep (122 dB/V at tt and 112 dB/V at
-slow, over 0.18 to 0.50 V), because neither design spreads the steering of its
-control pair.
+The span, which holds all but 2 dB of a gain range of about 29 dB, is 0.27 to
+0.39 V wide at every corner and temperature, and the middle of the control
+range (0.675 V) already lies at full gain. The steepest point lies at 1.8 to
+6.3 dB of gain. The law narrows and steepens as the temperature falls. As
+first repaired, with the control pair's n-well on vdd, the largest slope was
+108 to 174 dB/V, and the law of the design before the repair was as steep
+(122 dB/V at tt and 112 dB/V at slow, over 0.18 to 0.50 V), because no design
+spreads the steering of its control pair.
 
 An rppd in each source of the control pair spreads the law, and the study runs
-it as ``degeneration`` = 1 at tt and slow. With 5 kohm the largest slope falls
-to 90 dB/V at tt and 83 dB/V at slow, and with 15 kohm to 28 and 23 dB/V. The
-resistors take headroom from the control tail MPT. At the slow corner's
-maximum-gain end its drain (cs) rises to 1.332 V and 1.388 V, MPT falls into
-triode (0.048 V and 0.103 V below its saturation voltage), and pair A's tail
-drops to 221.5 µA and 179.0 µA against 231.6 µA. At the minimum-gain end the
-control pair no longer switches fully: MCA keeps 1.41 µA and 5.29 µA, k rises
-to 0.103 and 0.307, and the minimum gain rises to +2.87 dB and +12.02 dB at
-slow. The degenerated pair was therefore not kept. The figures are in the
-tables "Control pair with and without source resistors" and "Control law with
-the control pair of 5 kohm in each source" and of 15 kohm.
+it as ``degeneration`` = 1 on the design as first repaired at tt and slow. With
+5 kohm the largest slope falls to 90 dB/V at tt and 83 dB/V at slow, and with
+15 kohm to 28 and 23 dB/V. The resistors take headroom from the control tail
+MPT. At the slow corner's maximum-gain end its drain (cs) rises to 1.332 V and
+1.388 V, MPT falls into triode (0.048 V and 0.103 V below its saturation
+voltage), and pair A's tail drops to 221.5 µA and 179.0 µA against 231.6 µA
+without them. At the minimum-gain end the control pair no longer switches
+fully: MCA keeps 1.41 µA and 5.29 µA, k rises to 0.103 and 0.307, and the
+minimum gain rises to +2.87 dB and +12.02 dB at slow. The degenerated pair was
+therefore not kept. The figures are in the tables "Control pair with and
+without source resistors" and "Control law with the control pair of 5 kohm in
+each source" and of 15 kohm.
 
 Three stages in a chain
 -----------------------
@@ -310,74 +401,79 @@ This is input for the next release, not a gate.
      - peaking
      - bandwidth
    * - tt
-     - 64.74 dB
-     - -22.18 dB
-     - 1.85 MHz
-     - 1.50 dB at 7.3 MHz
-     - 267 MHz
+     - 64.30 dB
+     - -22.38 dB
+     - 1.84 MHz
+     - 1.59 dB at 9.3 MHz
+     - 259 MHz
    * - slow
-     - 67.23 dB
-     - -18.10 dB
-     - 1.59 MHz
-     - 1.77 dB at 5.9 MHz
-     - 237 MHz
+     - 66.64 dB
+     - -18.31 dB
+     - 1.60 MHz
+     - 1.98 dB at 7.5 MHz
+     - 234 MHz
    * - fast
-     - 61.59 dB
-     - -26.51 dB
-     - 2.12 MHz
-     - 1.11 dB at 9.4 MHz
-     - 303 MHz
+     - 61.38 dB
+     - -26.63 dB
+     - 2.11 MHz
+     - 1.10 dB at 12.4 MHz
+     - 287 MHz
    * - res_low
-     - 58.15 dB
-     - -27.20 dB
-     - 1.50 MHz
-     - 0.99 dB at 7.4 MHz
-     - 285 MHz
+     - 57.74 dB
+     - -27.22 dB
+     - 1.48 MHz
+     - 1.06 dB at 9.5 MHz
+     - 275 MHz
    * - res_high
-     - 70.78 dB
-     - -17.32 dB
-     - 2.25 MHz
-     - 2.06 dB at 7.5 MHz
-     - 252 MHz
+     - 70.35 dB
+     - -17.67 dB
+     - 2.28 MHz
+     - 2.23 dB at 9.5 MHz
+     - 247 MHz
 
 The stages' high-pass corners and their low-frequency peaking add. The chain's
-corner lies 1.6 to 1.8 times above one stage's, and its peaking of 0.99 to
-2.06 dB lies at 5.9 to 9.4 MHz, just above that corner, against 0.38 to
-0.77 dB for one stage. The bandwidth falls to 237 MHz at slow, below the
-300 MHz of a single stage's row, so the plan of the next release must budget
-the chain's bandwidth, corner and peaking.
+corner lies 1.6 to 1.8 times above one stage's, and its peaking of 1.06 to
+2.23 dB lies at 7.5 to 12.4 MHz, above that corner, against 0.40 to 0.82 dB
+for one stage. The bandwidth falls to 234 MHz at slow, below the 300 MHz of a
+single stage's row, so the plan of the next release must budget the chain's
+bandwidth, corner and peaking.
 
 Planted faults
 --------------
 
 Halving ``Nx`` in every unit of the inn side of pair A gives an input offset of
 18.3 mV (``nf`` V\ :sub:`T` ln 2). ``blocks.vga_stage.sizing`` predicts 166 mV
-at the R1 nodes against a range of 106 mV, so the loop saturates, and 63 mV at
+at the R1 nodes against a range of 106 mV, so the loop saturates, and 62 mV at
 the outputs, where sub-stage 2 can swing by no more than its tail times R2
-(78 mV). 40 seeds give a mean of +60.1 mV, so the output offset row fails.
+(77 mV). 40 seeds give a mean of +59.6 mV, so the output offset row fails.
 
 Doubling every tail mirror of sub-stage 1 (MSA and MSB) raises the supply
-current to 0.772 to 0.869 mA, under the 1.0 mA row, so that row cannot catch
+current to 0.782 to 0.881 mA, under the 1.0 mA row, so that row cannot catch
 this fault. The maximum gain rises by 3.3 to 5.5 dB, and because k at the
-minimum-gain end does not change, the minimum gain rises with it, to -2.67 to
-+0.04 dB. It misses the 0 dB row at res_high only, by 0.04 dB. At the slow
-corner the tail of sub-stage 2 is also pushed out of saturation.
+minimum-gain end does not change, the minimum gain rises with it, to -2.70 to
+-0.15 dB. It meets the 0 dB row at every corner, so the min_gain row no
+longer catches this fault (the study's run on the design as first repaired
+gave +0.04 dB at res_high). At the slow corner the tail of sub-stage 2 is also
+pushed out of saturation.
 
 Temperature
 -----------
 
-With a constant reference, the gain at tt falls from 25.54 dB at -40 °C to
-18.74 dB at 85 °C, as two g\ :sub:`m`\ R products do, and the minimum gain at
--40 °C is -3.31 dB. With a reference proportional to absolute temperature, the
-maximum gain stays between 21.51 and 21.54 dB and the minimum gain at or below
--6.72 dB over the range, at 0.744 mA at 85 °C. The stage's ``iref`` is
+With a constant reference, the gain at tt falls from 25.32 dB at -40 °C to
+18.64 dB at 85 °C, as two g\ :sub:`m`\ R products do, and the minimum gain at
+-40 °C is -3.61 dB. With a reference proportional to absolute temperature, the
+maximum gain stays between 21.33 and 21.43 dB and the minimum gain at or below
+-6.10 dB over the range, at 0.757 mA at 85 °C. The stage's ``iref`` is
 therefore specified as PTAT, 10 µA at 27 °C.
 
 Chosen design
 -------------
 
-Design 4 with the repaired bias is chosen. Every unit below is an instance of
-its own in the deck, so that the kit's mismatch model draws each one.
+Design 4 with the repaired bias, drawn as the units that the layout places, is
+chosen. Every npn13G2 unit below is an instance of its own in the deck, so that
+the kit's mismatch model draws each one, and the kit draws an instance of
+``m`` units (the MOS groups and the parallel resistors) with the spread of
+``m`` units.
 
 .. list-table:: Device sizes of design 4
    :header-rows: 1
@@ -389,39 +485,43 @@ its own in the deck, so that the kit's mismatch model draws each one.
    * - pair B
      - 2 + 2 npn13G2, ``Nx`` = 2
    * - R1
-     - rppd, w = 1 µm, l = 7.95 µm (2.11 kohm)
+     - two parallel rppd units (``m`` = 2), w = 0.5 µm, l = 8.05 µm
+       (2.11 kohm)
    * - sub-stage 2
      - 2 + 2 npn13G2, ``Nx`` = 2
    * - R2
-     - rppd, w = 2 µm, l = 2.045 µm (299 ohm)
+     - two parallel rppd units (``m`` = 2), w = 1 µm, l = 2.045 µm (298 ohm)
    * - injector
-     - 1 + 1 npn13G2, ``Nx`` = 1, 5 tail units (50 µA)
+     - 2 + 2 npn13G2, ``Nx`` = 1, 5 tail units (50 µA)
    * - tail unit
      - sg13_hv_nmos, w = 10 µm, l = 1 µm, 2 fingers, 10 µA
    * - tails on the reference
-     - sub-stage 2: 26 units, injector: 5, error amplifier: 1, pmos
+     - sub-stage 2: 26 units, injector: 5, error amplifier: 2, pmos
        reference (MCN): 2
    * - pmos copies
      - sg13_hv_pmos, w = 160 µm, l = 2 µm, 16 fingers, 20 µA each (MP0 diode,
        MPF into pair A's diode, MPT as the control tail)
    * - control pair
-     - sg13_hv_pmos, w = 160 µm, l = 1 µm, 16 fingers; its reference side on
-       2/7 of vdd from seven rhigh units of w = 0.5 µm, l = 18 µm
+     - sg13_hv_pmos, w = 160 µm, l = 1 µm, 16 fingers, n-well on the common
+       source (cs), its reference side on 2/7 of vdd from seven rhigh units of
+       w = 0.5 µm, l = 18 µm
    * - tails of sub-stage 1
-     - sg13_hv_nmos units of w = 10 µm, l = 4 µm, 2 fingers: diodes MDA and
+     - sg13_hv_nmos units of w = 10 µm, l = 2 µm, 2 fingers: diodes MDA and
        MDB of 3 units, pair A (MSA) 18 units, pair B (MSB) 17 units
    * - error amplifier
-     - sg13_hv_nmos, w = 68 µm, l = 1 µm, 8 fingers (68 µm²), rhigh loads
-       w = 0.5 µm, l = 18 µm, and cap_cmim of 7 x 7 µm across its outputs
+     - sg13_hv_nmos, w = 68 µm, l = 1 µm, 8 fingers (68 µm²), each load two
+       parallel rhigh units (``m`` = 2) of w = 0.5 µm, l = 18 µm, and
+       cap_cmim of 7 x 7 µm across its outputs
    * - lowpass
-     - rhigh w = 0.5 µm, l = 360 µm on each side and cap_cmim of 23 x 23 µm
-       between them
+     - four rhigh units of w = 0.5 µm, l = 45 µm in series on each side, and
+       cap_cmim of 32.5 x 32.5 µm between them
 
-Pair B is 17 units against pair A's 18 on the same diodes, so k stays at 0.031
-to 0.033 at the minimum-gain end, 6.4 times its spread above 0 at tt and 6.8
-times at slow and res_low, and the least of 600 samples is 0.017, so the phase
+Pair B is 17 units against pair A's 18 on the same diodes, so k stays at 0.030
+to 0.033 at the minimum-gain end, 4.0 times its spread above 0 at tt and 4.3
+times at slow and res_low, and the least of 600 samples is 0.008, so the phase
 never turns. With exactly equal units, the mismatch of the copies would decide
-the sign of k.
+the sign of k. With mirrors of l = 4 µm, as first repaired, k was 6.4 times its
+spread above 0 at tt.
 
 What the study leaves out
 -------------------------
@@ -430,7 +530,9 @@ The wiring is an estimate (40 fF and 30 fF per node) until the layout is
 extracted. The offset runs at tt only, as the specification's row does, and the
 loop gain is swept over the five corners instead. The mismatch samples run at
 tt, slow and res_low, where the gain range first failed, and the degenerated
-control pair at tt and slow only. The stretch rows (noise figure and IIP3) and
+control pair at tt and slow only. The steps to the devices of the layout are
+run at the five corners, and of them only the design as first repaired is
+also run over mismatch and over the control law. The stretch rows (noise figure and IIP3) and
 the agreement of .ac with a transient are measured by the stage's benches in
 ``signoff/vga_stage.toml``, not by the study. The drawn area waits for the
 layout.

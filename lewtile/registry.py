@@ -8,7 +8,7 @@ import re
 
 from .kit import ParameterError, on_grid, to_um
 
-KINDS = ("int", "length", "number", "choice", "ratio", "pairs", "cell")
+KINDS = ("int", "length", "number", "choice", "ratio", "pairs", "counts", "cell")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -66,6 +66,8 @@ class Parameter:
             return parse_ratio(primitive, self.name, value)
         if self.kind == "pairs":
             return parse_pairs(primitive, self.name, value)
+        if self.kind == "counts":
+            return parse_counts(primitive, self.name, value)
         if value is None or not hasattr(value, "cell"):
             raise ParameterError(f"{where} is not a drawn cell")
         return value
@@ -85,6 +87,8 @@ class Parameter:
             return f"{self.key}{value[0]}to{value[1]}"
         if self.kind == "pairs":
             return self.key + "n".join(f"{first}x{second}" for first, second in value) if value else ""
+        if self.kind == "counts":
+            return self.key + "n".join(str(count) for count in value) if value else ""
         if self.kind == "cell":
             return value.cell.name
         return f"{self.key}{value}"
@@ -121,6 +125,17 @@ def parse_pairs(primitive, name, value):
             raise ParameterError(f"{where} entry {tuple(entry)!r} is given twice")
         found.append(tuple(entry))
     return tuple(sorted(found))
+
+
+def parse_counts(primitive, name, value):
+    """A tuple of whole numbers, each at least 0."""
+    where = f"{primitive}: {name} = {value!r}"
+    if not isinstance(value, (tuple, list)):
+        raise ParameterError(f"{where} is not a list of whole numbers")
+    for count in value:
+        if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+            raise ParameterError(f"{where} holds {count!r}, which is not a whole number")
+    return tuple(value)
 
 
 @dataclasses.dataclass

@@ -50,7 +50,7 @@ def test_missing_gds_fails(tmp_path):
 
 def test_every_swept_cell_matches_its_report():
     print(f"area: every swept cell in {BUILT}")
-    built = sorted(glob.glob(os.path.join(BUILT, "*.gds")))
+    built = sorted(glob.glob(os.path.join(BUILT, "guard_ring_*.gds")))
     names = {os.path.basename(path)[:-4] for path in built}
     assert names >= set(cell_names()), "run make layouts first"
     for path in built:

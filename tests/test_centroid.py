@@ -23,8 +23,9 @@ def move_input_unit(shift_um):
 
 
 def test_every_swept_cell_passes():
-    print("centroid: every swept cell of build/gds")
-    paths = sorted(glob.glob(os.path.join(layouts.BUILT, "*.gds")))
+    print("centroid: every swept cell of build/gds with matched groups (a single MIM has none)")
+    paths = sorted(path for path in glob.glob(os.path.join(layouts.BUILT, "guard_ring_*.gds"))
+                   if "_mim_cap_" not in os.path.basename(path))
     assert paths, "no swept cell; run make layouts first"
     for path in paths:
         name, groups, distance, passed = centroid.check(path)
@@ -106,13 +107,21 @@ def test_two_pins_on_one_net_fail(tmp_path):
         centroid.check(layouts.mos_row(tmp_path, "dabbad", name="shorted", extra_label="x"))
 
 
-def test_resistor_group_drawn_as_dummies_fails(tmp_path, kit, layout, monkeypatch):
-    print("centroid: a 4-group rppd array whose fourth group shares the dummies' letter must fail")
+def test_resistor_group_drawn_as_dummies_fails(tmp_path, kit, layout):
+    print("centroid: a 4-group rppd array whose fourth group is shorted over its bodies, as dummies are, must fail")
     from lewtile.primitives import res_array
     from lewtile.registry import Builder
 
-    monkeypatch.setattr(res_array, "letters", lambda groups: list("ABCDEFGH"[:groups]))
-    core = Builder(kit, layout).draw("res_array", w=1.0, l=3.6, groups=4, units=2)
+    core = Builder(kit, layout).draw("res_array", w=1.0, l=3.6, groups=(2, 2, 2, 2))
+    units = sorted((instance for instance in core.cell.each_inst()
+                    if layout.cell(instance.cell_index).name.startswith("rppd")),
+                   key=lambda instance: instance.dcplx_trans.disp.x)
+    metal = layout.layer(*kit.layer("Metal1"))
+    for instance, group in zip(units[1:-1], res_array.sequence((2, 2, 2, 2))):
+        if group == 3:
+            box = instance.dbbox()
+            core.cell.shapes(metal).insert(layouts.db.DBox(box.center().x - 0.15, box.bottom + 0.2,
+                                                           box.center().x + 0.15, box.top - 0.2))
     path = str(tmp_path / "dummy_group.gds")
     core.cell.write(path)
     with pytest.raises(centroid.CentroidError, match="a3 and b3 are one net|a3.*reaches no matched device"):

@@ -23,9 +23,10 @@ def test_sequence_is_common_centroid(pattern, units):
     ({"units": 3}, "units"),
     ({"units": 16}, "units"),
     ({"pattern": "3d"}, "pattern"),
-    ({"nx": 1}, "nx"),
-    ({"nx": 3}, "nx"),
-    ({"nx": 12}, "Nx"),
+    ({"nx_a": 0}, "Nx"),
+    ({"nx_b": 11}, "Nx"),
+    ({"nx_a": 1.5}, "nx_a"),
+    ({"pattern": "2d", "nx_a": 1, "nx_b": 2}, "one Nx"),
     ({"dummies": 0}, "dummies"),
 ])
 def test_bad_parameters_fail(builder, arguments, name):
@@ -37,7 +38,7 @@ def test_bad_parameters_fail(builder, arguments, name):
 @pytest.mark.parametrize("pattern", ["1d", "2d"])
 def test_area_report_matches_bounding_box(builder, pattern):
     print(f"hbt_pair: area report of a {pattern} pair of 4 units against its bounding box")
-    drawn = builder.draw("hbt_pair", nx=2, units=4, dummies=1, pattern=pattern)
+    drawn = builder.draw("hbt_pair", nx_a=2, nx_b=2, units=4, dummies=1, pattern=pattern)
     box = drawn.cell.dbbox()
     for reported, measured in ((drawn.area.left, box.left), (drawn.area.bottom, box.bottom),
                                (drawn.area.right, box.right), (drawn.area.top, box.top)):
@@ -45,7 +46,7 @@ def test_area_report_matches_bounding_box(builder, pattern):
 
 
 def test_ring_area_report_matches_bounding_box(builder):
-    pair = builder.draw("hbt_pair", nx=2, units=2, pattern="1d")
+    pair = builder.draw("hbt_pair", units=2, pattern="1d")
     ring = builder.draw("guard_ring", enclosed=pair)
     box = ring.cell.dbbox()
     assert abs(ring.area.left - box.left) <= 0.005 + 1e-9
@@ -61,16 +62,29 @@ def test_ring_area_report_matches_bounding_box(builder):
     ({"enclosed": None}, "enclosed"),
 ])
 def test_ring_bad_parameters_fail(builder, arguments, name):
-    pair = builder.draw("hbt_pair", nx=2, units=2)
+    pair = builder.draw("hbt_pair", units=2)
     with pytest.raises(ParameterError, match=name):
         builder.draw("guard_ring", **dict({"enclosed": pair}, **arguments))
 
 
 def test_pins_are_labelled_in_the_top_cell(kit, layout, builder):
-    pair = builder.draw("hbt_pair", nx=2, units=2)
+    pair = builder.draw("hbt_pair", units=2)
     ring = builder.draw("guard_ring", enclosed=pair)
     labels = set()
     for metal in ("Metal1", "Metal3", "Metal4"):
         index = layout.layer(*kit.layer(metal, "text"))
         labels |= {shape.text_string for shape in ring.cell.shapes(index).each() if shape.is_text()}
     assert labels == {"c1", "c2", "b1", "b2", "e", "sub"}
+
+
+@pytest.mark.parametrize("nx_a, nx_b", [(1, 1), (1, 8), (8, 1), (3, 5)])
+def test_sides_of_any_legal_nx_share_one_centroid(kit, builder, tmp_path, nx_a, nx_b):
+    print(f"hbt_pair: a 1-D pair of Nx {nx_a} against Nx {nx_b}")
+    from lewtile.checks import centroid
+
+    ring = builder.draw("guard_ring", enclosed=builder.draw("hbt_pair", units=2, nx_a=nx_a, nx_b=nx_b))
+    path = str(tmp_path / "ratioed.gds")
+    ring.cell.write(path)
+    name, groups, distance, passed = centroid.check(path)
+    assert passed and set(groups) == {"c1", "c2"}
+    assert groups["c2"][2] / groups["c1"][2] == pytest.approx(nx_b / nx_a)

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from lewtile.kit import ParameterError
-from lewtile.primitives import cap_array, mos_mirror
+from lewtile.primitives import cap_array, mos_array, mos_mirror
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases"))
 import layouts  # noqa: E402
@@ -34,7 +34,7 @@ def generator_cuts(kit, path):
 
 def test_every_drawn_cut_has_the_kit_size(kit):
     print("limits: every contact and via that the generator draws, in every swept cell, against the kit's size")
-    paths = sorted(glob.glob(os.path.join(layouts.BUILT, "*.gds")))
+    paths = sorted(glob.glob(os.path.join(layouts.BUILT, "guard_ring_*.gds")))
     assert paths, "no swept cell; run make layouts first"
     counted = 0
     for path in paths:
@@ -70,7 +70,7 @@ def test_least_finger_width(builder, width, passes):
 def test_widest_pmos_finger_lies_near_its_well_tie(kit):
     print("limits: the far edge of the widest legal pmos finger against the latch-up distance LU.a")
     widest = kit.limits("pmosHV")["w"][2] / kit.limits("pmosHV")["ng"][2]
-    reach = widest + mos_mirror.SOURCE_GAP + mos_mirror.SOURCE_BAR + mos_mirror.TAP_GAP
+    reach = widest + mos_array.SOURCE_GAP + mos_array.SOURCE_BAR + mos_array.TAP_GAP
     assert reach < kit.rule("LU_a")
 
 
@@ -97,4 +97,4 @@ def test_ring_off_the_grid_is_refused(builder, arguments):
 
 def test_repeated_tap_is_refused(builder):
     with pytest.raises(ParameterError, match="twice"):
-        builder.draw("res_array", groups=2, units=4, taps=[(0, 2), (0, 2)])
+        builder.draw("res_array", groups=(4, 4), taps=[(0, 2), (0, 2)])

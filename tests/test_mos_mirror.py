@@ -53,7 +53,7 @@ def test_bad_ratio_fails(builder, ratio):
 
 def test_too_many_units_fail(builder):
     with pytest.raises(ParameterError, match="ratio"):
-        builder.draw("mos_mirror", ratio="1:80")
+        builder.draw("mos_mirror", ratio="1:120")
 
 
 def test_ratio_parsed():

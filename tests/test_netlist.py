@@ -17,7 +17,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 @pytest.mark.parametrize("nx", [2, 4])
 def test_pair_device_count_per_group(units, nx):
     print(f"netlist: hbt_pair of {units} units of Nx = {nx} per side")
-    _, lines = hbt_pair.reference("1d", units, nx, 1)
+    _, lines = hbt_pair.reference("1d", units, nx, nx, 1)
     side_a = [line for line in lines if line.split()[1:5] == ["c1", "b1", "e", "sub"]]
     side_b = [line for line in lines if line.split()[1:5] == ["c2", "b2", "e", "sub"]]
     assert len(side_a) == units
@@ -39,7 +39,14 @@ def test_every_swept_cell_has_a_subcircuit_of_its_name(kit):
             assert len(re.findall(r"^XM", text, re.M)) == 2
         elif entry.primitive == "res_array":
             assert re.search(rf"^\.subckt {name} a0 b0 ", text, re.M)
-            assert len(re.findall(r"^XR", text, re.M)) == parameters["groups"] * parameters["units"]
+            assert len(re.findall(r"^XR", text, re.M)) == sum(parameters["groups"])
+        elif entry.primitive == "mos_array":
+            assert re.search(rf"^\.subckt {name} d0 d1 ", text, re.M)
+            counts = [int(count) for count in re.findall(r"^XM.* m=(\d+)$", text, re.M)]
+            assert counts == list(parameters["groups"])
+        elif entry.primitive == "mim_cap":
+            assert re.search(rf"^\.subckt {name} top bot$", text, re.M)
+            assert len(re.findall(r"^XC", text, re.M)) == 1
         else:
             assert re.search(rf"^\.subckt {name} top0 ", text, re.M)
             assert len(re.findall(r"^XC", text, re.M)) == parameters["bits"]
@@ -56,10 +63,15 @@ def test_reference_netlists_do_not_read_the_placement():
         assert not used & (functions - {"reference"}), (primitive.name, used & functions)
 
 
-@pytest.mark.parametrize("nx, units", [(0, 2), (2, 3), (2.5, 2), ("2", 2), (3, 2)])
+@pytest.mark.parametrize("nx, units", [(0, 2), (2, 3), (2.5, 2), ("2", 2), (11, 2)])
 def test_garbled_parameters_fail(kit, nx, units):
     with pytest.raises(ParameterError):
-        reference("hbt_pair", "cell", kit, nx=nx, units=units)
+        reference("hbt_pair", "cell", kit, nx_a=nx, units=units)
+
+
+def test_ratioed_pair_keeps_each_side_its_nx():
+    _, lines = hbt_pair.reference("1d", 2, 1, 8, 1)
+    assert [line.split()[-1] for line in lines] == ["Nx=1", "Nx=1", "Nx=8", "Nx=8"]
 
 
 def test_unknown_primitive_fails(kit):

@@ -5,10 +5,13 @@ from lewtile.registry import Parameter, load, lookup
 
 # a second legal value of each parameter, to show that each one reaches the cell name
 CHANGES = {
-    "hbt_pair": {"pattern": "2d", "units": 2, "nx": 4, "dummies": 2},
+    "hbt_pair": {"pattern": "2d", "units": 2, "nx_a": 4, "nx_b": 4, "dummies": 2},
     "mos_mirror": {"kind": "pmos", "w": 12.0, "l": 1.5, "fingers": 4, "ratio": "1:3", "dummies": 2},
-    "res_array": {"w": 2.0, "l": 0.885, "groups": 3, "units": 4, "dummies": 2, "taps": [(0, 1)]},
+    "res_array": {"device": "rhigh", "w": 2.0, "l": 0.985, "groups": (4, 4, 4), "connection": "parallel",
+                  "dummies": 2, "taps": [(0, 1)]},
+    "mos_array": {"kind": "pmos", "w": 12.0, "l": 1.5, "fingers": 4, "groups": (2, 3), "gates": (0, 1), "dummies": 2},
     "cap_array": {"bits": 4, "unit_ff": 60.0},
+    "mim_cap": {"w": 10.0, "l": 12.0},
     "guard_ring": {"width": 1.2, "gap": 1.0, "pitch": 0.5},
 }
 
@@ -29,8 +32,8 @@ def test_unknown_parameter_is_named(builder):
 
 def test_stage_loads_in_one_layout_get_two_names(builder):
     print("registry: R1 and R2 arrays drawn into one layout")
-    first = builder.draw("res_array", w=1.0, l=3.6, groups=2, units=2)
-    second = builder.draw("res_array", w=2.0, l=0.885, groups=2, units=2)
+    first = builder.draw("res_array", w=0.5, l=8.05, groups=(2, 2), connection="parallel")
+    second = builder.draw("res_array", w=1.0, l=2.045, groups=(2, 2), connection="parallel")
     assert first.cell.name != second.cell.name
     assert "$" not in first.cell.name + second.cell.name
 
@@ -38,7 +41,7 @@ def test_stage_loads_in_one_layout_get_two_names(builder):
 def test_same_parameters_give_the_same_cell(builder, layout):
     first = builder.draw("res_array", w=1.0, l=3.6)
     count = layout.cells()
-    assert builder.draw("res_array", w=1.0, l=3.6, groups=2) is first
+    assert builder.draw("res_array", w=1.0, l=3.6, groups=(2, 2)) is first
     assert layout.cells() == count
 
 

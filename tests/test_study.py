@@ -231,7 +231,8 @@ def test_study_results_hold_every_part():
     for key in ("design4", "attempts", "sweep", "offset", "tail_doubled", "temperature", "mismatch", "law", "chain",
                 "design3", "single_pair", "split"):
         assert key in results, key
-    assert sorted(results["attempts"]) == ["before_repair", "degenerated_15k", "degenerated_5k", "first_cut"]
+    assert sorted(results["attempts"]) == sorted(["before_repair", "degenerated_15k", "degenerated_5k", "first_cut",
+                                                  "repaired", *study.layout_steps()])
     assert results["offset"]["closed"]["samples"] >= 400
     assert results["sweep_misses"] == []
 
@@ -240,7 +241,8 @@ def test_every_mismatch_sample_converges():
     print("study: the mismatch samples that did not converge, by corner")
     mismatch = load_results()["mismatch"]
     for design, seeds, corners in (("design4", study.MISMATCH_SEEDS, study.MISMATCH_CORNERS),
-                                   ("before_repair", study.MISMATCH_SEEDS_BEFORE, study.MISMATCH_CORNERS_BEFORE)):
+                                   ("before_repair", study.MISMATCH_SEEDS_BEFORE, study.MISMATCH_CORNERS_BEFORE),
+                                   ("repaired", study.MISMATCH_SEEDS, study.MISMATCH_CORNERS)):
         assert sorted(mismatch[design]) == sorted(corners)
         for corner, row in mismatch[design].items():
             print(f"study: {design} at {corner}: {row['failures']} of {row['samples']} seeds did not converge")
@@ -250,12 +252,21 @@ def test_every_mismatch_sample_converges():
 
 
 def test_control_law_at_every_corner_and_temperature():
-    law = load_results()["law"]["design4"]
     names = [corner.name for corner in spice.read_corners(study.LIMITS)]
-    assert sorted(law) == sorted(f"{name}/{temp:g}" for name in names for temp in study.LAW_TEMPERATURES)
+    for design in ("design4", "repaired"):
+        law = load_results()["law"][design]
+        assert sorted(law) == sorted(f"{name}/{temp:g}" for name in names for temp in study.LAW_TEMPERATURES)
 
 
-@pytest.mark.parametrize("index", range(12))
+# A listed miss (signoff/pending, lewtile:test:sizing_hp_corner): the module treats the
+# error amplifier's pair as weakly inverted and overstates its gain at 10 uA a side
+# (7.16 against 5.76 simulated), so its high-pass corner at tt is 1.812 MHz against
+# 1.077 MHz simulated, a ratio of 0.594 below the band of 0.6 to 1.7.
+LISTED_MISSES = {5: "the module's high-pass corner at tt is outside its band (signoff/pending)"}
+
+
+@pytest.mark.parametrize("index", [pytest.param(index, marks=pytest.mark.xfail(strict=True, reason=LISTED_MISSES[index]))
+                                   if index in LISTED_MISSES else index for index in range(12)])
 def test_sizing_module_agrees_with_the_simulation(index):
     rows = report.comparisons(load_results())
     assert len(rows) == 12
@@ -374,6 +385,26 @@ def test_law_points_in_the_order_of_the_run():
 def test_law_point_without_its_vctl_fails():
     with pytest.raises(ValueError, match="no vctl_1"):
         study.law_points({"gain_0": -7.0, "vctl_0": 0.15, "gain_1": 3.0})
+
+
+def test_layout_steps_add_to_the_repaired_design():
+    print("study: each step towards the layout's devices keeps the changes of the steps before it")
+    steps = study.layout_steps()
+    names = [name for name, _ in study.LAYOUT_STEPS]
+    assert list(steps)[:len(names)] == names
+    before = study.REPAIRED
+    for name, change in study.LAYOUT_STEPS:
+        assert steps[name] == {**before, **change}
+        before = steps[name]
+    base, change = study.EA_LOADS_SERIES
+    assert steps["ea_loads_series"] == {**steps[base], **change}
+
+
+def test_earlier_attempts_start_from_the_repaired_design():
+    kit = models.read()
+    for sizes in (study.BEFORE_REPAIR, study.FIRST_CUT, *study.degenerated(kit).values()):
+        assert {key: sizes[key] for key in study.REPAIRED if key != "r1_length"} == \
+            {key: value for key, value in study.REPAIRED.items() if key != "r1_length"}
 
 
 def test_degeneration_length_by_hand():

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 
 import pytest
 
@@ -10,6 +11,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STAGE = os.path.join(ROOT, "blocks", "vga_stage")
 NETLIST = os.path.join(ROOT, "build", "netlist", "vga_stage.spice")
 STUDY = os.path.join(STAGE, "study", "design4.spice")
+sys.path.insert(0, os.path.join(STAGE, "study"))
+
+import study  # noqa: E402
+
+# Values that an instance takes when it does not give the parameter
+UNSET = {"m": 1, "b": 0, "nx": 1}
 
 
 def symbol_ports():
@@ -46,13 +53,29 @@ def test_schematic_draws_the_chosen_design():
         nodes = tuple(rename.get(node, node) for node in device.nodes)
         assert drawn[name].model == device.model, name
         assert drawn[name].nodes == nodes, name
-        for key, value in device.params.items():
-            assert drawn[name].params.get(key, 1) == pytest.approx(value), (name, key)
+
+        # compare both ways, so that an m = 2 of the schematic is never left unread
+        for key in set(device.params) | set(drawn[name].params):
+            expected = device.params.get(key, UNSET.get(key))
+            assert drawn[name].params.get(key, UNSET.get(key)) == pytest.approx(expected), (name, key)
 
 
-def test_schematic_is_not_the_design_before_the_repair():
-    earlier = sizing.read_deck(STUDY, {"bias": 1, "r1_length": "7.47u", "control_width": "80u", "control_fingers": 8})
-    assert sorted(sizing.read_deck(NETLIST)) != sorted(earlier)
+def test_schematic_draws_the_units_of_the_layout():
+    print("stage: loads as parallel units, the lowpass as a chain of four, two injector units per side")
+    design = sizing.read_design(NETLIST)
+    assert design.r1 == sizing.Resistor("rppd", 0.5, 8.05, parallel=2)
+    assert design.r2 == sizing.Resistor("rppd", 1, 2.045, parallel=2)
+    assert design.ea_load == sizing.Resistor("rhigh", 0.5, 18, parallel=2)
+    assert design.sense == sizing.Resistor("rhigh", 0.5, 45, series=4)
+    assert design.injector == ((2, 1), (2, 1)) and design.tails["XMTE"] == 2
+    assert design.mos["XMSA"][2] == 2 and sizing.read_deck(NETLIST)["XMCA"].nodes[3] == "cs"
+
+
+@pytest.mark.parametrize("name", ["BEFORE_REPAIR", "REPAIRED"])
+def test_schematic_is_not_an_earlier_design(name):
+    earlier = sizing.read_deck(STUDY, getattr(study, name))
+    drawn = sizing.read_deck(NETLIST)
+    assert sorted(drawn) != sorted(earlier) or any(drawn[key].params != earlier[key].params for key in drawn)
 
 
 def test_no_ideal_element_in_the_stage():

@@ -1,4 +1,4 @@
-* pair_offset: input-referred offset of guard_ring_hbt_pair_1d_u4_nx2_d1_w0p6_g0p6_p0p36 at 0.25 mA per side
+* pair_offset: input-referred offset of guard_ring_hbt_pair_1d_u4_nxa2_nxb2_d1_w0p6_g0p6_p0p36 at 0.25 mA per side
 
 * supply, equal loads and tail
 Vdd vdd 0 {vdd}
@@ -11,7 +11,7 @@ Vcm cm 0 1.0
 Vdiff b1 cm 0
 Vref b2 cm 0
 
-Xdut c1 c2 b1 b2 e 0 guard_ring_hbt_pair_1d_u4_nx2_d1_w0p6_g0p6_p0p36
+Xdut c1 c2 b1 b2 e 0 guard_ring_hbt_pair_1d_u4_nxa2_nxb2_d1_w0p6_g0p6_p0p36
 
 .control
 dc Vdiff -2m 2m 1u

@@ -188,6 +188,26 @@ def _value(text, what):
     return float(match.group(1))
 
 
+@dataclasses.dataclass(frozen=True)
+class Resistor:
+    """A resistor drawn as equal units (w, l in um): parallel units side by side, in series groups."""
+    kind: str
+    w: float
+    l: float
+    parallel: int = 1
+    series: int = 1
+
+
+def resistor_value(kit, resistor, corner="typ"):
+    """Resistance of a resistor of units, every unit with its own heads."""
+    return resistor.series * resistance(kit, resistor.kind, resistor.w, resistor.l, corner) / resistor.parallel
+
+
+def resistor_spread(kit, resistor):
+    """Relative standard deviation of a resistor of units, each unit drawn on its own."""
+    return resistor_sigma(kit, resistor.kind, resistor.w, resistor.l) / math.sqrt(resistor.parallel * resistor.series)
+
+
 @dataclasses.dataclass
 class Design:
     """Sizes of design 4 as the deck draws them; currents in A, lengths in um."""
@@ -195,15 +215,15 @@ class Design:
     pair_b: tuple
     stage2: tuple
     injector: tuple
-    r1: tuple            # (w, l)
-    r2: tuple
-    ea_load: tuple
-    sense: tuple         # rhigh (w, l)
-    sense_cap: tuple     # cmim (w, l)
+    r1: Resistor
+    r2: Resistor
+    ea_load: Resistor
+    sense: Resistor      # one side of the lowpass
+    sense_cap: tuple     # cmim (w, l, m)
     ea_pair: tuple       # (w, l) of each input device
     tails: dict          # multiplicity of each nmos of the bias, by device
     mos: dict = dataclasses.field(default_factory=dict)  # (kind, w, l, m) of each MOS of the bias
-    divider: tuple = ()  # rhigh (w, l) of each unit of the control reference's divider
+    divider: tuple = ()  # Resistor of each unit of the control reference's divider
     reference: float = 10e-6
 
 
@@ -236,6 +256,71 @@ def _size(devices, name):
     return params["w"], params["l"]
 
 
+def _units(device):
+    """Parallel units (m) of one instance, a whole number of at least 1."""
+    count = device.params.get("m", 1)
+    if count < 1 or count != int(count):
+        raise SizingError(f"{device.name} has m = {count:g}, not a whole number of parallel units")
+    return int(count)
+
+
+def _unit(device):
+    if device.params.get("b", 0) != 0:
+        raise SizingError(f"{device.name} has b = {device.params['b']:g} bends, which the sizing does not model")
+    if "w" not in device.params or "l" not in device.params:
+        raise SizingError(f"{device.name} has no w or l")
+    return device.model.lower(), device.params["w"], device.params["l"], _units(device)
+
+
+def resistor_between(devices, start, end):
+    """The resistor from node start to node end, as the units that the deck draws there.
+
+    Units in series join at inner nodes that no other device touches, and paths
+    or instances of m > 1 side by side are parallel units. Every unit must have
+    one size, and every path the same number of units.
+    """
+    resistors = {name: device for name, device in devices.items() if device.model.lower() in ("rppd", "rhigh")}
+    touches = {}
+    for name, device in devices.items():
+        for node in device.nodes[:2] if name in resistors else device.nodes:
+            touches[node] = touches.get(node, 0) + 1
+
+    # follow every resistor that leaves start through inner nodes
+    paths = []
+    for name, device in resistors.items():
+        if start not in device.nodes[:2]:
+            continue
+        path, node, current = [], start, name
+        while True:
+            path.append(current)
+            first, second = resistors[current].nodes[:2]
+            node = second if node == first else first
+            if node in (start, end) or touches.get(node) != 2:
+                break
+            following = [other for other, unit in resistors.items() if other not in path and node in unit.nodes[:2]]
+            if len(following) != 1:
+                break
+            current = following[0]
+        if node == end:
+            paths.append(path)
+    if not paths:
+        raise SizingError(f"the deck has no resistor from {start} to {end}")
+    names = [name for path in paths for name in path]
+    units = {_unit(resistors[name]) for name in names}
+    if len(units) != 1 or len({len(path) for path in paths}) != 1:
+        raise SizingError(f"the resistor from {start} to {end} mixes units: {', '.join(names)}")
+    kind, w, l, parallel = units.pop()
+    return Resistor(kind, w, l, parallel * len(paths), len(paths[0]))
+
+
+def _pair_of_resistors(devices, start, ends):
+    """The equal resistors from start to each of two nodes."""
+    first, second = (resistor_between(devices, start, end) for end in ends)
+    if first != second:
+        raise SizingError(f"the resistors from {start} to {ends[0]} and to {ends[1]} differ: {first} and {second}")
+    return first
+
+
 def read_design(path, reference=REFERENCE, params=None):
     """Design 4 as the deck draws it with its .param defaults, or with params where given."""
     devices = read_deck(path, params)
@@ -255,17 +340,23 @@ def read_design(path, reference=REFERENCE, params=None):
         for name in outputs:
             if name in mos and (mos[name][0], mos[name][2]) != (mos[source][0], mos[source][2]):
                 raise SizingError(f"{name} is not a {mos[source][0]} of the length of {source}")
-    for name in ("XR1P", "XR2P", "XRE1", "XRSP"):
-        if _size(devices, name) != _size(devices, name[:-1] + {"P": "N", "1": "2"}[name[-1]]):
-            raise SizingError(f"{name} and its partner differ in size")
-    divider = tuple(_size(devices, name) for name in sorted(devices) if re.fullmatch(r"XRV\d+", name))
+    # the loads and the lowpass, each side against the other
+    loads = {"r1": _pair_of_resistors(devices, "vdd", ("x1p", "x1n")),
+             "r2": _pair_of_resistors(devices, "vdd", ("outp", "outn")),
+             "ea_load": _pair_of_resistors(devices, "vdd", ("eada", "eadb"))}
+    sense = resistor_between(devices, "outp", "sensep")
+    if resistor_between(devices, "outn", "sensen") != sense:
+        raise SizingError("the two sides of the lowpass differ")
+    if "XCS" not in devices:
+        raise SizingError("the deck has no XCS")
+    divider = tuple(Resistor(*_unit(devices[name])) for name in sorted(devices) if re.fullmatch(r"XRV\d+", name))
     return Design(
         pair_a=_side_units(devices, "XQA", ("x1n", "x1p")),
         pair_b=_side_units(devices, "XQB", ("x1p", "x1n")),
         stage2=_side_units(devices, "XQC", ("outn", "outp")),
         injector=_side_units(devices, "XQI", ("x1p", "x1n")),
-        r1=_size(devices, "XR1P"), r2=_size(devices, "XR2P"), ea_load=_size(devices, "XRE1"),
-        sense=_size(devices, "XRSP"), sense_cap=_size(devices, "XCS"), ea_pair=_size(devices, "XME1"),
+        sense=sense, sense_cap=(*_size(devices, "XCS"), _units(devices["XCS"])), ea_pair=_size(devices, "XME1"),
+        **loads,
         tails={name: size[3] for name, size in mos.items() if size[0] == "hv_nmos"}, mos=mos, divider=divider,
         reference=positive("reference", reference))
 
@@ -335,8 +426,8 @@ def gains(kit, design, corner, tail_scale=1.0):
     flow = currents(design)
     units_a, nx_a = design.pair_a[0]
     units_2, nx_2 = design.stage2[0]
-    r1 = resistance(kit, "rppd", *design.r1, corner.res)
-    r2 = resistance(kit, "rppd", *design.r2, corner.res)
+    r1 = resistor_value(kit, design.r1, corner.res)
+    r2 = resistor_value(kit, design.r2, corner.res)
     a1 = transconductance(kit, flow["pair_a_max"] * tail_scale / 2, units_a, nx_a) * r1
     a2 = transconductance(kit, flow["stage2"] / 2, units_2, nx_2) * r2
     return a1, a2
@@ -352,8 +443,8 @@ def two_pole_bandwidth(first, second):
 def response(kit, design, corner, c_x1=C_X1, c_out=C_OUT, f_if=F_IF, tail_scale=1.0):
     """Gain at f_if in dB, the two poles and the bandwidth of the stage at its maximum-gain end."""
     a1, a2 = gains(kit, design, corner, tail_scale)
-    r1 = resistance(kit, "rppd", *design.r1, corner.res)
-    r2 = resistance(kit, "rppd", *design.r2, corner.res)
+    r1 = resistor_value(kit, design.r1, corner.res)
+    r2 = resistor_value(kit, design.r2, corner.res)
     first = 1 / (2 * math.pi * r1 * positive("c_x1", c_x1))
     second = 1 / (2 * math.pi * r2 * positive("c_out", c_out))
     rolloff = math.sqrt((1 + (f_if / first) ** 2) * (1 + (f_if / second) ** 2))
@@ -385,13 +476,13 @@ def stage2_bound(kit, design, corner_low, corner_high, bandwidth, c_out=C_OUT, c
     Sub-stage 2 must reach a bandwidth that, with the pole of R1 against the input
     of sub-stage 2, still gives the stage's bandwidth.
     """
-    r1_high = resistance(kit, "rppd", *design.r1, corner_high.res)
+    r1_high = resistor_value(kit, design.r1, corner_high.res)
     first = 1 / (2 * math.pi * r1_high * c_x1)
     if first <= bandwidth:
         raise SizingError(f"the pole of R1 ({first / 1e6:.0f} MHz) lies below the bandwidth")
     own = 1 / math.sqrt(1 / bandwidth ** 2 - 1 / first ** 2)
-    r_low = resistance(kit, "rppd", *design.r2, corner_low.res)
-    r_high = resistance(kit, "rppd", *design.r2, corner_high.res)
+    r_low = resistor_value(kit, design.r2, corner_low.res)
+    r_high = resistor_value(kit, design.r2, corner_high.res)
     _, a2 = gains(kit, design, corner_low)
     gain_db = 20 * math.log10(a2)
     return {"stage2_bandwidth_hz": own, "stage2_gain_db": gain_db,
@@ -408,10 +499,10 @@ def loop_gain(kit, design, corner, slope=ERROR_AMP_SLOPE):
     units_i, nx_i = design.injector[0]
     injector_gm = transconductance(kit, flow["injector"] / 2, units_i, nx_i)
     injector_input = 2 * kit.npn_beta / injector_gm
-    load = resistance(kit, "rhigh", *design.ea_load, corner.res)
+    load = resistor_value(kit, design.ea_load, corner.res)
     load = load * injector_input / (load + injector_input)
     error_amp = flow["error_amp"] / 2 / (slope * vt) * load
-    r1 = resistance(kit, "rppd", *design.r1, corner.res)
+    r1 = resistor_value(kit, design.r1, corner.res)
     injector = injector_gm * r1
     return {"loop_gain": error_amp * injector * a2, "error_amp_gain": error_amp, "injector_gain": injector,
             "stage2_gain": a2}
@@ -419,8 +510,9 @@ def loop_gain(kit, design, corner, slope=ERROR_AMP_SLOPE):
 
 def highpass_corner(kit, design, corner, loop):
     """High-pass corner of the stage, (1 + T) times the corner of the sensing lowpass."""
-    sense = resistance(kit, "rhigh", *design.sense, corner.res)
-    cap = mim_capacitance(kit, *design.sense_cap, corner.cap)
+    sense = resistor_value(kit, design.sense, corner.res)
+    width, length, units = design.sense_cap
+    cap = units * mim_capacitance(kit, width, length, corner.cap)
     lowpass = 1 / (2 * math.pi * sense * 2 * cap)
     return {"lowpass_hz": lowpass, "f_hp_hz": (1 + loop) * lowpass}
 
@@ -440,20 +532,20 @@ def offset_budget(kit, design, corner, loop):
     """Output offset (1 sigma) with the inputs tied at the maximum-gain end, and its parts in V."""
     flow = currents(design)
     a1, a2 = gains(kit, design, corner)
-    r1 = resistance(kit, "rppd", *design.r1, corner.res)
-    r2 = resistance(kit, "rppd", *design.r2, corner.res)
+    r1 = resistor_value(kit, design.r1, corner.res)
+    r2 = resistor_value(kit, design.r2, corner.res)
     units_i = design.injector[0][0]
     parts = {
         "pair_a": a1 * pair_offset_sigma(kit, design.pair_a),
-        "r1": (flow["pair_a_max"] + flow["injector"]) / 2 * r1 * math.sqrt(2) * resistor_sigma(kit, "rppd", *design.r1),
+        "r1": (flow["pair_a_max"] + flow["injector"]) / 2 * r1 * math.sqrt(2) * resistor_spread(kit, design.r1),
         "injector": flow["injector"] / 2 * r1 * math.sqrt(2) * area_sigma(kit, units_i),
         "stage2": pair_offset_sigma(kit, design.stage2),
-        "r2": flow["stage2"] / 2 * r2 * math.sqrt(2) * resistor_sigma(kit, "rppd", *design.r2) / a2,
+        "r2": flow["stage2"] / 2 * r2 * math.sqrt(2) * resistor_spread(kit, design.r2) / a2,
     }
     raw_x1 = math.sqrt(sum(value ** 2 for value in parts.values()))
     w, l = design.ea_pair
     error_amp = math.hypot(math.sqrt(2) * kit.hv_nmos_vt_mismatch / math.sqrt(w * l),
-                           ERROR_AMP_SLOPE * thermal_voltage() * math.sqrt(2) * resistor_sigma(kit, "rhigh", *design.ea_load))
+                           ERROR_AMP_SLOPE * thermal_voltage() * math.sqrt(2) * resistor_spread(kit, design.ea_load))
     closed = math.hypot(a2 * raw_x1 / (1 + loop), error_amp * loop / (1 + loop))
     return {"parts_x1": parts, "raw_x1": raw_x1, "raw_out": a2 * raw_x1, "error_amp": error_amp, "closed_out": closed,
             "closed_3sigma": 3 * closed, "range_x1": flow["injector"] * r1, "ea_area_um2": w * l}
@@ -473,12 +565,12 @@ def emitter_fault(kit, design, corner):
     input_offset = scale * math.log(ratio)
     flow = currents(design)
     a1, a2 = gains(kit, design, corner)
-    r1 = resistance(kit, "rppd", *design.r1, corner.res)
+    r1 = resistor_value(kit, design.r1, corner.res)
     small = a1 / (flow["pair_a_max"] / (2 * scale) * r1)
     raw_x1 = flow["pair_a_max"] * math.tanh(input_offset / (2 * scale)) * r1 * small
     reach = flow["injector"] * r1
     residual = math.copysign(max(abs(raw_x1) - reach, 0.0), raw_x1)
-    swing = flow["stage2"] * resistance(kit, "rppd", *design.r2, corner.res)
+    swing = flow["stage2"] * resistor_value(kit, design.r2, corner.res)
     return {"input_offset": input_offset, "raw_x1": raw_x1, "range_x1": reach, "residual_x1": residual,
             "swing": swing, "output": swing * math.tanh(a2 * residual / swing), "saturated": abs(raw_x1) > reach}
 
@@ -486,7 +578,7 @@ def emitter_fault(kit, design, corner):
 def supply_current(design, kit, vdd):
     """Supply current at the maximum-gain end: reference, pmos copies, every tail and the divider."""
     flow = currents(design)
-    divider = sum(resistance(kit, "rhigh", w, l) for w, l in design.divider)
+    divider = sum(resistor_value(kit, unit) for unit in design.divider)
     return (design.reference + flow["pmos"] + flow["pair_a_max"] + flow["stage2"] + flow["injector"]
             + flow["error_amp"] + (positive("vdd", vdd) / divider if divider else 0.0))
 
@@ -532,8 +624,8 @@ def _gm_over_id(values, name):
 def headroom(kit, design, corner):
     """Emitter voltage of sub-stage 2 at the maximum-gain end, and of pair A."""
     flow = currents(design)
-    r1 = resistance(kit, "rppd", *design.r1, corner.res)
-    r2 = resistance(kit, "rppd", *design.r2, corner.res)
+    r1 = resistor_value(kit, design.r1, corner.res)
+    r2 = resistor_value(kit, design.r2, corner.res)
     units_2, nx_2 = design.stage2[0]
     units_a, nx_a = design.pair_a[0]
     x1 = corner.vdd - (flow["pair_a_max"] + flow["injector"]) / 2 * r1

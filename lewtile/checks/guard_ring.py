@@ -14,7 +14,8 @@ def rings(connectivity):
     """Closed p+ rings drawn outside the devices' own cells, as (ring polygon, hole polygon) pairs.
 
     A device's own substrate ring (the npn13G2 PCell draws one) lies in the
-    device's cell, so it is not a guard ring.
+    device's cell, so it is not a guard ring. Rings that share diffusion form one
+    polygon with several holes, and each hole is a ring of its own.
     """
     db = connectivity.db
     outside = connectivity.outside_devices
@@ -26,15 +27,48 @@ def rings(connectivity):
     return found
 
 
-def side_boxes(polygon, hole):
-    """The four straight sides of a ring, corners left out, as boxes."""
+def side_strips(db, polygon, hole):
+    """The ring's diffusion along each of the four sides of one hole, corners left out, as regions.
+
+    Another hole of the same polygon ends the band on its side, so that a side
+    shared by two abutting rings is not counted with the far side of the next hole.
+    """
     outer, inner = polygon.bbox(), hole.bbox()
-    return {
-        "left": (outer.left, inner.bottom, inner.left, inner.top),
-        "bottom": (inner.left, outer.bottom, inner.right, inner.bottom),
-        "right": (inner.right, inner.bottom, outer.right, inner.top),
-        "top": (inner.left, inner.top, inner.right, outer.top),
+    others = [db.Polygon(list(polygon.each_point_hole(index))).bbox() for index in range(polygon.holes())]
+    others = [box for box in others if box != inner]
+    beside_y = [box for box in others if box.bottom < inner.top and box.top > inner.bottom]
+    beside_x = [box for box in others if box.left < inner.right and box.right > inner.left]
+    left = max([outer.left] + [box.right for box in beside_y if box.right <= inner.left])
+    right = min([outer.right] + [box.left for box in beside_y if box.left >= inner.right])
+    bottom = max([outer.bottom] + [box.top for box in beside_x if box.top <= inner.bottom])
+    top = min([outer.top] + [box.bottom for box in beside_x if box.bottom >= inner.top])
+    # each side's band out to the ring's edge, and a sliver along the hole's edge
+    bands = {
+        "left": (db.Box(left, inner.bottom, inner.left, inner.top),
+                 db.Box(inner.left - 1, inner.bottom, inner.left, inner.top)),
+        "bottom": (db.Box(inner.left, bottom, inner.right, inner.bottom),
+                   db.Box(inner.left, inner.bottom - 1, inner.right, inner.bottom)),
+        "right": (db.Box(inner.right, inner.bottom, right, inner.top),
+                  db.Box(inner.right, inner.bottom, inner.right + 1, inner.top)),
+        "top": (db.Box(inner.left, inner.top, inner.right, top),
+                db.Box(inner.left, inner.top, inner.right, inner.top + 1)),
     }
+    ring = db.Region(polygon)
+    strips = {}
+    for side, (band, edge) in bands.items():
+        pieces = (ring & db.Region(band)).merged() if band.width() > 0 and band.height() > 0 else db.Region()
+        strips[side] = pieces.interacting(db.Region(edge))
+    return strips
+
+
+def inner_point(connectivity, region):
+    """A point in um strictly inside a non-empty region: the middle of the first trapezoid of its first polygon."""
+    polygon = next(region.each())
+    piece = polygon.decompose_trapezoids()[0]
+    points = list(piece.each_point())
+    x = sum(point.x for point in points) / len(points)
+    y = sum(point.y for point in points) / len(points)
+    return connectivity.um(x), connectivity.um(y)
 
 
 def devices(connectivity):
@@ -46,60 +80,93 @@ def devices(connectivity):
     return found
 
 
-def misses(connectivity):
-    """What breaks the rule in one cell, as sentences; empty when every device is guarded."""
+def contact_centres(connectivity):
+    """A small box at the centre of every contact drawn outside the devices' own cells."""
+    db = connectivity.db
+    centres = db.Region()
+    for contact in connectivity.outside_devices["Cont"].merged().each():
+        centres.insert(db.Box(contact.bbox().center(), contact.bbox().center()).enlarged(1, 1))
+    return centres
+
+
+def ring_problems(connectivity, polygon, hole, substrate, centres):
+    """What is wrong with one ring: a side without a contact, or a net that does not reach the substrate pin.
+
+    A contact belongs to the side that holds its centre, so that a corner contact
+    of an abutting ring is not counted for a side that it only grazes.
+    """
+    db = connectivity.db
+    where = polygon.bbox().to_dtype(connectivity.layout.dbu)
+    problems = []
+    strips = side_strips(db, polygon, hole)
+    for side, strip in strips.items():
+        if strip.is_empty() or centres.inside(strip).is_empty():
+            problems.append(f"the ring at {where} has no contact on its {side} side")
+
+    # probe the ring's net at any point, because the whole ring is one diffusion
+    ring_net = connectivity.net_at(connectivity.diffusion, *inner_point(connectivity, db.Region(polygon)))
+    name = connectivity.label(ring_net)
+    labels = sorted(name.split(",")) if name else []
+    if substrate not in labels:
+        problems.append(f"the ring at {where} reaches "
+                        f"{'the pin ' + ', '.join(labels) if labels else 'no labelled pin'}, not {substrate}")
+    return problems
+
+
+def misses(connectivity, substrate="sub"):
+    """What breaks the rule in one cell, as sentences; empty when every device is guarded.
+
+    A device may lie in several rings (a block's ring inside a larger one), and
+    every ring that holds a device must be contacted on each side and reach the
+    substrate pin.
+    """
     db = connectivity.db
     found = devices(connectivity)
     if not found:
         raise RingError("the cell holds no npn13G2, MOS, rppd or MIM device")
     closed = rings(connectivity)
+    holes = [(hole.bbox(), db.Region(hole)) for _, hole in closed]
+    centres = contact_centres(connectivity)
     problems = []
-    guarding = {}
+    guarding = set()
     for kind, box in found:
-        inside = [index for index, (_, hole) in enumerate(closed) if (db.Region(box) - db.Region(hole)).is_empty()]
+        inside = [index for index, (bounds, hole) in enumerate(holes)
+                  if bounds.contains(box.p1) and bounds.contains(box.p2) and (db.Region(box) - hole).is_empty()]
         if not inside:
             problems.append(f"the {kind} at {box.to_dtype(connectivity.layout.dbu)} lies in no closed p+ ring")
-            continue
-        guarding.setdefault(inside[0], []).append(kind)
+        guarding.update(inside)
 
-    contacts = connectivity.outside_devices["Cont"]
-    for index in guarding:
+    # check each guarding ring once, in a fixed order
+    for index in sorted(guarding, key=lambda index: (closed[index][1].bbox().left, closed[index][1].bbox().bottom)):
         polygon, hole = closed[index]
-        ring = db.Region(polygon)
-        for side, (left, bottom, right, top) in side_boxes(polygon, hole).items():
-            strip = ring & db.Region(db.Box(left, bottom, right, top))
-            if strip.is_empty() or (contacts & strip).is_empty():
-                problems.append(f"the ring at {polygon.bbox().to_dtype(connectivity.layout.dbu)} has no contact on its {side} side")
-        left, bottom, right, top = side_boxes(polygon, hole)["left"]
-        x = connectivity.um((left + right) / 2)
-        y = connectivity.um((bottom + top) / 2)
-        label = connectivity.label(connectivity.net_at(connectivity.diffusion, x, y))
-        if label != "sub":
-            problems.append(f"the ring at {polygon.bbox().to_dtype(connectivity.layout.dbu)} reaches "
-                            f"{'no labelled pin' if label is None else 'the pin ' + label}, not sub")
+        problems += ring_problems(connectivity, polygon, hole, substrate, centres)
     return problems
 
 
-def check(path, cell_name=None):
+def check(path, cell_name=None, substrate="sub"):
+    if not substrate or not substrate.strip() or "," in substrate:
+        raise RingError(f"{substrate!r} is not a net name")
     connectivity = Connectivity(path, cell_name)
-    return connectivity.name, len(devices(connectivity)), misses(connectivity)
+    return connectivity.name, len(devices(connectivity)), misses(connectivity, substrate)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Check that every device of each cell lies in a closed, contacted p+ ring.")
     parser.add_argument("gds", nargs="+")
+    parser.add_argument("--substrate", default="sub", metavar="NAME", help="the cell's substrate net (default sub)")
     arguments = parser.parse_args(argv)
     failed = 0
     for path in arguments.gds:
         try:
-            name, count, problems = check(path)
+            name, count, problems = check(path, substrate=arguments.substrate)
         except (RingError, GdsError) as error:
             print(f"guard_ring: FAIL {path}: {error}")
             failed += 1
             continue
         for problem in problems:
             print(f"guard_ring: {name}: {problem}")
-        print(f"guard_ring: {'pass' if not problems else 'FAIL'} {name}: {count} devices")
+        verdict = "pass" if not problems else "FAIL"
+        print(f"guard_ring: {verdict} {name}: {count} devices, rings on {arguments.substrate}")
         failed += bool(problems)
     print(f"guard_ring: {len(arguments.gds) - failed} of {len(arguments.gds)} cells pass")
     return 1 if failed else 0

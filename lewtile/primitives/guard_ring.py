@@ -69,6 +69,15 @@ def guard_ring(kit, layout, name, enclosed, width, gap, pitch):
     canvas.rect("pSD", area.left, area.bottom, outer.left + width + SELECT_MARGIN, area.top)
     canvas.rect("pSD", outer.right - width - SELECT_MARGIN, area.bottom, area.right, area.top)
 
+    # join the enclosed cell's ties to the ring side beside them
+    for tie in enclosed.ties:
+        if abs(tie.left - enclosed.area.left) < GRID_UM / 2:
+            canvas.rect("Metal1", sides["left"].left, tie.bottom, tie.right, tie.top)
+        elif abs(tie.right - enclosed.area.right) < GRID_UM / 2:
+            canvas.rect("Metal1", tie.left, tie.bottom, sides["right"].right, tie.top)
+        else:
+            raise ParameterError(f"guard_ring: a tie of {enclosed.cell.name} lies on neither side edge")
+
     # lift the enclosed pins and label the ring
     pins = {}
     for pin in enclosed.pins.values():

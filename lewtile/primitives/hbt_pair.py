@@ -26,8 +26,8 @@ DROP = 0.15
 PARAMETERS = (
     Parameter("pattern", "choice", "1d", choices=("1d", "2d"), about="ABBA in one row, or AB/BA in two"),
     Parameter("units", "choice", 4, choices=(2, 4, 8), key="u", about="npn13G2 units per side"),
-    Parameter("nx", "int", 2, step=2, key="nx", device=("npn13G2", "Nx"),
-              about="emitters of each unit, even so that a halved emitter stays a legal device"),
+    Parameter("nx_a", "int", 2, key="nxa", device=("npn13G2", "Nx"), about="emitters of each unit of side A"),
+    Parameter("nx_b", "int", 2, key="nxb", device=("npn13G2", "Nx"), about="emitters of each unit of side B"),
     Parameter("dummies", "int", 1, low=1, key="d", about="dummy units at each end of a row"),
 )
 
@@ -47,6 +47,7 @@ class Unit:
     emitter: Box
     ring: Box
     hole: Box
+    fingers: tuple
 
 
 @dataclasses.dataclass
@@ -100,60 +101,70 @@ class UnitGeometry:
             return box.moved(x, y)
 
         return Unit(side, row, column, x, y, mirror, flip(self.collector), flip(self.base), flip(self.emitter),
-                    flip(self.ring), flip(self.hole))
+                    flip(self.ring), flip(self.hole), tuple(x + finger for finger in self.fingers))
 
 
-def floorplan(geometry, rows, dummies):
-    """Column pitch, row pitch, column count and the extent of the array."""
-    pitch_x = snap(geometry.ring.width - geometry.thickness)
-    row_pitch = snap(2 * geometry.ring.top - (geometry.ring.top - geometry.hole.top))
-    columns = len(rows[0]) + 2 * dummies
-    area = Box(geometry.box.left, geometry.box.bottom,
-               geometry.box.right + (columns - 1) * pitch_x,
-               geometry.box.top if len(rows) == 1 else row_pitch - geometry.box.bottom)
-    return pitch_x, row_pitch, columns, area
+def check(kit, values):
+    if values["pattern"] == "2d" and values["nx_a"] != values["nx_b"]:
+        raise ParameterError("hbt_pair: a 2d pair needs one Nx on both sides, so that its two rows keep one column pitch; "
+                             f"nx_a = {values['nx_a']} and nx_b = {values['nx_b']} differ")
 
 
-def place(canvas, cell, geometry, rows, dummies, pitch_x, row_pitch, columns):
-    """Place the units and dummies; the second row is mirrored about its own axis."""
+def place(canvas, cells, geometries, rows, dummies):
+    """Place the units and dummies, neighbours sharing one upright segment of their substrate rings.
+
+    The second row is mirrored about its own axis; a dummy is drawn as a side A unit.
+    Returns the placed units and the extent of the array.
+    """
+    first = geometries["A"]
+    row_pitch = snap(2 * first.ring.top - (first.ring.top - first.hole.top))
     placed = []
     for row_index, row in enumerate(rows):
         mirror = row_index == 1
         y = row_pitch if mirror else 0.0
-        for column in range(columns):
-            side = row[column - dummies] if dummies <= column < columns - dummies else "D"
-            x = column * pitch_x
-            canvas.place(cell, x, y, mirror_x=mirror)
+        sides = ["D"] * dummies + row + ["D"] * dummies
+        x = 0.0
+        for column, side in enumerate(sides):
+            geometry = geometries[side]
+            if column:
+                previous = geometries[sides[column - 1]]
+                x = snap(x + previous.ring.right - previous.thickness - geometry.ring.left)
+            canvas.place(cells[side], x, y, mirror_x=mirror)
             placed.append(geometry.placed(side, row_index, column, x, y, mirror))
-    return placed
+    last = max(placed, key=lambda unit: unit.x)
+    right = last.x + geometries[last.side].box.right
+    top = first.box.top if len(rows) == 1 else row_pitch - first.box.bottom
+    return placed, Box(first.box.left, first.box.bottom, right, top)
 
 
-def contact_rings(canvas, geometry, placed, row_count):
+def contact_rings(canvas, placed, row_count):
     """Contact every upright segment of the units' substrate rings; returns their Metal1 straps."""
     size = canvas.rule("Cnt_a")
     straps = []
     for row_index in range(row_count):
         in_row = [unit for unit in placed if unit.row == row_index]
         hole = in_row[0].hole
-        edges = [unit.ring.left for unit in in_row] + [in_row[-1].ring.right - geometry.thickness]
+        thickness = in_row[0].hole.left - in_row[0].ring.left
+        edges = [unit.ring.left for unit in in_row] + [in_row[-1].ring.right - thickness]
         for left in edges:
-            middle = left + geometry.thickness / 2
+            middle = left + thickness / 2
             canvas.contacts(middle - size / 2, hole.bottom, middle + size / 2, hole.top)
             straps.append(canvas.rect("Metal1", middle - RING_STRAP, hole.bottom, middle + RING_STRAP, hole.top))
     return straps
 
 
-def tie_dummies(canvas, geometry, placed, dummies):
+def tie_dummies(canvas, placed, dummies):
     """Tie each dummy's collector, base and emitter to the substrate ring on its outer side."""
     for unit in placed:
         if unit.side != "D":
             continue
         outer_left = unit.column < dummies
-        tie = unit.ring.left + geometry.thickness / 2 if outer_left else unit.ring.right - geometry.thickness / 2
+        thickness = unit.hole.left - unit.ring.left
+        tie = unit.ring.left + thickness / 2 if outer_left else unit.ring.right - thickness / 2
         for strip in (unit.collector, unit.base):
             end = strip.left if outer_left else strip.right
             canvas.rect("Metal1", tie, strip.bottom, end, strip.top)
-        finger = unit.x + (geometry.fingers[0] if outer_left else geometry.fingers[-1])
+        finger = unit.fingers[0] if outer_left else unit.fingers[-1]
         middle = unit.emitter.center[1]
         canvas.rect("Metal1", tie, middle - DUMMY_TIE, finger, middle + DUMMY_TIE)
 
@@ -178,7 +189,7 @@ def feed_emitters(canvas, active):
     return canvas.rect("Metal4", feeds[0] - STACK_PAD / 2, bottom, feeds[-1] + STACK_PAD / 2, top)
 
 
-def route_row(canvas, geometry, placed, row_index):
+def route_row(canvas, placed, row_index):
     """Collector and base tracks of one row on Metal3, inside the units' own rings, with each unit dropped on them.
 
     The second row of a 2-D pair gives side B the tracks nearer its strips, so
@@ -188,17 +199,19 @@ def route_row(canvas, geometry, placed, row_index):
     strap = feed_emitters(canvas, active)
     first = active[0]
     away = -1 if first.mirror else 1
-    collector, base = first.collector, first.base
-    near_c = (collector.bottom if first.mirror else collector.top) + away * (TRACK_CLEARANCE + WIRE / 2)
-    near_b = (base.top if first.mirror else base.bottom) - away * (TRACK_CLEARANCE + WIRE / 2)
+    collector = (min if first.mirror else max)(unit.collector.bottom if first.mirror else unit.collector.top
+                                               for unit in active)
+    base = (max if first.mirror else min)(unit.base.top if first.mirror else unit.base.bottom for unit in active)
+    near_c = collector + away * (TRACK_CLEARANCE + WIRE / 2)
+    near_b = base - away * (TRACK_CLEARANCE + WIRE / 2)
     near, far = ("1", "2") if row_index == 0 else ("2", "1")
     track_y = {"c" + near: near_c, "c" + far: near_c + away * (WIRE + SPACE),
                "b" + near: near_b, "b" + far: near_b - away * (WIRE + SPACE)}
     for y in track_y.values():
         if not first.hole.bottom <= y - WIRE / 2 and y + WIRE / 2 <= first.hole.top:
             raise ParameterError("hbt_pair: the tracks do not fit inside the unit's ring")
-    left = placed[0].x + geometry.hole.left
-    right = placed[-1].x + geometry.hole.right
+    row = [unit for unit in placed if unit.row == row_index]
+    left, right = row[0].hole.left, row[-1].hole.right
     bars = {net: canvas.rect("Metal3", left, y - WIRE / 2, right, y + WIRE / 2) for net, y in track_y.items()}
 
     # drop each unit onto its tracks
@@ -252,34 +265,33 @@ def label_pins(canvas, first_row, ring_strap):
     return pins
 
 
-def hbt_pair(kit, layout, name, pattern, units, nx, dummies):
-    """Draw an npn13G2 pair with `units` devices of `nx` emitters per side, in common centroid."""
+def hbt_pair(kit, layout, name, pattern, units, nx_a, nx_b, dummies):
+    """Draw an npn13G2 pair with `units` devices per side, of nx_a and nx_b emitters, in common centroid."""
     rows = sequence(units, pattern)
     cell = layout.create_cell(name)
     canvas = Canvas(kit, layout, cell)
-    unit = kit.device(layout, "npn13G2", Nx=nx)
-    geometry = UnitGeometry(canvas, unit)
+    cells = {side: kit.device(layout, "npn13G2", Nx=nx) for side, nx in (("A", nx_a), ("B", nx_b), ("D", nx_a))}
+    geometries = {side: UnitGeometry(canvas, unit) for side, unit in cells.items()}
 
-    pitch_x, row_pitch, columns, area = floorplan(geometry, rows, dummies)
-    placed = place(canvas, unit, geometry, rows, dummies, pitch_x, row_pitch, columns)
-    straps = contact_rings(canvas, geometry, placed, len(rows))
-    tie_dummies(canvas, geometry, placed, dummies)
-    routed = [route_row(canvas, geometry, placed, row_index) for row_index in range(len(rows))]
+    placed, area = place(canvas, cells, geometries, rows, dummies)
+    straps = contact_rings(canvas, placed, len(rows))
+    tie_dummies(canvas, placed, dummies)
+    routed = [route_row(canvas, placed, row_index) for row_index in range(len(rows))]
     if len(rows) == 2:
         join_rows(canvas, placed, routed)
     pins = label_pins(canvas, routed[0], straps[0])
 
-    parameters = {"pattern": pattern, "units": units, "nx": nx, "dummies": dummies}
+    parameters = {"pattern": pattern, "units": units, "nx_a": nx_a, "nx_b": nx_b, "dummies": dummies}
     return Drawn(cell=cell, area=area, pins=pins, parameters=parameters)
 
 
-def reference(pattern, units, nx, dummies):
-    """`units` npn13G2 of `nx` emitters on each side; dummies are left out, because LVS drops them as shorted."""
+def reference(pattern, units, nx_a, nx_b, dummies):
+    """`units` npn13G2 on each side, of nx_a and nx_b emitters; dummies are left out, because LVS drops them as shorted."""
     lines = []
-    for side, collector, base in (("A", "c1", "b1"), ("B", "c2", "b2")):
+    for side, collector, base, nx in (("A", "c1", "b1", nx_a), ("B", "c2", "b2", nx_b)):
         for index in range(1, units + 1):
             lines.append(f"XQ{side}{index} {collector} {base} e sub npn13G2 Nx={nx}")
     return ("c1", "c2", "b1", "b2", "e", "sub"), lines
 
 
-register(Primitive("hbt_pair", PARAMETERS, hbt_pair, reference))
+register(Primitive("hbt_pair", PARAMETERS, hbt_pair, reference, check))

@@ -1,11 +1,11 @@
-"""Interleaved rppd resistor array"""
+"""Interleaved rppd or rhigh resistor array"""
 
 import dataclasses
-import string
 
 from ..draw import Box, Canvas
 from ..kit import GRID_UM, ParameterError
 from ..registry import Parameter, Primitive, register
+from ..rows import symmetric
 from . import Drawn, Pin
 
 # Space between the PCells of neighbouring units
@@ -24,42 +24,47 @@ END_PAD = 0.2
 # Width of a pin box on a joint track
 PIN = 0.4
 
+MOST_GROUPS = 8
+
 PARAMETERS = (
-    Parameter("w", "length", 1.0, grid=GRID_UM, key="w", device=("rppd", "w"), about="width of each rppd unit"),
-    Parameter("l", "length", 3.6, grid=GRID_UM, key="l", device=("rppd", "l"), about="length of each rppd unit"),
-    Parameter("groups", "int", 2, low=2, high=8, key="g", about="groups of series units"),
-    Parameter("units", "int", 2, low=2, step=2, key="u", about="units of each group, even so that the row can be mirrored"),
+    Parameter("device", "choice", "rppd", choices=("rppd", "rhigh"), about="the kit resistor of every unit"),
+    Parameter("w", "length", 1.0, grid=GRID_UM, key="w", about="width of each unit"),
+    Parameter("l", "length", 3.6, grid=GRID_UM, key="l", about="length of each unit"),
+    Parameter("groups", "counts", (2, 2), key="u", about="units of each group, each group between its pins a<g> and b<g>"),
+    Parameter("connection", "choice", "series", choices=("series", "parallel"), about="how a group's units are joined"),
     Parameter("dummies", "int", 1, low=1, key="d", about="dummy units at each end of the row"),
-    Parameter("taps", "pairs", (), key="t", about="joints pinned out, as (group, unit) after that unit of the chain"),
+    Parameter("taps", "pairs", (), key="t", about="joints of a series chain pinned out, as (group, unit) after that unit"),
 )
 
 
 @dataclasses.dataclass
 class Joint:
-    """A series joint of one group's chain: the side of the row it is on, the two units it joins, its tap name."""
+    """Heads joined on one side of the row: that side, the units whose heads it joins, and its pin name."""
 
     side: str
-    left: int
-    right: int
+    units: list
     label: str
 
 
 def check(kit, values):
+    groups = values["groups"]
+    kit.check(values["device"], w=values["w"], l=values["l"])
+    if not 1 <= len(groups) <= MOST_GROUPS or min(groups) < 1:
+        raise ParameterError(f"res_array: groups = {groups!r} must hold 1 to {MOST_GROUPS} groups of at least one unit")
+    if sum(count % 2 for count in groups) > 1:
+        raise ParameterError(f"res_array: groups = {groups!r} holds more than one odd count, and only one group can "
+                             f"take the centre of a row that reads the same from both ends")
+    if values["taps"] and values["connection"] != "series":
+        raise ParameterError("res_array: taps name joints of a series chain, and a parallel group has none")
     for group, unit in values["taps"]:
-        if not 0 <= group < values["groups"] or not 1 <= unit < values["units"]:
-            raise ParameterError(f"res_array: taps entry {(group, unit)!r} names no joint of "
-                                 f"{values['groups']} groups of {values['units']} units")
+        if not 0 <= group < len(groups) or not 1 <= unit < groups[group]:
+            raise ParameterError(f"res_array: taps entry {(group, unit)!r} names no joint of groups {groups!r}")
 
 
-def letters(groups):
-    """One letter for each group; none of them is the dummies' D."""
-    return [letter for letter in string.ascii_uppercase if letter != "D"][:groups]
-
-
-def sequence(groups, units):
-    """Row of group letters, the same from both ends, so that every group shares the row's centre."""
-    half = [letter for _ in range(units // 2) for letter in letters(groups)]
-    return half + half[::-1]
+def sequence(groups):
+    """Row of group numbers, the same from both ends, so that every group shares the row's centre."""
+    row, _ = symmetric(groups)
+    return row
 
 
 def chain(positions):
@@ -87,16 +92,26 @@ def assign_tracks(spans):
 
 
 def plan_chains(sides, groups, taps):
-    """Joints of every group's chain and the (unit index, side) of each group's two ends."""
+    """Joints of every group's series chain, and the (unit index, side) of each group's two ends."""
     joints, ends = [], {}
-    for group, letter in enumerate(letters(groups)):
-        order = chain([index for index, side in enumerate(sides) if side == letter])
+    for group in range(len(groups)):
+        order = chain([index for index, side in enumerate(sides) if side == group])
         ends[f"a{group}"] = (order[0][0], order[0][1])
         ends[f"b{group}"] = (order[-1][0], order[-1][2])
         for number, ((left, _, exit_side), (right, _, _)) in enumerate(zip(order, order[1:]), 1):
             label = f"t{group}_{number}" if (group, number) in taps else None
-            joints.append(Joint(exit_side, left, right, label))
+            joints.append(Joint(exit_side, [left, right], label))
     return joints, ends
+
+
+def plan_parallel(sides, groups):
+    """Joints of every group whose units lie in parallel: all bottom heads on a<g>, all top heads on b<g>."""
+    joints = []
+    for group in range(len(groups)):
+        units = [index for index, side in enumerate(sides) if side == group]
+        joints.append(Joint("bottom", units, f"a{group}"))
+        joints.append(Joint("top", units, f"b{group}"))
+    return joints
 
 
 def route_joints(canvas, heads, pitch, joints):
@@ -105,19 +120,19 @@ def route_joints(canvas, heads, pitch, joints):
     for side in ("top", "bottom"):
         mine = [joint for joint in joints if joint.side == side]
         centre = lambda index: index * pitch + heads[side].center[0]  # noqa: E731
-        tracks = assign_tracks([(centre(joint.left), centre(joint.right)) for joint in mine])
+        tracks = assign_tracks([(centre(min(joint.units)), centre(max(joint.units))) for joint in mine])
         for joint, track in zip(mine, tracks):
             deepest[side] = max(track, deepest[side] if deepest[side] is not None else track)
             offset = TRACK_OFFSET + track * TRACK_PITCH
             y = heads[side].top + offset if side == "top" else heads[side].bottom - offset
             y_head = heads[side].center[1]
-            for index in (joint.left, joint.right):
+            for index in joint.units:
                 x = centre(index)
                 canvas.via("Metal1", "Metal2", x, y_head, narrow="y")
                 canvas.rect("Metal2", x - STUB, min(y, y_head), x + STUB, max(y, y_head))
                 canvas.via("Metal2", "Metal3", x, y)
-            bar = canvas.rect("Metal3", centre(joint.left) - TRACK / 2, y - TRACK / 2,
-                              centre(joint.right) + TRACK / 2, y + TRACK / 2)
+            bar = canvas.rect("Metal3", centre(min(joint.units)) - TRACK / 2, y - TRACK / 2,
+                              centre(max(joint.units)) + TRACK / 2, y + TRACK / 2)
             if joint.label:
                 box = Box(bar.left, bar.bottom, bar.left + PIN, bar.top)
                 canvas.label(joint.label, "Metal3", *box.center, box=box)
@@ -127,31 +142,40 @@ def route_joints(canvas, heads, pitch, joints):
     return pins, depth
 
 
-def res_array(kit, layout, name, w, l, groups, units, dummies, taps):
-    """Draw groups of series rppd units, interleaved in one row with dummies at both ends."""
+def res_array(kit, layout, name, device, w, l, groups, connection, dummies, taps):
+    """Draw groups of resistor units, in series or in parallel, interleaved in one row with dummies at both ends."""
     cell = layout.create_cell(name)
     canvas = Canvas(kit, layout, cell)
-    unit = kit.device(layout, "rppd", w=w, l=l)
+    unit = kit.device(layout, device, w=w, l=l)
     box = Box.from_dbox(unit.dbbox())
     found = sorted((Box.from_dbox(shape.dbbox()) for shape in unit.shapes(canvas.layer_index("Metal1")).each()),
                    key=lambda head: head.bottom)
     if len(found) != 2:
-        raise ParameterError("res_array: the rppd PCell does not have two Metal1 heads")
+        raise ParameterError(f"res_array: the {device} PCell does not have two Metal1 heads")
     heads = {"bottom": found[0], "top": found[1]}
     pitch = box.width + GAP
 
     # place the units and dummies, each dummy shorted over its own body
-    sides = ["D"] * dummies + sequence(groups, units) + ["D"] * dummies
+    sides = [None] * dummies + sequence(groups) + [None] * dummies
     for index, side in enumerate(sides):
         canvas.place(unit, index * pitch, 0.0)
-        if side == "D":
+        if side is None:
             x = index * pitch + heads["bottom"].center[0]
             canvas.rect("Metal1", x - SHORT, heads["bottom"].bottom, x + SHORT, heads["top"].top)
 
-    joints, ends = plan_chains(sides, groups, taps)
+    # the dummies of each end are tied across their bodies to the row's edge, for the ring to
+    # take to sub, so that no dummy floats
+    middle = (heads["bottom"].top + heads["top"].bottom) / 2
+    left_edge, right_edge = box.left, (len(sides) - 1) * pitch + box.right
+    inner_left = (dummies - 1) * pitch + heads["bottom"].center[0]
+    inner_right = (len(sides) - dummies) * pitch + heads["bottom"].center[0]
+    ties = [canvas.rect("Metal1", left_edge, middle - SHORT, inner_left + SHORT, middle + SHORT),
+            canvas.rect("Metal1", inner_right - SHORT, middle - SHORT, right_edge, middle + SHORT)]
+
+    joints, ends = plan_chains(sides, groups, taps) if connection == "series" else (plan_parallel(sides, groups), {})
     pins, depth = route_joints(canvas, heads, pitch, joints)
 
-    # the two ends of every group
+    # the two ends of every series chain
     for label, (index, side) in ends.items():
         x = index * pitch + heads[side].center[0]
         y = heads[side].center[1]
@@ -164,22 +188,27 @@ def res_array(kit, layout, name, w, l, groups, units, dummies, taps):
     bottom = min(box.bottom, heads["bottom"].bottom - depth["bottom"])
     top = max(box.top, heads["top"].top + depth["top"])
     area = Box(box.left, bottom, (len(sides) - 1) * pitch + box.right, top)
-    parameters = {"w": w, "l": l, "groups": groups, "units": units, "dummies": dummies, "taps": taps}
-    return Drawn(cell=cell, area=area, pins=pins, parameters=parameters)
+    parameters = {"device": device, "w": w, "l": l, "groups": groups, "connection": connection, "dummies": dummies,
+                  "taps": taps}
+    return Drawn(cell=cell, area=area, pins=pins, parameters=parameters, ties=ties)
 
 
-def reference(w, l, groups, units, dummies, taps):
-    """Each group's units in series from a<g> to b<g>, joints named where tapped; dummies are left out."""
-    ports = [f"{end}{group}" for group in range(groups) for end in "ab"]
+def reference(device, w, l, groups, connection, dummies, taps):
+    """Each group's units from a<g> to b<g>, in series with the joints named where tapped, or in parallel.
+
+    Dummies are left out, because LVS drops them as shorted devices.
+    """
+    ports = [f"{end}{group}" for group in range(len(groups)) for end in "ab"]
     ports += [f"t{group}_{unit}" for group, unit in taps] + ["sub"]
     lines = []
-    for group in range(groups):
+    for group, units in enumerate(groups):
         nodes = [f"a{group}"]
         for unit in range(1, units):
             nodes.append(f"t{group}_{unit}" if (group, unit) in taps else f"j{group}_{unit}")
         nodes.append(f"b{group}")
         for unit in range(units):
-            lines.append(f"XR{group}_{unit + 1} {nodes[unit]} {nodes[unit + 1]} sub rppd w={w:g}u l={l:g}u")
+            ends = (nodes[unit], nodes[unit + 1]) if connection == "series" else (f"a{group}", f"b{group}")
+            lines.append(f"XR{group}_{unit + 1} {ends[0]} {ends[1]} sub {device} w={w:g}u l={l:g}u")
     return tuple(ports), lines
 
 

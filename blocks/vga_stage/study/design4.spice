@@ -11,9 +11,20 @@
 * pmos copies of one reference, through one pair of long-channel mirrors. With
 * degeneration = 1 an rppd of degeneration_length sits in each source of the
 * control pair, an attempt at a wider control law.
-.param injector_nx=1 tail2_units=26 copy_width=160u copy_fingers=16 vref_length=72u
-.param control_width=160u control_fingers=16 bridge=1 ideal_tails=0 i_tail1=0 i_tail2=0
-.param bias=2 r1_length=7.95u degeneration=0 degeneration_length=19.19u
+*
+* The defaults draw the devices that the layout places. Each load R1 and R2 is
+* r1_units or r2_units parallel units (m), and each error amplifier load is
+* ea_load_units parallel units, or two such groups in series with ea_load_series = 2.
+* Each side of the lowpass is a chain of lowpass_units units (1, 4 or 8), and the
+* injector has injector_units units per side (1 or 2). The design as first repaired
+* had single loads, one 360 um lowpass unit, one injector unit per side, one error
+* amplifier tail unit, the control pair's well on vdd and mirrors of l = 4 um.
+.param injector_nx=1 injector_units=2 tail2_units=26 copy_width=160u copy_fingers=16 vref_length=72u
+.param control_width=160u control_fingers=16 well_on_source=1 bridge=1 ideal_tails=0 i_tail1=0 i_tail2=0
+.param bias=2 mirror_length=2u degeneration=0 degeneration_length=19.19u
+.param r1_width=0.5u r1_length=8.05u r1_units=2 r2_width=1u r2_units=2
+.param lowpass_units=4 lowpass_length=45u sense_cap=32.5u
+.param ea_load_length=18u ea_load_units=2 ea_load_series=1 ea_tail_units=2
 
 .subckt design4 vdd vss inp inn outp outn vctl iref x1p x1n sensep sensen gatep gaten
 
@@ -34,8 +45,8 @@ XQB3 x1n inn eb vss npn13G2 Nx=2
 XQB4 x1n inn eb vss npn13G2 Nx=2
 
 * sub-stage 1 loads R1
-XR1P vdd x1p vss rppd w=1u l={r1_length}
-XR1N vdd x1n vss rppd w=1u l={r1_length}
+XR1P vdd x1p vss rppd w={r1_width} l={r1_length} m={r1_units}
+XR1N vdd x1n vss rppd w={r1_width} l={r1_length} m={r1_units}
 
 * sub-stage 2, 2 units per side
 XQC1 outn x1p e2 vss npn13G2 Nx=2
@@ -44,8 +55,8 @@ XQC3 outp x1n e2 vss npn13G2 Nx=2
 XQC4 outp x1n e2 vss npn13G2 Nx=2
 
 * sub-stage 2 loads R2
-XR2P vdd outp vss rppd w=2u l=2.045u
-XR2N vdd outn vss rppd w=2u l=2.045u
+XR2P vdd outp vss rppd w={r2_width} l=2.045u m={r2_units}
+XR2N vdd outn vss rppd w={r2_width} l=2.045u m={r2_units}
 
 * injector, collectors on sub-stage 1's outputs
 XQI1 x1p eadb ei vss npn13G2 Nx={injector_nx}
@@ -61,7 +72,7 @@ IT1 ea vss {i_tail1}
 XMT2 e2 iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m={tail2_units}
 .endif
 XMTI ei iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m=5
-XMTE es iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m=1
+XMTE es iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m={ea_tail_units}
 
 .if (bias == 1)
 * earlier attempts: pair A's fixed half on the iref gate, a 10 uA pmos copy
@@ -104,35 +115,97 @@ XMCA na vref csa vdd sg13_hv_pmos w={control_width} l=1u ng={control_fingers} m=
 XMCB nb vctl csb vdd sg13_hv_pmos w={control_width} l=1u ng={control_fingers} m=1
 XRCA cs csa vss rppd w=1u l={degeneration_length}
 XRCB cs csb vss rppd w=1u l={degeneration_length}
-.else
+.elseif (well_on_source == 0)
 XMCA na vref cs vdd sg13_hv_pmos w={control_width} l=1u ng={control_fingers} m=1
 XMCB nb vctl cs vdd sg13_hv_pmos w={control_width} l=1u ng={control_fingers} m=1
 .endif
 
 * Long-channel mirrors of six times for the tails of sub-stage 1. The steered current
 * cancels pair A's fixed half at the minimum-gain end, so their ratio sets k there.
-XMDA na na vss vss sg13_hv_nmos w=10u l=4u ng=2 m=3
-XMDB nb nb vss vss sg13_hv_nmos w=10u l=4u ng=2 m=3
+XMDA na na vss vss sg13_hv_nmos w=10u l={mirror_length} ng=2 m=3
+XMDB nb nb vss vss sg13_hv_nmos w=10u l={mirror_length} ng=2 m=3
 .if (ideal_tails == 0)
-XMSA ea na vss vss sg13_hv_nmos w=10u l=4u ng=2 m=18
+XMSA ea na vss vss sg13_hv_nmos w=10u l={mirror_length} ng=2 m=18
 .endif
-XMSB eb nb vss vss sg13_hv_nmos w=10u l=4u ng=2 m=17
+XMSB eb nb vss vss sg13_hv_nmos w=10u l={mirror_length} ng=2 m=17
 .endif
 
-* offset loop lowpass
-XRSP outp sensep vss rhigh w=0.5u l=360u
-XRSN outn sensen vss rhigh w=0.5u l=360u
-XCS sensep sensen cap_cmim w=23u l=23u
+* offset loop lowpass, the chains of units below
+.if (lowpass_units == 1)
+XRSP outp sensep vss rhigh w=0.5u l={lowpass_length}
+XRSN outn sensen vss rhigh w=0.5u l={lowpass_length}
+.endif
+XCS sensep sensen cap_cmim w={sense_cap} l={sense_cap}
 
 * error amplifier
 XME1 eada gatep es vss sg13_hv_nmos w=68u l=1u ng=8 m=1
 XME2 eadb gaten es vss sg13_hv_nmos w=68u l=1u ng=8 m=1
-XRE1 vdd eada vss rhigh w=0.5u l=18u
-XRE2 vdd eadb vss rhigh w=0.5u l=18u
+.if (ea_load_series == 1)
+XRE1 vdd eada vss rhigh w=0.5u l={ea_load_length} m={ea_load_units}
+XRE2 vdd eadb vss rhigh w=0.5u l={ea_load_length} m={ea_load_units}
+.endif
 
 * Bridge the injector bases at the IF, because the injector's collector-base
 * capacitance couples the outputs of sub-stage 1 back into them.
 .if (bridge == 1)
 XCEA eada eadb cap_cmim w=7u l=7u
+.endif
+
+* Devices added after the design was first repaired. ngspice draws mismatch for
+* the instances of a branch not taken too, so every one of them sits below the
+* earlier devices, which then keep the mismatch samples of the earlier designs.
+
+* second injector unit per side
+.if (injector_units == 2)
+XQI3 x1p eadb ei vss npn13G2 Nx={injector_nx}
+XQI4 x1n eada ei vss npn13G2 Nx={injector_nx}
+.endif
+
+* Lowpass as a chain of units. A chain adds distributed capacitance, which raises
+* the passband peaking, so four units of 45 um are drawn and not eight.
+.if (lowpass_units == 4)
+XRSP1 outp rsp1 vss rhigh w=0.5u l={lowpass_length}
+XRSP2 rsp1 rsp2 vss rhigh w=0.5u l={lowpass_length}
+XRSP3 rsp2 rsp3 vss rhigh w=0.5u l={lowpass_length}
+XRSP4 rsp3 sensep vss rhigh w=0.5u l={lowpass_length}
+XRSN1 outn rsn1 vss rhigh w=0.5u l={lowpass_length}
+XRSN2 rsn1 rsn2 vss rhigh w=0.5u l={lowpass_length}
+XRSN3 rsn2 rsn3 vss rhigh w=0.5u l={lowpass_length}
+XRSN4 rsn3 sensen vss rhigh w=0.5u l={lowpass_length}
+.elseif (lowpass_units == 8)
+XRSP1 outp rsp1 vss rhigh w=0.5u l={lowpass_length}
+XRSP2 rsp1 rsp2 vss rhigh w=0.5u l={lowpass_length}
+XRSP3 rsp2 rsp3 vss rhigh w=0.5u l={lowpass_length}
+XRSP4 rsp3 rsp4 vss rhigh w=0.5u l={lowpass_length}
+XRSP5 rsp4 rsp5 vss rhigh w=0.5u l={lowpass_length}
+XRSP6 rsp5 rsp6 vss rhigh w=0.5u l={lowpass_length}
+XRSP7 rsp6 rsp7 vss rhigh w=0.5u l={lowpass_length}
+XRSP8 rsp7 sensep vss rhigh w=0.5u l={lowpass_length}
+XRSN1 outn rsn1 vss rhigh w=0.5u l={lowpass_length}
+XRSN2 rsn1 rsn2 vss rhigh w=0.5u l={lowpass_length}
+XRSN3 rsn2 rsn3 vss rhigh w=0.5u l={lowpass_length}
+XRSN4 rsn3 rsn4 vss rhigh w=0.5u l={lowpass_length}
+XRSN5 rsn4 rsn5 vss rhigh w=0.5u l={lowpass_length}
+XRSN6 rsn5 rsn6 vss rhigh w=0.5u l={lowpass_length}
+XRSN7 rsn6 rsn7 vss rhigh w=0.5u l={lowpass_length}
+XRSN8 rsn7 sensen vss rhigh w=0.5u l={lowpass_length}
+.endif
+
+* an attempt with error amplifier loads of two units in series
+.if (ea_load_series == 2)
+XRE1 vdd rea vss rhigh w=0.5u l={ea_load_length} m={ea_load_units}
+XRE3 rea eada vss rhigh w=0.5u l={ea_load_length} m={ea_load_units}
+XRE2 vdd reb vss rhigh w=0.5u l={ea_load_length} m={ea_load_units}
+XRE4 reb eadb vss rhigh w=0.5u l={ea_load_length} m={ea_load_units}
+.endif
+
+* control pair with its n-well on its source, as the pmos array ties it
+.if (bias == 2)
+.if (degeneration == 0)
+.if (well_on_source == 1)
+XMCA na vref cs cs sg13_hv_pmos w={control_width} l=1u ng={control_fingers} m=1
+XMCB nb vctl cs cs sg13_hv_pmos w={control_width} l=1u ng={control_fingers} m=1
+.endif
+.endif
 .endif
 .ends design4

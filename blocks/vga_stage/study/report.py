@@ -151,7 +151,7 @@ def judgement(results, kit=None):
     design = sizing.read_design(DESIGN4)
     corners = {corner.name: corner for corner in spice.read_corners(LIMITS)}
     d4 = results["design4"]
-    reach = min(sizing.currents(design)["injector"] * models.resistance(kit, "rppd", *design.r1, corner.res)
+    reach = min(sizing.currents(design)["injector"] * sizing.resistor_value(kit, design.r1, corner.res)
                 for corner in corners.values())
     figures = {"loop_typical": d4["tt"]["loop_dc"], "loop_least": min(row["loop_dc"] for row in d4.values()),
                "range_x1": reach, "raw_x1": results["offset"]["open"]["x1_sigma_mv"] * 1e-3,
@@ -167,6 +167,29 @@ def first_cut_title():
     return (f"Design 4, first cut (sub-stage 2 at {sizes['tail2_units']} tail units, injector units of Nx = "
             f"{sizes['injector_nx']} {bridge} the bridging capacitor, pmos copies of w = {sizes['copy_width']} "
             f"and control pair of w = {sizes['control_width']})")
+
+
+def repaired_title():
+    sizes = study.REPAIRED
+    return (f"Design 4 as first repaired (R1 of w = {sizes['r1_width']} and l = {sizes['r1_length']}, R2 of "
+            f"w = {sizes['r2_width']}, lowpass of {sizes['lowpass_length']} with cap_cmim of {sizes['sense_cap']}, "
+            f"single error amplifier loads, tail and injector units, mirrors of l = {sizes['mirror_length']})")
+
+
+# Each step towards the devices of the layout, named by what it adds to the step
+# above. The last one adds to the 4-unit lowpass instead.
+STEP_TITLES = {
+    "repaired": "as first repaired",
+    "parallel_loads": "R1 and R2 as two parallel units",
+    "lowpass_8": "lowpass as 8 units of 45u",
+    "lowpass_4": "lowpass as 4 units of 45u, cap_cmim of 32.5u",
+    "ea_loads_parallel": "error amplifier loads of 2 parallel units, its tail of 2 units",
+    "injector_pairs": "2 injector units per side",
+    "design4": "control pair's well on its source, mirrors of l = 2u (design 4)",
+    "ea_loads_series": "error amplifier loads of 2 x 7u in series, on the 4-unit lowpass (not kept)",
+}
+STEP_FORMS = {"gain_max_db": "{:.2f}", "gain_min_db": "{:.2f}", "bw_mhz": "{:.0f}", "peaking_db": "{:.2f}",
+              "f_hp_mhz": "{:.2f}", "idd_ma": "{:.3f}", "vce_max_v": "{:.2f}"}
 
 
 def degenerated_title(name):
@@ -206,6 +229,27 @@ def render(results, kit=None):
     text += table(f"Design 4 before the repair of its bias (bias = {sizes['bias']}, R1 of l = {sizes['r1_length']}, "
                   f"control pair of w = {sizes['control_width']})", ["figure"] + names,
                   [[label] + [form.format(before[name][key]) for name in names] for key, label, form in keys])
+    repaired = attempts["repaired"]["corners"]
+    text += table(repaired_title(), ["figure"] + names,
+                  [[label] + [form.format(repaired[name][key]) for name in names] for key, label, form in keys])
+
+    # steps towards the devices of the layout, worst corner of each row
+    lines = []
+    for step, title in STEP_TITLES.items():
+        rows = d4 if step == "design4" else attempts[step]["corners"]
+        line = [title]
+        for _, name, key, unit in ROWS:
+            _, kind = one_sided(name, unit)
+            corner, value = worst(rows, key, kind)
+            line.append(f"{STEP_FORMS[key].format(value)} ({corner})")
+        corner, value = worst(rows, "loop_dc", "min")
+        line.append(f"{value:.1f} ({corner})")
+        corner, value = worst(rows, "phase_margin_deg", "min")
+        line.append(f"{value:.0f} ({corner})")
+        lines.append(line)
+    text += table("From the repaired design to the devices of the layout, worst corner of each row",
+                  ["step"] + [label for label, *_ in ROWS] + ["least loop gain T", "least loop phase margin (deg)"],
+                  lines)
 
     # margins on the rows
     lines = []
@@ -267,7 +311,7 @@ def render(results, kit=None):
             ("margin_pt_v", "MPT above its saturation voltage, max-gain end (V)", "{:.3f}"),
             ("tail_a_ua", "pair A tail, max-gain end (uA)", "{:.1f}"),
             ("control_off_ua", "MCA, min-gain end (uA)", "{:.2f}"), ("control_ratio_min", "k at the min-gain end", "{:.3f}"))
-    rows = {"design 4": {name: d4[name] for name in study.ATTEMPT_CORNERS},
+    rows = {"none (as first repaired)": {name: repaired[name] for name in study.ATTEMPT_CORNERS},
             **{degenerated_title(name): attempts[name]["corners"] for name in degenerated_names(attempts)}}
     lines = []
     for title, corners in rows.items():
@@ -278,7 +322,8 @@ def render(results, kit=None):
 
     # mismatch samples
     lines = []
-    for design, label in (("design4", "design 4"), ("before_repair", "before the repair")):
+    for design, label in (("design4", "design 4"), ("repaired", "as first repaired"),
+                          ("before_repair", "before the repair")):
         for corner in sorted(results["mismatch"][design], key=names.index):
             row = results["mismatch"][design][corner]
             lines.append([label, corner, row["samples"], row["failures"], f"{row['gain_min_worst_db']:.2f}",
@@ -310,6 +355,7 @@ def render(results, kit=None):
               "largest slope (dB/V)", "steepest at (V)", "gain there (dB)", f"gain at {study.VCTL_MIDDLE:g} V (dB)",
               "falling steps"]
     for design, title in (("design4", "Control law of design 4 with the PTAT reference"),
+                          ("repaired", "Control law as first repaired"),
                           ("before_repair", "Control law before the repair"),
                           *((name, f"Control law with the control pair of {degenerated_title(name)}")
                             for name in degenerated_names(attempts))):

@@ -41,10 +41,25 @@ DESIGN3_LOAD_OHM = 470.0
 DESIGN3_TRIM_STEP = 0.04
 
 # Sizes of the earlier attempts, as parameters of the design 4 deck
-FIRST_CUT = {"bias": 1, "r1_length": "7.47u", "tail2_units": 22, "injector_nx": 2, "bridge": 0,
-             "copy_width": "80u", "copy_fingers": 8, "vref_length": "77u", "control_width": "40u",
-             "control_fingers": 4}
-BEFORE_REPAIR = {"bias": 1, "r1_length": "7.47u", "control_width": "80u", "control_fingers": 8}
+REPAIRED = {"r1_width": "1u", "r1_length": "7.95u", "r1_units": 1, "r2_width": "2u", "r2_units": 1,
+            "lowpass_units": 1, "lowpass_length": "360u", "sense_cap": "23u", "ea_load_units": 1, "ea_tail_units": 1,
+            "injector_units": 1, "well_on_source": 0, "mirror_length": "4u"}
+BEFORE_REPAIR = {**REPAIRED, "bias": 1, "r1_length": "7.47u", "control_width": "80u", "control_fingers": 8}
+FIRST_CUT = {**BEFORE_REPAIR, "tail2_units": 22, "injector_nx": 2, "bridge": 0, "copy_width": "80u", "copy_fingers": 8,
+             "vref_length": "77u", "control_width": "40u", "control_fingers": 4}
+
+# Steps from the repaired design to the devices that the layout places, each
+# added to the one before, and the series error amplifier loads tried on the way.
+# The last step to design 4 ties the control pair's well to its source and
+# shortens the mirrors of sub-stage 1 to l = 2 um.
+LAYOUT_STEPS = (
+    ("parallel_loads", {"r1_width": "0.5u", "r1_length": "8.05u", "r1_units": 2, "r2_width": "1u", "r2_units": 2}),
+    ("lowpass_8", {"lowpass_units": 8, "lowpass_length": "45u"}),
+    ("lowpass_4", {"lowpass_units": 4, "sense_cap": "32.5u"}),
+    ("ea_loads_parallel", {"ea_load_units": 2, "ea_tail_units": 2}),
+    ("injector_pairs", {"injector_units": 2}),
+)
+EA_LOADS_SERIES = ("lowpass_4", {"ea_load_series": 2, "ea_load_length": "7u"})
 
 # Source resistors of the degenerated control pair, rppd of this width
 DEGENERATION_OHM = (5e3, 15e3)
@@ -317,10 +332,21 @@ def resistor_length(kit, kind, width, ohm):
 
 
 def degenerated(kit):
-    """Deck parameters of the degenerated control pair, by name."""
-    return {f"degenerated_{ohm / 1e3:g}k": {"degeneration": 1,
+    """Deck parameters of the degenerated control pair, on the repaired design, by name."""
+    return {f"degenerated_{ohm / 1e3:g}k": {**REPAIRED, "degeneration": 1,
                                            "degeneration_length": f"{resistor_length(kit, 'rppd', DEGENERATION_WIDTH, ohm)}u"}
             for ohm in DEGENERATION_OHM}
+
+
+def layout_steps():
+    """Deck parameters of each step from the repaired design towards design 4, by name, in order."""
+    sizes, steps = dict(REPAIRED), {}
+    for name, change in LAYOUT_STEPS:
+        sizes = {**sizes, **change}
+        steps[name] = sizes
+    base, change = EA_LOADS_SERIES
+    steps["ea_loads_series"] = {**steps[base], **change}
+    return steps
 
 
 def run_counted(jobs, root, workers):
@@ -515,11 +541,12 @@ def main(argv=None):
     results = {"reference_ua": REFERENCE * 1e6, "vctl_min_gain": VCTL_MIN_GAIN, "vctl_max_gain": VCTL_MAX_GAIN}
     clock = Clock()
 
-    attempts = {"first_cut": FIRST_CUT, "before_repair": BEFORE_REPAIR, **degenerated(kit)}
+    attempts = {"first_cut": FIRST_CUT, "before_repair": BEFORE_REPAIR, "repaired": REPAIRED, **degenerated(kit),
+                **layout_steps()}
     results["attempts"] = {name: {"sizes": sizes} for name, sizes in attempts.items()}
-    clock.part(f"study: design 4 and {len(attempts)} earlier attempts at {len(corners)} corners, {workers} workers")
-    chosen = {name: corners if name in ("first_cut", "before_repair") else
-              [corner for corner in corners if corner.name in ATTEMPT_CORNERS] for name in attempts}
+    clock.part(f"study: design 4 and {len(attempts)} earlier attempts, {workers} workers")
+    chosen = {name: [corner for corner in corners if corner.name in ATTEMPT_CORNERS]
+              if name.startswith("degenerated_") else corners for name in attempts}
     jobs = design4_jobs("design4", DESIGN4, corners)
     for name, sizes in attempts.items():
         jobs += design4_jobs(name, DESIGN4, chosen[name], sizes=sizes)
@@ -560,22 +587,26 @@ def main(argv=None):
             results["temperature"][f"{reference}/{temp:g}"] = collect(tag, runs, [typical])[typical.name]
 
     clock.part(f"study: {MISMATCH_SEEDS} mismatch seeds at {', '.join(MISMATCH_CORNERS)} with the benches' drive, "
-               f"{MISMATCH_SEEDS_BEFORE} before the repair at {', '.join(MISMATCH_CORNERS_BEFORE)}")
+               f"{MISMATCH_SEEDS_BEFORE} before the repair at {', '.join(MISMATCH_CORNERS_BEFORE)}, "
+               f"and as many as design 4 of the repaired design")
     sampled = [corner for corner in corners if corner.name in MISMATCH_CORNERS]
     sampled_before = [corner for corner in corners if corner.name in MISMATCH_CORNERS_BEFORE]
     seeds, seeds_before = list(range(1, MISMATCH_SEEDS + 1)), list(range(1, MISMATCH_SEEDS_BEFORE + 1))
     runs, failures = run_counted(mismatch_jobs("mismatch/design4", sampled, seeds)
-                                 + mismatch_jobs("mismatch/before_repair", sampled_before, seeds_before, BEFORE_REPAIR),
+                                 + mismatch_jobs("mismatch/before_repair", sampled_before, seeds_before, BEFORE_REPAIR)
+                                 + mismatch_jobs("mismatch/repaired", sampled, seeds, REPAIRED),
                                  root, workers)
     results["mismatch"] = {"design4": mismatch_figures("mismatch/design4", runs, failures, sampled, seeds),
                            "before_repair": mismatch_figures("mismatch/before_repair", runs, failures, sampled_before,
                                                              seeds_before),
+                           "repaired": mismatch_figures("mismatch/repaired", runs, failures, sampled, seeds),
                            "failed_runs": failures}
 
     temps = ", ".join(f"{temp:g}" for temp in LAW_TEMPERATURES)
-    clock.part(f"study: control law at {len(corners)} corners and {temps} C, "
+    clock.part(f"study: control law at {len(corners)} corners and {temps} C, also as first repaired, "
                f"and of the earlier attempts at {', '.join(ATTEMPT_CORNERS)}")
     jobs = law_jobs("law/design4", corners, LAW_TEMPERATURES)
+    jobs += law_jobs("law/repaired", corners, LAW_TEMPERATURES, REPAIRED)
     for name in ("before_repair", *degenerated(kit)):
         jobs += law_jobs(f"law/{name}", [corner for corner in corners if corner.name in ATTEMPT_CORNERS],
                          (typical.temp,), attempts[name])

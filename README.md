@@ -23,7 +23,7 @@ You do not install the Python packages yourself. `make test` creates a virtual e
 | `make` | builds every layout and netlist under `build/`, runs the sizing study, and runs `signoff run` on `signoff/primitives.toml` and `signoff/vga_stage.toml` |
 | `make checks` | runs the centroid, guard ring and area checks on every swept GDS |
 | `make balance` | holds the matched nets of every swept 2-D pair within 2% in wiring capacitance |
-| `make study` | runs the sizing study of the VGA stage into `build/study/results.json` (about 22 minutes of one core, spread over `JOBS` workers) |
+| `make study` | runs the sizing study of the VGA stage into `build/study/results.json` (about 31 minutes of one core, spread over `JOBS` workers; 8 minutes with `JOBS=4` on 2026-12-20) |
 | `make figures` | rewrites `doc/sizing_figures.rst` from the last study run |
 | `make test` | installs what it needs, runs the layout checks, the 2-D pair balance, the sizing study and pytest, then both sign-off runs whole, fails when any of them fails, and prints `signoff/pending` |
 | `.ci/run` | what CI runs: installs every package it uses and calls `make test` with an empty `HOME` |
@@ -40,10 +40,12 @@ These primitives are built today.
 
 | primitive | parameters | pins |
 |---|---|---|
-| `hbt_pair` | `nx`, the `Nx` of each npn13G2 unit (even)<br>`units` per side (2, 4 or 8)<br>`dummies` per end (at least 1)<br>`pattern`, `"1d"` (ABBA) or `"2d"` (AB/BA) | `c1`, `c2`, `b1`, `b2`, `e`, `sub` |
+| `hbt_pair` | `nx_a`, `nx_b`, the `Nx` of each npn13G2 unit of side A and of side B (1 to 10; equal in a 2-D pair)<br>`units` per side (2, 4 or 8)<br>`dummies` per end (at least 1)<br>`pattern`, `"1d"` (ABBA) or `"2d"` (AB/BA) | `c1`, `c2`, `b1`, `b2`, `e`, `sub` |
 | `guard_ring` | `width`, `gap` and `pitch` (contact pitch) of a p+ ring around an enclosed cell | `sub`, and the enclosed cell's pins lifted |
 | `mos_mirror` | `kind`, `"nmos"` (sg13_hv_nmos) or `"pmos"` (sg13_hv_pmos)<br>`w`, `l` and `fingers` (even) of each unit<br>`ratio` of input to output units, `"p:q"` or a whole number q for 1:q<br>`dummies` per end (at least 1) | `din`, `dout`, `g`, `s`, `sub` |
-| `res_array` | `w`, `l` of each rppd unit<br>`groups` (2 to 8) of `units` (even) in series<br>`dummies` per end (at least 1)<br>`taps`, joints to pin out, as (group, unit) after that unit of the chain | `a<g>`, `b<g>` at the ends of group g, `t<g>_<u>` at each tap, `sub` |
+| `mos_array` | `kind`, `"nmos"` (sg13_hv_nmos) or `"pmos"` (sg13_hv_pmos)<br>`w`, `l` and `fingers` (even) of each unit<br>`groups`, the units of each group, each group on its own drain (2 to 8 groups, at most 120 units)<br>`gates`, the gate net of each group counted from 0, or empty for one gate<br>`rows`, 1 or an even number<br>`dummies` per end of each row (at least 1) | `d0` to `d<n-1>`, `g0` (and `g1` ... with `gates`), `s`, `sub` |
+| `res_array` | `device`, `"rppd"` or `"rhigh"`<br>`w`, `l` of each unit<br>`groups`, the units of each group (1 to 8 groups, at most one odd count)<br>`connection`, `"series"` or `"parallel"` within a group<br>`dummies` per end (at least 1)<br>`taps`, joints of a series chain to pin out, as (group, unit) after that unit | `a<g>`, `b<g>` at the ends of group g, `t<g>_<u>` at each tap, `sub` |
+| `mim_cap` | `w`, `l` of one cap_cmim | `top`, `bot` (both on Metal5) |
 | `cap_array` | `bits` (2 to 7, default 5)<br>`unit_ff`, the unit capacitance at the typical corner (default 100 fF) | `top0` to `top<bits-1>`, `bot`, `sub` |
 
 A size outside the kit's range or grid raises an error that names the parameter. Sizes are never snapped.
@@ -52,13 +54,17 @@ Each primitive module declares a table of its parameters (name, type, default, r
 
 To add a primitive, you write its module under `lewtile/primitives/` and add one entry to `SWEEP` in `lewtile/sweep.py`. The cell list of `signoff/primitives.toml` must then name the new swept cell, and a test holds that list to the sweep.
 
-A `res_array` places its units in one row that reads the same from both ends, with every group's units spread over both halves. The units of a group are joined in series by Metal3 tracks above and below the row, and each dummy is shorted over its own body.
+A `res_array` places its units in one row that reads the same from both ends, with every group's units spread over both halves; a group of an odd count takes the centre. The units of a series group are joined head to head by Metal3 tracks above and below the row; the units of a parallel group have all their lower heads on one Metal3 track (`a<g>`) and all their upper heads on another (`b<g>`). Each dummy is shorted over its own body, and the dummies of each end are tied by a Metal1 strip across their bodies to the guard ring, so that no dummy floats in the extracted netlist. The stage's rhigh units take the same row as its rppd units.
+
+A `mim_cap` is one cap_cmim of the stage (CS and CEA). Its bottom plate leaves through a Metal5 tab at the left, and its top plate through a TopMetal1 tab and a TopVia1 to a Metal5 landing at the right, so a router reaches both plates on Metal5. It has no matched group, so `make checks` leaves it out of the centroid check.
 
 A `cap_array` sizes its square MIM unit from the kit's cap_cmim model (1.5 fF/µm² and 0.04 fF/µm at the typical corner), so 100 fF gives an 8.11 µm side. The core has an odd number of rows and columns: bit 0 takes the centre, and every other bit takes whole pairs of places that mirror each other through the centre, handed out from the centre outwards, so every bit's centroid is the centre. A ring of dummy units surrounds the core, and the dummies' top plates are tied to `bot`. Each top plate leaves its unit through a TopMetal1 tab into the channel beside its column, drops to a Metal3 track of its bit, and the tracks meet on a Metal4 bus per bit at the left edge. The bottom plates join on Metal5.
 
-A `mos_mirror` places its units in one row that reads the same from both ends, so both groups share the row's centre. Neighbouring units share their source strips, which is why the fingers of a unit must be even. A ratio of two odd numbers, such as 1:1, cannot be placed that way, so every unit is doubled (1:1 is drawn as 2:2). The dummies have their gates, drains and sources on `s`. The gates join a poly bar above the row, the sources a Metal1 bar below it, and the drains two Metal2 tracks across it. A pmos mirror ties its n-well to `s` through an n+ stripe below the source bar along the whole row, so that no p+ diffusion lies farther from a tie than its finger width and the bar (at most 10.8 µm, against the 20 µm of the kit's LU.a), however long the row. Every contact is drawn at exactly the kit's size, also where a gate of odd length puts its centre half a grid step off.
+A `mos_array` places its units in rows that read the same from both ends, so every group shares the array's centre. Neighbouring units share their source strips, which is why the fingers of a unit must be even. In each half row the groups take evenly spaced places, the fewest units first, and places of two groups are then swapped while that brings any unit nearer its evenly spaced place. The first group of an odd count takes the centre; each other odd group's leftover unit is drawn as two half units, each one finger of the unit's finger width, on their own diffusion at the two ends, which LVS merges back into one device of the group. An array of an even number of rows puts half of every group's pairs of units in the lower rows and draws each upper row as a lower row turned end for end, so the whole array is its own point reflection. The dummies have their gates, drains and sources on `s`. The sources join a Metal1 bar, 0.8 µm wide, below each row, with a Metal2 strap of the same width on it that is joined at every source strip. With a 0.4 µm Metal1 bar alone, the drop along the tail bank's row gave every output group of the tail bank -1.17% to -1.40% in `mirror_error` at the three corners, beyond its ±1% row; with the strapped bar it gives -0.41% to -0.49% (the `signoff run` on 2026-12-20). Each group's drains run on a Metal2 track of its own across the row. With one gate net the gates join a poly bar above the row; with several, each unit's gate is contacted on its own poly bar and lifted to a Metal3 track of its net. Rows are joined at the left by a Metal3 strap for each group's drains, and at the right by a Metal2 strap of the sources and a strap of each gate net (Metal2 for one gate, Metal4 for several). A pmos array ties its n-well to `s` through an n+ stripe below the source bar of each row along its whole length, so that no p+ diffusion lies farther from a tie than its finger width and the bar (at most 11.2 µm, against the 20 µm of the kit's LU.a), however long the row. Every contact is drawn at exactly the kit's size, also where a gate of odd length puts its centre half a grid step off.
 
-An `hbt_pair` joins each side's collectors and bases on Metal3 tracks inside the units' own rings, one near and one far from the strips that they pass. The second row of a 2-D pair gives side B the near tracks, and the Metal4 joins of the two rows run in mirrored order at the two ends, so each side's nets see the same neighbours. `make balance` extracts every swept 2-D pair with `signoff extract` and holds the wiring capacitance of `c1` against `c2` and of `b1` against `b2` within 2%. A 1-D pair has one row, and its sides keep the near and far tracks.
+A `mos_mirror` is the `mos_array` of two groups on one gate, with the pins `din`, `dout` and `g`. A ratio of two odd numbers, such as 1:1, cannot share the row's centre, so every unit is doubled (1:1 is drawn as 2:2).
+
+An `hbt_pair` joins each side's collectors and bases on Metal3 tracks inside the units' own rings, one near and one far from the strips that they pass. The second row of a 2-D pair gives side B the near tracks, and the Metal4 joins of the two rows run in mirrored order at the two ends, so each side's nets see the same neighbours. `make balance` extracts every swept 2-D pair with `signoff extract` and holds the wiring capacitance of `c1` against `c2` and of `b1` against `b2` within 2%. A 1-D pair has one row, and its sides keep the near and far tracks. A 1-D pair of unequal `Nx`, such as the 1:8 pair of the sweep, is drawn at the pitch of each unit, still reading the same from both ends.
 
 | swept pair | `c1` (fF) | `c2` (fF) | `b1` (fF) | `b2` (fF) | held by `make balance` |
 |---|---|---|---|---|---|
@@ -85,25 +91,60 @@ A size below these limits is refused before anything is drawn.
 
 The unit of a `cap_array` must hold one TopMetal1 landing for each bit. The PCell's plate inset changes with the size, so at 5 bits a few sizes between 37.1 and 58.2 fF are refused. `lewtile.primitives.cap_array.least_units` gave these figures on 2026-12-20, on a 0.1 fF grid, scanning for refused sizes up to twice the least.
 
-The sweep prints each cell's area, with its guard ring, per matched device, beside the bounding box of one bare kit PCell of the same unit. The figures below come from `make layouts` on 2026-12-20.
+The sweep prints each cell's area, with its guard ring, per matched device, beside the bounding box of one bare kit PCell of the same unit. The figures below come from `make layouts` on 2026-12-20. The first fifteen cells are the blocks of the stage at its sizes; the rest keep the primitives' range in the sweep.
 
-| swept cell | area (µm²) | matched devices | area per device (µm²) | bare PCell (µm²) |
-|---|---|---|---|---|
-| `guard_ring_mos_mirror_nmos_w10_l1_f2_r1to1_d1_w0p6_g0p6_p0p36` (drawn 2:2) | 181.8 | 4 | 45.5 | 21.7 |
-| `guard_ring_mos_mirror_nmos_w10_l1_f2_r1to4_d1_w0p6_g0p6_p0p36` | 206.6 | 5 | 41.3 | 21.7 |
-| `guard_ring_mos_mirror_nmos_w10_l1_f2_r1to26_d1_w0p6_g0p6_p0p36`, the tail of sub-stage 2 | 753.1 | 27 | 27.9 | 21.7 |
-| `guard_ring_mos_mirror_nmos_w20p04_l1p575_f4_r2to5_d1_w0p6_g0p6_p0p36`, a gate of odd length | 666.9 | 7 | 95.3 | 52.4 |
-| `guard_ring_mos_mirror_pmos_w20_l2_f2_r1to2_d1_w0p6_g0p6_p0p36` | 434.5 | 3 | 144.8 | 70.8 |
-| `guard_ring_mos_mirror_pmos_w59p28_l4p16_f6_r2to5_d2_w0p6_g0p6_p0p36`, a 150 µm row | 4657.0 | 7 | 665.3 | 320.0 |
-| `guard_ring_hbt_pair_1d_u4_nx2_d1_w0p6_g0p6_p0p36` | 794.8 | 8 | 99.3 | 60.8 |
-| `guard_ring_res_array_w1_l3p6_g2_u2_d1_w0p6_g0p6_p0p36`, the stage's load R1 as 2 x 2 units | 127.7 | 4 | 31.9 | 6.7 |
-| `guard_ring_res_array_w2_l0p885_g2_u2_d1_w0p6_g0p6_p0p36` | 126.8 | 4 | 31.7 | 5.1 |
-| `guard_ring_res_array_w0p5_l5_g3_u4_d1_t0x2n1x2n2x2_w0p6_g0p6_p0p36` | 310.0 | 12 | 25.8 | 5.6 |
-| `guard_ring_res_array_w1_l3p6_g4_u2_d1_w0p6_g0p6_p0p36`, 4 groups | 235.1 | 8 | 29.4 | 6.7 |
-| `guard_ring_res_array_w2p695_l1p415_g8_u4_d2_w0p6_g0p6_p0p36`, 8 groups | 2403.5 | 32 | 75.1 | 8.2 |
-| `guard_ring_cap_array_b5_u100_w0p6_g0p6_p0p36`, the thesis's 5-bit array | 8490.2 | 31 | 273.9 | 86.7 |
-| `guard_ring_cap_array_b4_u50_w0p6_g0p6_p0p36` | 3049.0 | 15 | 203.3 | 47.9 |
-| `guard_ring_cap_array_b3_u200_w0p6_g0p6_p0p36` | 6096.9 | 7 | 871.0 | 161.2 |
+| swept cell | devices of the stage, or note | size (µm) | area (µm²) | matched devices | area per device (µm²) | bare PCell (µm²) |
+|---|---|---|---|---|---|---|
+| `guard_ring_hbt_pair_1d_u4_nxa2_nxb2_d1_w0p6_g0p6_p0p36` | pair A (QA1 to QA8) | 80.2 × 9.9 | 794.8 | 8 | 99.3 | 60.8 |
+| `guard_ring_hbt_pair_1d_u2_nxa2_nxb2_d1_w0p6_g0p6_p0p36` | pair B (QB1 to QB4), and again pair C (QC1 to QC4) | 49.6 × 9.9 | 491.5 | 4 | 122.9 | 60.8 |
+| `guard_ring_hbt_pair_1d_u2_nxa1_nxb1_d1_w0p6_g0p6_p0p36` | the injector (QI1 to QI4) | 38.5 × 9.9 | 381.5 | 4 | 95.4 | 47.6 |
+| `guard_ring_mos_array_nmos_w10_l1_f2_u1n26n5n2n2_r1_d1_w0p6_g0p6_p0p36` | the tail bank: MR (the diode), MT2, MTI, MTE, MCN | 110.2 × 9.4 | 1035.9 | 36 | 28.8 | 21.7 |
+| `guard_ring_mos_array_nmos_w10_l2_f2_u17n18n3n3_g1n0n0n1_r2_d1_w0p6_g0p6_p0p36` | the steering mirrors: MSB, MSA, MDA, MDB | 123.7 × 20.2 | 2493.4 | 41 | 60.8 | 33.8 |
+| `guard_ring_mos_array_pmos_w20_l2_f2_u8n8n8_r1_d1_w0p6_g0p6_p0p36` | the pmos copies: MP0, MPF, MPT | 128.1 × 15.8 | 2029.1 | 24 | 84.5 | 70.8 |
+| `guard_ring_mos_array_pmos_w20_l1_f2_u8n8_g0n1_r1_d1_w0p6_g0p6_p0p36` | the control pair: MCA, MCB | 54.0 × 17.4 | 939.9 | 16 | 58.7 | 48.3 |
+| `guard_ring_mos_array_nmos_w17_l1_f2_u4n4_g0n1_r1_d1_w0p6_g0p6_p0p36` | the error amplifier pair: ME1, ME2 | 31.2 × 14.5 | 452.4 | 8 | 56.5 | 34.3 |
+| `guard_ring_res_array_rppd_w0p5_l8p05_u2n2_parallel_d1_w0p6_g0p6_p0p36` | R1P, R1N | 11.2 × 14.8 | 165.9 | 4 | 41.5 | 8.3 |
+| `guard_ring_res_array_rppd_w1_l2p045_u2n2_parallel_d1_w0p6_g0p6_p0p36` | R2P, R2N | 14.2 × 8.8 | 125.0 | 4 | 31.3 | 4.6 |
+| `guard_ring_res_array_rhigh_w0p5_l45_u4n4_series_d1_w0p6_g0p6_p0p36` | the lowpass: RSP1 to RSP4, RSN1 to RSN4 | 17.2 × 51.7 | 889.6 | 8 | 111.2 | 41.6 |
+| `guard_ring_res_array_rhigh_w0p5_l18_u2n2_parallel_d1_w0p6_g0p6_p0p36` | the error amplifier loads: RE1, RE2 | 11.2 × 24.7 | 276.9 | 4 | 69.2 | 17.3 |
+| `guard_ring_res_array_rhigh_w0p5_l18_u5n2_series_d1_w0p6_g0p6_p0p36` | the control divider: RV1 to RV7 | 15.7 × 23.9 | 375.5 | 7 | 53.6 | 17.3 |
+| `guard_ring_mim_cap_w32p5_l32p5_w0p6_g0p6_p0p36` | CS | 39.0 × 36.5 | 1422.0 | 1 | 1422.0 | 1135.7 |
+| `guard_ring_mim_cap_w7_l7_w0p6_g0p6_p0p36` | CEA | 13.5 × 11.0 | 148.1 | 1 | 148.1 | 67.2 |
+| `guard_ring_cap_array_b3_u200_w0p6_g0p6_p0p36` |  | 87.3 × 69.8 | 6096.9 | 7 | 871.0 | 161.2 |
+| `guard_ring_cap_array_b4_u50_w0p6_g0p6_p0p36` |  | 77.4 × 39.4 | 3049.0 | 15 | 203.3 | 47.9 |
+| `guard_ring_cap_array_b5_u100_w0p6_g0p6_p0p36` | the thesis's 5-bit array | 121.3 × 70.0 | 8490.2 | 31 | 273.9 | 86.7 |
+| `guard_ring_hbt_pair_1d_u2_nxa1_nxb8_d1_w0p6_g0p6_p0p36` | a 1:8 pair | 64.4 × 9.9 | 638.2 | 4 | 159.6 | 47.6 |
+| `guard_ring_hbt_pair_2d_u2_nxa2_nxb2_d1_w1p2_g1_p0p5` |  | 36.3 × 18.1 | 657.8 | 4 | 164.4 | 60.8 |
+| `guard_ring_hbt_pair_2d_u4_nxa2_nxb2_d1_w0p6_g0p6_p0p36` |  | 49.6 × 16.1 | 799.6 | 8 | 99.9 | 60.8 |
+| `guard_ring_hbt_pair_2d_u8_nxa4_nxb4_d2_w0p6_g0p6_p0p36` |  | 139.9 × 16.1 | 2255.2 | 16 | 140.9 | 87.1 |
+| `guard_ring_mos_array_nmos_w10_l4_f2_u17n18n3n3_g1n0n0n1_r4_d1_w0p6_g0p6_p0p36` | the steering mirrors at l = 4 µm, in four rows | 126.4 × 38.5 | 4868.9 | 41 | 118.8 | 58.0 |
+| `guard_ring_mos_mirror_nmos_w10_l1_f2_r1to1_d1_w0p6_g0p6_p0p36` | drawn 2:2 | 20.2 × 9.4 | 189.9 | 4 | 47.5 | 21.7 |
+| `guard_ring_mos_mirror_nmos_w10_l1_f2_r1to26_d1_w0p6_g0p6_p0p36` |  | 83.7 × 9.4 | 786.6 | 27 | 29.1 | 21.7 |
+| `guard_ring_mos_mirror_nmos_w10_l1_f2_r1to4_d1_w0p6_g0p6_p0p36` |  | 23.0 × 9.4 | 215.8 | 5 | 43.2 | 21.7 |
+| `guard_ring_mos_mirror_nmos_w20p04_l1p575_f4_r2to5_d1_w0p6_g0p6_p0p36` | a gate of odd length | 74.0 × 9.4 | 696.5 | 7 | 99.5 | 52.4 |
+| `guard_ring_mos_mirror_pmos_w20_l2_f2_r1to2_d1_w0p6_g0p6_p0p36` |  | 28.1 × 15.8 | 445.7 | 3 | 148.6 | 70.8 |
+| `guard_ring_mos_mirror_pmos_w59p28_l4p16_f6_r2to5_d2_w0p6_g0p6_p0p36` | a 150 µm row | 304.0 × 15.7 | 4778.6 | 7 | 682.7 | 320.0 |
+| `guard_ring_res_array_rppd_w0p5_l5_u4n4n4_series_d1_t0x2n1x2n2x2_w0p6_g0p6_p0p36` |  | 23.2 × 13.4 | 310.0 | 12 | 25.8 | 5.6 |
+| `guard_ring_res_array_rppd_w1_l3p6_u2n2_series_d1_w0p6_g0p6_p0p36` |  | 14.2 × 9.0 | 127.7 | 4 | 31.9 | 6.7 |
+| `guard_ring_res_array_rppd_w1_l3p6_u2n2n2n2_series_d1_w0p6_g0p6_p0p36` |  | 22.2 × 10.6 | 235.1 | 8 | 29.4 | 6.7 |
+| `guard_ring_res_array_rppd_w2_l0p885_u2n2_series_d1_w0p6_g0p6_p0p36` |  | 20.2 × 6.3 | 126.8 | 4 | 31.7 | 5.1 |
+| `guard_ring_res_array_rppd_w2p695_l1p415_u4n4n4n4n4n4n4n4_series_d2_w0p6_g0p6_p0p36` | 8 groups | 135.2 × 17.8 | 2403.5 | 32 | 75.1 | 8.2 |
+
+Against the block estimates of the plan (Lewtile architecture, "Layout"), the blocks of the stage at these sizes take:
+
+| block | cells | estimate (µm²) | drawn (µm²) |
+|---|---|---|---|
+| bipolar core with its rings | pair A, pair B and pair C, the injector | 2,600 | 2,159.4 |
+| R1, R2 and the control reference | R1, R2 and the rhigh divider that replaced the rppd reference | 410 | 666.4 |
+| rhigh of the lowpass and the amplifier loads | the lowpass chains and the loads | 1,550 | 1,166.4 |
+| capacitors | CS between sensep and sensen (32.5 × 32.5 µm, grown from 23 × 23 µm when the lowpass chain was halved) and CEA between eada and eadb (7 × 7 µm), each a `mim_cap` | 670 | 1,570.1 |
+| tail bank | the tail bank | 2,800 | 1,035.9 |
+| steering mirrors | MDA, MDB, MSA, MSB (counted in the tail bank in the estimate) | | 2,493.4 |
+| pmos copies | MP0, MPF, MPT | 2,000 | 2,029.1 |
+| control pair and error amplifier | both pairs | 950 | 1,392.3 |
+| blocks | | about 11,400 | 12,513.1 |
+| with 25% for rails and routing channels | | about 14,200 | 15,641, against 20,000 |
+
 
 ## Layout checks
 
@@ -112,10 +153,10 @@ Three checks read each swept GDS and nothing else, and `make checks` runs them o
 | check | rule |
 |---|---|
 | `python3 -m lewtile.checks.centroid` | Each npn13G2 (its emitter windows), MOS finger (its gate over active), rppd body and MIM plate is put in a group by the labelled pins that its collector, its source and drain, its chain of series units or its top plate reach through drawn metal and vias. Dummies, whose terminals reach only `sub` or whose two terminals are one net, are left out. The area-weighted centroids of every two groups must lie within 5 nm of each other. A cell fails first when two labelled pins are one net, or when a pin other than `sub` reaches no terminal of a matched device, as a group drawn as dummies would. |
-| `python3 -m lewtile.checks.guard_ring` | Every npn13G2, MOS, rppd and MIM device lies inside a closed p+ ring that is drawn outside the devices' own cells, has a contact on each of its four sides, and reaches the `sub` pin. |
+| `python3 -m lewtile.checks.guard_ring` | Every npn13G2, MOS, rppd, rhigh and MIM device lies inside a closed p+ ring that is drawn outside the devices' own cells, has a contact on each of its four sides, and reaches the substrate pin, `sub` for a primitive or the name given with `--substrate` (`vss` for the stage). A cell of many ringed blocks passes when every device lies in one of them. |
 | `python3 -m lewtile.checks.area` | The bounding box of each cell, measured with `klayout.db`, equals the primitive's area report within one grid step on each side. |
 
-On 2026-12-20 `make checks` passed on all nineteen swept cells, with 0.00 nm as the largest centroid distance.
+On 2026-12-20 `make checks` passed on all thirty-four swept cells (the centroid check on the thirty-two with matched groups), with 0.00 nm as the largest centroid distance.
 
 ## Matching rows
 
@@ -123,18 +164,20 @@ On 2026-12-20 `make checks` passed on all nineteen swept cells, with 0.00 nm as 
 
 | row | cell | extraction | figure | limit |
 |---|---|---|---|---|
-| pair_offset | `hbt_pair_1d_u4_nx2_d1` in its ring | capacitance | 2.0e-05 to 2.6e-05 mV | within ±0.1 mV |
-| mirror_error | `mos_mirror_nmos_w10_l1_f2_r1to26_d1` in its ring | with 279 wiring resistors | -0.656 to -0.678% | within ±1% |
-| res_error | `res_array_w1_l3p6_g2_u2_d1` in its ring | with 27 wiring resistors | +0.032 to +0.038% | within ±0.5% |
+| pair_offset | `hbt_pair_1d_u4_nxa2_nxb2_d1`, pair A, in its ring | capacitance | 2.0e-05 to 2.6e-05 mV | within ±0.1 mV |
+| mirror_error | `mos_array_nmos_w10_l1_f2_u1n26n5n2n2_r1_d1`, the tail bank, in its ring; each of its four output groups | with 474 wiring resistors | -0.41 to -0.49%, the worst the two-unit group of MCN at the fast corner | within ±1% |
+| res_error | `res_array_rppd_w0p5_l8p05_u2n2_parallel_d1`, the load R1, in its ring | with 37 wiring resistors | -0.0088 to -0.0106% | within ±0.5% |
 | cap_dnl | `cap_array_b5_u100` in its ring | capacitance | -0.100 to -0.122 LSB | within ±0.25 LSB |
 
-The mirror's error comes mostly from its source bar, whose drop lowers the gate drive of the outer output units. The capacitor array's comes from the wiring of each bit's top plate, which adds most to the largest bit.
+The tail bank's error comes mostly from its source bar, whose drop lowers the gate drive of the output units, which lie farther from the source pin at the row's centre than the reference unit there. The capacitor array's comes from the wiring of each bit's top plate, which adds most to the largest bit.
 
 ## The VGA stage
 
 The stage is drawn in xschem as `blocks/vga_stage/vga_stage.sch`, with the symbol `vga_stage.sym`, from kit devices only. It is design 4 of the sizing study: two DC-coupled npn13G2 gain sub-stages with rppd loads, sg13_hv_nmos tails from a 10 µA reference, an sg13_hv_pmos control pair that steers half of sub-stage 1's tail between pair A and the cross-coupled pair B, and an offset loop that drives the thesis's injector at the outputs of sub-stage 1. `make netlists` writes `build/netlist/vga_stage.spice` from the schematic.
 
 Both halves of pair A's tail and pair B's tail come from one 20 µA pmos reference (MP0): a copy of it (MPF) holds pair A's fixed half, another (MPT) feeds the control pair, and the two diodes MDA and MDB drive long-channel mirrors of 18 and 17 units into pair A and pair B. At the minimum-gain end pair A therefore carries 120 µA and pair B 113 µA from matched groups of one reference, and the control ratio k stays at 0.031 to 0.033 at every corner. The control pair compares `vctl` with 2/7 of `vdd`, taken from a divider of seven rhigh units, so the end of the control range is complete at every corner and temperature.
+
+The schematic draws exactly the devices that the layout places, each as a unit of a swept cell in the table of primitives: R1 is two parallel rppd units of 0.5 × 8.05 µm on each side and R2 two of 1 × 2.045 µm; the lowpass is a chain of four rhigh units of 0.5 × 45 µm on each side into CS of 32.5 × 32.5 µm; each error amplifier load is two parallel rhigh units of 0.5 × 18 µm, with a 20 µA tail (MTE of two units), which moves the error amplifier's output pole up and keeps the passband peaking at 0.77 dB; the injector is two npn13G2 units of `Nx` = 1 on each side, so that its two sides share a centroid; the control pair's n-well is its source; and the steering mirrors MDA, MDB, MSA and MSB have l = 2 µm, which fits their array into two rows of 124 µm. The sizing study gives the attempts that led there.
 
 | port | direction | description |
 |---|---|---|
@@ -151,20 +194,20 @@ The benches in `blocks/vga_stage/bench/` share their supply, reference, drive an
 
 | row | worst figure | corner | limit |
 |---|---|---|---|
-| max_gain | 19.38 dB | res_low | at least 18 dB |
-| min_gain | -5.80 dB | res_high | at most 0 dB |
-| bandwidth | 392.5 MHz | slow | at least 300 MHz |
-| passband_peaking | 0.72 dB | res_high | at most 1 dB |
+| max_gain | 19.25 dB | res_low | at least 18 dB |
+| min_gain | -5.92 dB | res_high | at most 0 dB |
+| bandwidth | 393.2 MHz | slow | at least 300 MHz |
+| passband_peaking | 0.77 dB | res_high | at most 1 dB |
 | hp_corner | 1.41 MHz | res_high | at most 2 MHz |
-| gain_agreement | 0.038 dB | res_high | at most 0.2 dB |
-| supply_current | 0.635 mA | fast | at most 1.0 mA |
-| output_offset | -6.39 mV at 3 sigma of 40 samples | tt | within ±10 mV |
-| min_gain_mismatch | -3.67 dB | slow, sample 31 | at most 0 dB at every sample |
-| max_gain_mismatch | 18.57 dB | res_low, sample 24 | at least 18 dB at every sample |
-| min_gain_temperature | -4.91 dB | slow, 85 °C | at most 0 dB |
-| vce_* | 1.056 V | res_high (tran) | at most 1.4 V |
-| iip3 (stretch) | -29.1 dBm | res_high | at least -40 dBm |
-| noise_figure (stretch) | 12.7 dB | fast | at most 20 dB |
+| gain_agreement | 0.037 dB | res_high | at most 0.2 dB |
+| supply_current | 0.646 mA | fast | at most 1.0 mA |
+| output_offset | 7.72 mV at 3 sigma of 40 samples | tt | within ±10 mV |
+| min_gain_mismatch | -2.73 dB | slow, sample 31 | at most 0 dB at every sample |
+| max_gain_mismatch | 18.46 dB | res_low, sample 24 | at least 18 dB at every sample |
+| min_gain_temperature | -4.22 dB | slow, 85 °C | at most 0 dB |
+| vce_* | 1.058 V | res_high (tran) | at most 1.4 V |
+| iip3 (stretch) | -29.0 dBm | res_high | at least -40 dBm |
+| noise_figure (stretch) | 14.1 dB | res_high | at most 20 dB |
 
 The rows that wait for the layout, the model or a primitive stand on `signoff/pending`.
 
