@@ -16,9 +16,10 @@ STUDY := $(wildcard blocks/vga_stage/study/*.sp blocks/vga_stage/study/*.spice b
 	blocks/vga_stage/study/patches/*.patch) blocks/vga_stage/sizing.py blocks/vga_stage/bench/common.inc \
 	lewtile/kit.py lewtile/models.py lewtile/spice.py signoff/vga_stage.limits.toml
 
-.PHONY: all layouts netlists stage-netlist checks balance study figures signoff test pytest venv clean
+.PHONY: all layouts netlists stage-netlist stage-layout stage stage-checks floorplan checks balance study figures \
+	signoff test pytest venv clean
 
-all: layouts netlists checks balance study signoff
+all: layouts netlists stage checks stage-checks balance study signoff
 
 # draw the primitive sweep
 layouts: build/gds/.stamp
@@ -42,6 +43,33 @@ build/netlist/vga_stage.spice: blocks/vga_stage/vga_stage.sch blocks/vga_stage/v
 	$(XSCHEM) --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
 		--tcl "set top_is_subckt 1; set undo_type memory" -n -s -q -x -o build/netlist $<
 	@grep -q "^\.subckt vga_stage " $@ || { echo "make: xschem wrote no .subckt vga_stage"; exit 1; }
+
+# lay the stage out whole from its netlist and the primitives
+stage-layout: build/gds/vga_stage.gds
+build/gds/vga_stage.gds: build/netlist/vga_stage.spice blocks/vga_stage/layout.py $(LIBRARY)
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
+	$(KLAYOUT) -zz -r blocks/vga_stage/layout.py
+
+# the netlist and the layout of the stage; every fault of the stage rebuilds both and
+# deletes the old extraction, so that nothing of the unpatched stage is judged
+stage: stage-netlist stage-layout
+	rm -f build/extracted/vga_stage.spice
+
+# judge the stage layout: its rings, its fingers against the schematic, its wiring
+# resistance from the GDS, and its wiring capacitance from signoff's extraction; a
+# miss of the last two that stands on the pending list does not fail the target
+stage-checks: stage
+	$(PYTHON) -m lewtile.checks.guard_ring --substrate vss build/gds/vga_stage.gds
+	$(PYTHON) -m lewtile.checks.fingers build/gds/vga_stage.gds build/netlist/vga_stage.spice --cell vga_stage
+	$(PYTHON) -m lewtile.checks.wire_resistance build/gds/vga_stage.gds blocks/vga_stage/wire_resistance.toml \
+		--pending signoff/pending
+	$(SIGNOFF) extract signoff/vga_stage.toml vga_stage
+	$(PYTHON) -m lewtile.checks.wiring --budget x1p=40f --budget x1n=40f --budget outp=30f --budget outn=30f \
+		--pair x1p:x1n --pair outp:outn --pending signoff/pending build/extracted/vga_stage.spice
+
+# redraw the committed picture of the stage's floorplan
+floorplan: stage-layout
+	$(PYTHON) blocks/vga_stage/floorplan.py build/gds/vga_stage.gds doc/vga_stage_floorplan.png
 
 # judge every swept cell from its GDS alone, and its area report against its bounding box;
 # a single MIM (mim_cap) has no matched groups, so the centroid check leaves it out
@@ -67,7 +95,7 @@ figures: build/study/results.json
 	$(VENV_PYTHON) blocks/vga_stage/study/report.py --results build/study/results.json --out doc/sizing_figures.rst
 
 # sign off the primitives, then the stage
-signoff: layouts netlists
+signoff: layouts netlists stage
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/vga_stage.toml
 
@@ -79,8 +107,9 @@ $(VENV)/.stamp: pyproject.toml
 	$(VENV_PYTHON) -m pip install --quiet -e ".[test,blocks]"
 	@touch $@
 
-pytest: venv layouts netlists
+pytest: venv layouts netlists stage
 	$(MAKE) --no-print-directory checks PYTHON=$(VENV_PYTHON)
+	$(MAKE) --no-print-directory stage-checks PYTHON=$(VENV_PYTHON)
 	$(MAKE) --no-print-directory balance PYTHON=$(VENV_PYTHON)
 	$(MAKE) --no-print-directory study PYTHON=$(VENV_PYTHON)
 	$(VENV_PYTHON) -m pytest

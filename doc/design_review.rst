@@ -144,11 +144,13 @@ exist today, and not yet built when they wait for the part named.
      - serious
      - The fault halves ``Nx`` in every unit of one side, giving 17.9 mV at
        the input and a correction near 165 mV, so the loop saturates.
-     - The ``[[fault]]`` emitter_halved of ``signoff/vga_stage.toml`` fails
-       output_offset/schematic, and the sizing study runs the same patch on its
-       deck (mean +59.6 mV against a hand prediction of 62 mV with the loop
-       saturated).
-     - built on the schematic
+     - The ``[[fault]]`` emitter_halved of ``signoff/vga_stage.toml``
+       rebuilds the schematic and the layout, whose pair A then draws the
+       halved side, and fails output_offset on the extracted layout (95.6 mV
+       at 3σ of 40 samples in its run of 2026-12-20), and the sizing study
+       runs the same patch on its deck (mean +64.0 mV against a hand
+       prediction of 67 mV with the loop saturated).
+     - built
    * - R10
      - The offset budget is optimistic.
      - Error amplifier devices of 40 µm² give 1.57 mV (1σ), not 1.2 mV, and
@@ -158,8 +160,8 @@ exist today, and not yet built when they wait for the part named.
      - The design aims at a true 3σ of 8.3 mV, with T ≥ 10 at tt and T ≥ 7 at
        every corner, a correction range of 1.5 times the raw 3σ and error
        amplifier devices of at least 68 µm².
-     - The offset budget of ``blocks/vga_stage/sizing.py`` (5.47 mV at 3 sigma)
-       against 400 seeds of the study (6.23 mV), held within 20% by
+     - The offset budget of ``blocks/vga_stage/sizing.py`` (5.49 mV at 3 sigma)
+       against 400 seeds of the study (6.26 mV), held within 20% by
        ``tests/test_study.py``.
      - built
    * - R11
@@ -204,8 +206,8 @@ exist today, and not yet built when they wait for the part named.
        amplifier.
      - minor
      - The sizing study sweeps T over the five corners.
-     - The sizing study sweeps T over the five corners (8.2 at res_low to 22.2
-       at res_high, 14.1 at tt).
+     - The sizing study sweeps T over the five corners (8.8 at res_low to 23.8
+       at res_high, 15.1 at tt).
      - built
    * - R15
      - The tail mirrors cost area the plan left out.
@@ -215,20 +217,21 @@ exist today, and not yet built when they wait for the part named.
      - The overdrive is chosen against the area budget, and the area estimate
        is now about 12,000 µm².
      - The sizing study chose a 10 µA tail unit of w = 10 µm and l = 1 µm for
-       the tails on the reference (36 units, 360 µm² of gate) and units of
+       the tails on the reference (38 units, 380 µm² of gate) and units of
        l = 2 µm for the tails of sub-stage 1 (41 units, 820 µm²), and the
-       tail of sub-stage 2 keeps 0.179 V above its saturation voltage at the
-       slow corner. The drawn area waits for the layout.
-     - built in the study, layout not yet built
+       tail of sub-stage 2 keeps 0.177 V above its saturation voltage at the
+       slow corner. The stage layout draws the tail bank in 1,087.8 µm² and
+       the steering mirrors in 2,606.3 µm², each with its ring.
+     - built
    * - R16
      - The plan's example split misses the bandwidth row at the slow corner.
      - R1 = 2 kohm at 0.22 mA and R2 = 400 ohm at 0.18 mA with a 4-unit
        sub-stage 2 gave 280 MHz at slow and 293 MHz at res_high.
      - serious
-     - R2 of 300 ohm with a 2-unit sub-stage 2, now at 26 tail units
+     - R2 of 300 ohm with a 2-unit sub-stage 2, now at 28 tail units
        (about 0.25 mA), and R1 of 2 kohm.
      - Design 4 of the sizing study at the five corners, with 40 fF of wiring
-       on each output of sub-stage 1 (341 MHz at slow).
+       on each output of sub-stage 1 (340 MHz at slow).
      - built
    * - R17
      - The offset range is referred through the wrong gain and the wrong
@@ -238,8 +241,8 @@ exist today, and not yet built when they wait for the part named.
      - serious
      - Pair A of 4 units and an injector of 50 µA into R1, which moves the R1
        nodes by 95 mV at its least corner.
-     - The study's 200 seeds with the loop opened (17.3 mV at the R1 nodes)
-       and 400 with it closed (-6.28 to +6.18 mV), and the range check of
+     - The study's 200 seeds with the loop opened (17.2 mV at the R1 nodes)
+       and 400 with it closed (-6.31 to +6.21 mV), and the range check of
        ``blocks.vga_stage.sizing.misses`` with its tests.
      - built
    * - R18
@@ -249,25 +252,24 @@ exist today, and not yet built when they wait for the part named.
        the supply current near 0.8 mA.
      - minor
      - None to the design. The study ran the patch, which now doubles MSA and
-       MSB, at the five corners: the supply current stays at 0.782 to
-       0.881 mA, and because k at the minimum-gain end does not change, the
-       minimum gain rises to -0.15 dB at res_high, inside the min_gain row,
-       where the design as first repaired gave +0.04 dB, outside it.
-     - The ``[[fault]]`` tail_ratio_min_gain is no longer caught: in the
-       fault's run of ``signoff run signoff/vga_stage.toml`` on 2026-12-20,
-       on the schematic that draws the layout's devices, the minimum gain with
-       MSA and MSB doubled is -0.116 dB at res_high, inside the min_gain row,
-       so the entry stands on the pending list as a listed miss. The same patch
-       is caught by the ``[[fault]]`` tail_ratio_min_gain_mismatch, which
-       fails min_gain_mismatch/schematic: 32 of its 120 samples are above
-       0 dB, the worst +1.77 dB at tt, sample 31. The ``[[fault]]``
-       tail_ratio_supply is not caught (0.781 to 0.881 mA) and stands on the
+       MSB, at the five corners: the supply current stays at 0.795 to
+       0.899 mA, and because k at the minimum-gain end does not change, the
+       minimum gain rises to +0.50 dB at res_high with the sub-stage 2 tail
+       of 28 units, outside the min_gain row (-0.15 dB, inside it, with 26
+       units).
+     - The faults' runs of ``signoff run signoff/vga_stage.toml`` on
+       2026-12-20, on the extracted layout that follows the patched schematic:
+       the ``[[fault]]`` tail_ratio_min_gain is caught, the minimum gain with
+       MSA and MSB doubled being +0.48 dB at res_high; the ``[[fault]]``
+       tail_ratio_min_gain_mismatch is caught, 23 of its 120 samples above
+       0 dB, the worst +1.85 dB at tt, sample 32. The ``[[fault]]``
+       tail_ratio_supply is not caught (0.795 to 0.899 mA) and stands on the
        pending list as a listed miss. The ``[[fault]]`` tail_ratio_bank doubles
        ``m`` of every output on the ``iref`` gate (MT2, MTI, MTE and MCN), and
        with MCN the pmos reference that feeds the tails of sub-stage 1, so it
-       fails supply_current/schematic: the same run's ``dc`` bench gave
-       1.172 mA at tt, 1.045 mA at slow, 1.237 mA at fast, 1.144 mA at res_low
-       and 1.193 mA at res_high.
+       fails supply_current: 1.075 to 1.273 mA (fast). On the schematic, before
+       the layout, the minimum gain with the tail of sub-stage 2 at 26 units
+       was -0.116 dB at res_high, inside the row.
      - built
    * - R19
      - The split probe never reads Vce.
@@ -313,8 +315,11 @@ exist today, and not yet built when they wait for the part named.
        single fingers of the schematic's width on their own diffusion.
      - ``tests/test_mos_array.py::test_every_drawn_finger_keeps_the_width_of_its_unit``
        holds every drawn finger of every swept MOS array and mirror to its
-       w/ng. The same test on the stage layout waits for the layout.
-     - built for the swept arrays, stage layout not yet built
+       w/ng, and ``lewtile.checks.fingers`` holds every drawn finger of the
+       stage layout to its schematic's w/ng and l (``make stage-checks`` and
+       ``tests/test_vga_stage_layout.py``: 250 fingers drawn, 250 in the
+       schematic, 24 dummies left out).
+     - built
    * - R23
      - Load resistors drawn as chains of another length.
      - R1 (one rppd of w = 1 µm, l = 7.47 µm) and R2 (one of w = 2 µm,
@@ -337,7 +342,8 @@ exist today, and not yet built when they wait for the part named.
        over mismatch (attempt 12 below). The loads are swept as ``res_array``
        cells of ``signoff/primitives.toml``. The stage's rows are rerun on the
        changed schematic by ``signoff run signoff/vga_stage.toml``.
-     - built on the schematic and as swept cells, stage layout not yet built
+     - built; the stage layout draws the same units and passes signoff's LVS
+       (``signoff run signoff/vga_stage.toml``, 2026-12-20)
    * - R24
      - The stage's faults cannot be built on a layout that follows the
        schematic.
@@ -355,9 +361,13 @@ exist today, and not yet built when they wait for the part named.
      - ``tests/test_hbt_pair.py::test_sides_of_any_legal_nx_share_one_centroid``
        (``Nx`` 1 against 1, 1 against 8, 8 against 1, 3 against 5), and the
        injector of two units of ``Nx`` = 1 per side and a pair of ``Nx`` 1
-       against 8 swept in ``signoff/primitives.toml``. The fault entries that
-       rebuild the GDS and the extraction wait for the stage layout.
-     - built in ``hbt_pair``, fault entries not yet built
+       against 8 swept in ``signoff/primitives.toml``. Every fault entry of the
+       stage builds with ``make stage``, which writes the netlist and the
+       layout from the patched schematic and deletes the old extraction, and
+       the emitter fault draws pair A with ``Nx`` = 1 on one side; in the run
+       of 2026-12-20 it failed output_offset after extraction (93.7 mV at
+       3 sigma).
+     - built
    * - R25
      - The guard ring check fails the clean stage.
      - The check requires the ring to reach a pin named ``sub`` and every MOS,
@@ -369,9 +379,12 @@ exist today, and not yet built when they wait for the part named.
      - Every block of the stage sits in its own ring, and the check takes the
        name of the cell's substrate net (``sub`` for a primitive, ``vss`` for
        the stage).
-     - A test that shows the check passing on the clean stage and failing with
-       the core's ring deleted. It waits for the stage layout.
-     - not yet built
+     - ``tests/test_vga_stage_layout.py`` shows the check passing on the clean
+       stage (``--substrate vss``) and failing with pair A's ring deleted, and
+       the ``[[fault]]`` ring_deleted_stage deletes it in the layout script and
+       is caught by ``make stage-checks`` (signoff's LVS passes that layout,
+       because the other rings keep ``vss`` on the substrate).
+     - built
    * - R26
      - The emitter budget is spent inside the device cells.
      - In the swept ``hbt_pair_1d_u4_nx2`` the Metal2 emitter bar between the
@@ -385,8 +398,13 @@ exist today, and not yet built when they wait for the part named.
        emitter paths from the tail feed (at most 0.5 ohm) and each load path
        from the ``vdd`` pin to the collector pins (at most 1% of the load).
        Collector and load straps use via arrays.
-     - The wiring check on the extracted stage. It waits for the stage layout.
-     - not yet built
+     - ``lewtile.checks.wire_resistance`` on the stage layout (``make
+       stage-checks``, with its tests): the A-side and B-side emitter paths of
+       all four pairs agree within 0.001 ohm; the load paths give 56 to
+       70 ohm of wiring through R1 against 21 ohm and 47 to 50 ohm through
+       R2 against 3 ohm, and stand on the pending list with their reasons
+       and the attempts made.
+     - built; load paths not met
    * - R27
      - The ends of the gain range do not survive mismatch and temperature.
      - Before the repair, pair A's fixed tail (MTA on the reference gate) and
@@ -409,7 +427,7 @@ exist today, and not yet built when they wait for the part named.
        and 85 °C at the same corners) of ``signoff/vga_stage.toml``. The sizing
        study's 200 seeds at tt, slow and res_low with the benches' drive: none
        of 600 fails to converge (the study fails if one does), the worst
-       minimum gain is -1.92 dB (slow), the least maximum gain 18.26 dB
+       minimum gain is -1.33 dB (slow), the least maximum gain 18.86 dB
        (res_low), and A - B is 7.14 ± 1.85 µA at tt against 1.76 µA (1 sigma)
        from ``blocks.vga_stage.sizing``, held within 20% by
        ``tests/test_study.py``.
@@ -422,8 +440,8 @@ The sizing study (``doc/sizing.rst``) compares the designs on the schematic at
 the five corners of the specification, with the figures that ``make study``
 gives. Every attempt below is rebuilt by the study from parameters of its
 design 4 deck, except where a row names the lead's exploration decks. The
-layout will be drawn for attempt 12, design 4 with its repaired bias and the
-devices that the layout places.
+first layout was drawn for attempt 12, and attempt 13 is design 4 as the
+schematic draws it today.
 
 .. list-table:: Designs compared
    :header-rows: 1
@@ -518,8 +536,8 @@ devices that the layout places.
    * - 12
      - attempt 11 with the control pair's n-well on its source, as the pmos
        array ties it, and the mirrors of sub-stage 1 with l = 2 µm, so that
-       the tail bank fits the floorplan in two rows instead of four (design 4
-       as the schematic draws it today)
+       the tail bank fits the floorplan in two rows instead of four, with
+       sub-stage 2 at 26 tail units (the design of the first layout)
      - Meets every row that the study measures on the schematic: at worst
        19.22 dB, -5.96 dB, 341 MHz, 0.82 dB of peaking, 1.39 MHz, 0.646 mA,
        1.05 V of Vce and 6.28 mV of offset at 3 sigma. Over 200 mismatch
@@ -529,4 +547,30 @@ devices that the layout places.
        (1 sigma, 0.0048 with the mirrors of l = 4 µm), so A - B is
        7.14 ± 1.85 µA at tt and the least k is 0.008. The control law spans
        0.17 to 0.58 V with 102 to 169 dB/V over the corners and -40 to
-       85 °C. The layout will be drawn for this design.
+       85 °C. The study rebuilds it as its last layout step. On the
+       schematic, signoff gave 19.25 dB of maximum gain at res_low and
+       18.46 dB as the least max_gain_mismatch sample. On the extracted
+       layout, the max_gain_mismatch row gave 17.92 dB at res_low, sample
+       35, below its 18 dB.
+   * - 13
+     - attempt 12 with sub-stage 2's tail MT2 of 28 units (280 µA) instead of
+       26, to recover the max_gain_mismatch row of the extracted layout
+       (design 4 as the schematic draws it today)
+     - Meets every row that the study measures on the schematic: at worst
+       19.81 dB (res_low), -5.35 dB (res_high), 340 MHz (slow), 0.85 dB of
+       peaking (res_high), 1.49 MHz (res_high), 0.666 mA (fast), 1.05 V of
+       Vce and 6.31 mV of offset at 3 sigma, with a loop gain T of 8.8 at
+       res_low. Over the same 200 mismatch samples at each of tt, slow and
+       res_low, all converge, the worst minimum gain is -1.33 dB (slow) and
+       the least maximum gain 18.86 dB (res_low, mean 19.82 dB, sigma
+       0.41 dB), and k and A - B keep the figures of attempt 12. The control
+       law keeps its span and slopes and lies about 0.6 dB higher.
+       ``signoff sim signoff/vga_stage.toml ac dc --schematic`` gave on the
+       schematic, at the worst corner of each row: max_gain 19.84 dB
+       (res_low), min_gain -5.31 dB (res_high), bandwidth 391.4 MHz (slow),
+       passband_peaking 0.80 dB (res_high), hp_corner 1.50 MHz (res_high),
+       supply_current 0.666 mA (fast), min_gain_mismatch -2.14 dB (slow,
+       sample 31), max_gain_mismatch 19.06 dB (res_low, sample 24, sigma
+       0.41 dB) and min_gain_temperature -3.64 dB (slow, 85 °C). The
+       sizing module's loop gain T at tt (21.6 against 15.1, a ratio of
+       0.699) now falls just below its band of 0.7 to 1.45.

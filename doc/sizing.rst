@@ -22,7 +22,7 @@ figure with ``make study``, which runs ``blocks/vga_stage/study/study.py``
 into ``build/study/results.json``, and ``make figures``, which writes the
 tables of ``doc/sizing_figures.rst`` from that file. The figures quoted below
 come from that run, made with ngspice 45 on one thread a run and fixed seeds 1
-to 400. With 4 workers the study takes about 8 minutes and 32 CPU-minutes of
+to 400. With 3 workers the study takes about 16 minutes and 47 CPU-minutes of
 ngspice, and it prints the CPU time of each of its parts.
 
 How the study runs
@@ -45,10 +45,11 @@ of pair A and of sub-stage 2 for ideal current sources. Each of them selects
 devices through an ngspice ``.if``, because a parameter alone cannot remove a
 device. The units that the layout places are parameters too: the number of
 parallel units of R1, R2 and the error amplifier loads (``m``), the number of
-units in each side of the lowpass chain, the injector units per side, the error
-amplifier's tail units, the length of the mirrors of sub-stage 1 and the well
-of the control pair. Their defaults draw design 4 as the schematic does, and
-``REPAIRED`` in ``study.py`` restores the design as it was first repaired.
+units in each side of the lowpass chain, the injector units per side, the tail
+units of the error amplifier and of sub-stage 2, the length of the mirrors of
+sub-stage 1 and the well of the control pair. Their defaults draw design 4 as
+the schematic does, and ``REPAIRED`` in ``study.py`` restores the design as it
+was first repaired.
 
 Note that ngspice draws mismatch for the instances of a branch not taken as
 well, so an instance added in the middle of the deck changes the samples of
@@ -56,6 +57,11 @@ every device below it. The devices added after the first repair therefore sit
 at the end of the deck, and the earlier designs keep their mismatch samples.
 The study's run after this change gave every earlier attempt the same figures
 as the run before it, at the corners, over mismatch and over the control law.
+The same holds for the change of sub-stage 2's tail from 26 to 28 units, which
+alters ``m`` of one instance and adds none. The run after it gave every earlier
+attempt the figures of the run before it, and the last layout step at 26 units
+those of design 4 before the change, at the corners, over mismatch, over the
+control law and for the offset with the loop closed.
 
 The other variants (loop opened, one side of pair A halved, sub-stage
 1's tails doubled) are patches in ``blocks/vga_stage/study/patches/`` that the
@@ -108,7 +114,7 @@ Designs compared
    * - 4
      - two sub-stages, untrimmed loads
      - the thesis's injector, 50 µA
-     - meets every row measured on the schematic, at 0.611 to 0.646 mA
+     - meets every row measured on the schematic, at 0.630 to 0.666 mA
 
 Design 3 was carried as far as gain, bandwidth and supply current. Its trim
 code is chosen at each corner from the load drop measured at two codes, as a
@@ -150,28 +156,33 @@ rebuilds that design with ``BEFORE_REPAIR`` (the table "Design 4 before the
 repair of its bias"). It met every row at the five corners, but not over
 mismatch, and its bias was repaired as the next section describes.
 
-Design 4, with its bias repaired and drawn as the units that the layout
-places (see "Devices of the layout" below), meets every row that the study
-measures, with the margins in the table "Worst figure of design 4 over the
-five corners". The tightest are the peaking at res_high (0.18 dB), the maximum
-gain at res_low (1.22 dB) and the high-pass corner at res_high (0.61 MHz). The
-``vctl`` sweep at tt rises monotonically from -7.51 dB to 21.39 dB, and the
-phase at 70 MHz stays within 1.6 degrees of the maximum-gain end.
+Design 4, with its bias repaired, drawn as the units that the layout places
+and with sub-stage 2 at 28 tail units (see "Devices of the layout" below),
+meets every row that the study measures, with the margins in the table "Worst
+figure of design 4 over the five corners". The tightest are the peaking at
+res_high (0.15 dB) and the high-pass corner at res_high (0.51 MHz). The
+maximum gain at res_low has 1.81 dB of margin, and 0.86 dB over 200 mismatch
+samples. The ``vctl`` sweep at tt rises monotonically from -6.91 dB to
+21.99 dB, and the phase at 70 MHz stays within 1.6 degrees of the maximum-gain
+end.
 
-The offset loop has a DC loop gain T of 14.1 at tt and 8.2 at its worst corner
+The offset loop has a DC loop gain T of 15.1 at tt and 8.8 at its worst corner
 (res_low), and a phase margin of 87 degrees or more. With the loop closed, 400
-seeds at tt give 2.08 mV (1 sigma) and -6.28 to +6.18 mV at 3 sigma. With the
-loop opened, 200 seeds give 21.7 mV (1 sigma) at the outputs and 17.3 mV at the
+seeds at tt give 2.09 mV (1 sigma) and -6.31 to +6.21 mV at 3 sigma. With the
+loop opened, 200 seeds give 23.3 mV (1 sigma) at the outputs and 17.2 mV at the
 R1 nodes, so the 50 µA injector, which moves the R1 nodes by 95 mV at its
 least corner, covers 1.8 times the raw 3 sigma.
 
-The sizing module misses one of its comparisons with the simulation. Its
-high-pass corner at tt is 1.81 MHz against the simulated 1.08 MHz, and the
-ratio of 0.594 lies below the band of 0.6 to 1.7. Its loop gain T (20.1
-against 14.1, a ratio of 0.702) lies just inside the band of 0.7 to 1.45. The
-module takes the error amplifier pair in weak inversion, and at 10 µA per side
-it overstates the amplifier's gain (7.16 against 5.76 in the loop deck).
-``tests/test_study.py`` fails on the miss, and the band is kept.
+The sizing module misses two of its comparisons with the simulation. Its
+high-pass corner at tt is 1.94 MHz against the simulated 1.15 MHz, and the
+ratio of 0.592 lies below the band of 0.6 to 1.7. Its loop gain T at tt is
+21.6 against 15.1, and the ratio of 0.699 lies just below the band of 0.7 to
+1.45 (0.702 with sub-stage 2 at 26 units). The module takes the error
+amplifier pair in weak inversion, and at 10 µA per side it overstates the
+amplifier's gain (7.16 against 5.76 in the loop deck). It also puts the gain
+of sub-stage 2 in the loop at 1.53 against 1.41. ``tests/test_study.py``
+lists the high-pass corner as a known miss and fails on the loop gain T, and
+both bands are kept.
 
 Bias of sub-stage 1 over mismatch
 ---------------------------------
@@ -246,20 +257,21 @@ samples draw the same tails.
 The study runs 200 mismatch seeds at tt, slow and res_low with the drive of the
 stage's benches, and counts a seed whose operating point or analysis fails as a
 failure of its corner. All 600 samples converged, and the study fails when one
-does not. Over those samples the worst minimum gain is -1.92 dB (slow), the
-least k is 0.008 (tt), and the least maximum gain is 18.26 dB (res_low, mean
-19.22 dB, sigma 0.41 dB). The study runs the same 200 seeds on the design as
-first repaired, with mirrors of l = 4 µm, and they give -2.84 dB, 0.017 and
-18.50 dB. The table "Mismatch samples with the drive of the stage's benches"
-gives every corner.
+does not. Over those samples the worst minimum gain is -1.33 dB (slow), the
+least k is 0.008 (tt), and the least maximum gain is 18.86 dB (res_low, mean
+19.82 dB, sigma 0.41 dB). The study runs the same 200 seeds on the last layout
+step, with sub-stage 2 at 26 units, and on the design as first repaired, with
+mirrors of l = 4 µm. They give -1.92 dB, 0.008 and 18.26 dB, and -2.84 dB,
+0.017 and 18.50 dB. The table "Mismatch samples with the drive of the stage's
+benches" gives every corner.
 
 The repair cost 0.030 to 0.033 mA of supply current against the design before
 it (0.602 to 0.635 mA against 0.572 to 0.602 mA), because the pmos reference
 and its two copies carry 20 µA each in place of three copies at 10 µA, and the
 divider draws the rest. It also cost 1,440 µm² of MOS gate in the bias
 (3,270 µm² against 1,830 µm², the error amplifier left out), of which the
-mirrors of l = 2 µm give back 820 µm² (2,460 µm² today, with the second unit
-of the error amplifier's tail).
+mirrors of l = 2 µm give back 820 µm² (2,480 µm² today, with the second unit
+of the error amplifier's tail and two more units of sub-stage 2's tail).
 
 Devices of the layout
 ---------------------
@@ -311,12 +323,23 @@ devices of the layout" gives the worst corner of each row.
      - The maximum gain moves by at most 0.04 dB and the minimum gain rises by
        up to 0.12 dB. Over 200 samples at tt the spread of A - B grows from
        1.15 to 1.85 µA and the least k falls from 0.017 to 0.008 (see "Bias of
-       sub-stage 1 over mismatch").
+       sub-stage 1 over mismatch"). The first layout was drawn for this step.
+   * - sub-stage 2 tail
+     - sub-stage 2's tail MT2 of 28 units (280 µA) instead of 26, because
+       signoff's run on the extracted first layout gave 17.92 dB in the
+       max_gain_mismatch row at res_low (sample 35)
+     - The maximum gain rises by 0.59 to 0.62 dB, to 19.81 dB at res_low, and
+       the least of 200 samples there from 18.26 to 18.86 dB. The peaking at
+       res_high rises from 0.82 to 0.85 dB, the high-pass corner from 1.39 to
+       1.49 MHz, the minimum gain from -5.96 to -5.35 dB and the supply
+       current at fast from 0.646 to 0.666 mA. The bandwidth falls by 1 to
+       2 MHz. This is design 4.
 
 Each error amplifier load was also tried as two units of 7 µm in series on the
 4-unit lowpass. That gives 0.81 dB of peaking at res_high, but the loop gain
 falls to 12.6 at tt and 7.3 at res_low, close to its limit of 7, so it was not
-kept. The study rebuilds every step from ``LAYOUT_STEPS`` in ``study.py``.
+kept. The study rebuilds every step from ``LAYOUT_STEPS`` in ``study.py``,
+and design 4 adds ``TAIL2_STEP`` to the last of them.
 
 Control law
 -----------
@@ -359,9 +382,11 @@ the next release, which sees the slope as loop gain.
 
 The span, which holds all but 2 dB of a gain range of about 29 dB, is 0.27 to
 0.39 V wide at every corner and temperature, and the middle of the control
-range (0.675 V) already lies at full gain. The steepest point lies at 1.8 to
-6.3 dB of gain. The law narrows and steepens as the temperature falls. As
-first repaired, with the control pair's n-well on vdd, the largest slope was
+range (0.675 V) already lies at full gain. The steepest point lies at 2.4 to
+6.9 dB of gain. With sub-stage 2 at 26 units every figure of the table is the
+same, and the gain at every point lies about 0.6 dB lower. The law narrows and
+steepens as the temperature falls. As first repaired, with the control pair's
+n-well on vdd, the largest slope was
 108 to 174 dB/V, and the law of the design before the repair was as steep
 (122 dB/V at tt and 112 dB/V at slow, over 0.18 to 0.50 V), because no design
 spreads the steering of its control pair.
@@ -401,40 +426,40 @@ This is input for the next release, not a gate.
      - peaking
      - bandwidth
    * - tt
-     - 64.30 dB
-     - -22.38 dB
-     - 1.84 MHz
-     - 1.59 dB at 9.3 MHz
-     - 259 MHz
+     - 66.12 dB
+     - -20.57 dB
+     - 1.95 MHz
+     - 1.63 dB at 9.5 MHz
+     - 258 MHz
    * - slow
-     - 66.64 dB
-     - -18.31 dB
-     - 1.60 MHz
-     - 1.98 dB at 7.5 MHz
-     - 234 MHz
+     - 68.41 dB
+     - -16.54 dB
+     - 1.70 MHz
+     - 2.03 dB at 7.7 MHz
+     - 233 MHz
    * - fast
-     - 61.38 dB
-     - -26.63 dB
-     - 2.11 MHz
-     - 1.10 dB at 12.4 MHz
-     - 287 MHz
+     - 63.23 dB
+     - -24.79 dB
+     - 2.25 MHz
+     - 1.12 dB at 12.7 MHz
+     - 285 MHz
    * - res_low
-     - 57.74 dB
-     - -27.22 dB
-     - 1.48 MHz
-     - 1.06 dB at 9.5 MHz
-     - 275 MHz
+     - 59.52 dB
+     - -25.43 dB
+     - 1.57 MHz
+     - 1.08 dB at 9.9 MHz
+     - 273 MHz
    * - res_high
-     - 70.35 dB
-     - -17.67 dB
-     - 2.28 MHz
-     - 2.23 dB at 9.5 MHz
-     - 247 MHz
+     - 72.18 dB
+     - -15.83 dB
+     - 2.41 MHz
+     - 2.31 dB at 9.8 MHz
+     - 246 MHz
 
 The stages' high-pass corners and their low-frequency peaking add. The chain's
-corner lies 1.6 to 1.8 times above one stage's, and its peaking of 1.06 to
-2.23 dB lies at 7.5 to 12.4 MHz, above that corner, against 0.40 to 0.82 dB
-for one stage. The bandwidth falls to 234 MHz at slow, below the 300 MHz of a
+corner lies 1.6 to 1.8 times above one stage's, and its peaking of 1.08 to
+2.31 dB lies at 7.7 to 12.7 MHz, above that corner, against 0.41 to 0.85 dB
+for one stage. The bandwidth falls to 233 MHz at slow, below the 300 MHz of a
 single stage's row, so the plan of the next release must budget the chain's
 bandwidth, corner and peaking.
 
@@ -443,37 +468,37 @@ Planted faults
 
 Halving ``Nx`` in every unit of the inn side of pair A gives an input offset of
 18.3 mV (``nf`` V\ :sub:`T` ln 2). ``blocks.vga_stage.sizing`` predicts 166 mV
-at the R1 nodes against a range of 106 mV, so the loop saturates, and 62 mV at
+at the R1 nodes against a range of 106 mV, so the loop saturates, and 67 mV at
 the outputs, where sub-stage 2 can swing by no more than its tail times R2
-(77 mV). 40 seeds give a mean of +59.6 mV, so the output offset row fails.
+(83 mV). 40 seeds give a mean of +64.0 mV, so the output offset row fails.
 
 Doubling every tail mirror of sub-stage 1 (MSA and MSB) raises the supply
-current to 0.782 to 0.881 mA, under the 1.0 mA row, so that row cannot catch
+current to 0.795 to 0.899 mA, under the 1.0 mA row, so that row cannot catch
 this fault. The maximum gain rises by 3.3 to 5.5 dB, and because k at the
-minimum-gain end does not change, the minimum gain rises with it, to -2.70 to
--0.15 dB. It meets the 0 dB row at every corner, so the min_gain row no
-longer catches this fault (the study's run on the design as first repaired
-gave +0.04 dB at res_high). At the slow corner the tail of sub-stage 2 is also
-pushed out of saturation.
+minimum-gain end does not change, the minimum gain rises with it, to between
+-2.11 and +0.50 dB. The min_gain row catches the fault at res_high only, where
+the study gives +0.50 dB. With sub-stage 2 at 26 units it gave -0.15 dB there,
+inside the row, and the design as first repaired gave +0.04 dB. At the slow
+corner the tail of sub-stage 2 is also pushed out of saturation.
 
 Temperature
 -----------
 
-With a constant reference, the gain at tt falls from 25.32 dB at -40 °C to
-18.64 dB at 85 °C, as two g\ :sub:`m`\ R products do, and the minimum gain at
--40 °C is -3.61 dB. With a reference proportional to absolute temperature, the
-maximum gain stays between 21.33 and 21.43 dB and the minimum gain at or below
--6.10 dB over the range, at 0.757 mA at 85 °C. The stage's ``iref`` is
+With a constant reference, the gain at tt falls from 25.92 dB at -40 °C to
+19.25 dB at 85 °C, as two g\ :sub:`m`\ R products do, and the minimum gain at
+-40 °C is -3.01 dB. With a reference proportional to absolute temperature, the
+maximum gain stays between 21.94 and 22.03 dB and the minimum gain at or below
+-5.50 dB over the range, at 0.779 mA at 85 °C. The stage's ``iref`` is
 therefore specified as PTAT, 10 µA at 27 °C.
 
 Chosen design
 -------------
 
-Design 4 with the repaired bias, drawn as the units that the layout places, is
-chosen. Every npn13G2 unit below is an instance of its own in the deck, so that
-the kit's mismatch model draws each one, and the kit draws an instance of
-``m`` units (the MOS groups and the parallel resistors) with the spread of
-``m`` units.
+Design 4 with the repaired bias, drawn as the units that the layout places and
+with sub-stage 2 at 28 tail units, is chosen. Every npn13G2 unit below is an
+instance of its own in the deck, so that the kit's mismatch model draws each
+one, and the kit draws an instance of ``m`` units (the MOS groups and the
+parallel resistors) with the spread of ``m`` units.
 
 .. list-table:: Device sizes of design 4
    :header-rows: 1
@@ -496,7 +521,7 @@ the kit's mismatch model draws each one, and the kit draws an instance of
    * - tail unit
      - sg13_hv_nmos, w = 10 µm, l = 1 µm, 2 fingers, 10 µA
    * - tails on the reference
-     - sub-stage 2: 26 units, injector: 5, error amplifier: 2, pmos
+     - sub-stage 2: 28 units, injector: 5, error amplifier: 2, pmos
        reference (MCN): 2
    * - pmos copies
      - sg13_hv_pmos, w = 160 µm, l = 2 µm, 16 fingers, 20 µA each (MP0 diode,
@@ -531,11 +556,12 @@ extracted. The offset runs at tt only, as the specification's row does, and the
 loop gain is swept over the five corners instead. The mismatch samples run at
 tt, slow and res_low, where the gain range first failed, and the degenerated
 control pair at tt and slow only. The steps to the devices of the layout are
-run at the five corners, and of them only the design as first repaired is
-also run over mismatch and over the control law. The stretch rows (noise figure and IIP3) and
-the agreement of .ac with a transient are measured by the stage's benches in
-``signoff/vga_stage.toml``, not by the study. The drawn area waits for the
-layout.
+run at the five corners. Of them, the design as first repaired and the last
+step, with sub-stage 2 at 26 units, are also run over mismatch and over the
+control law, and the last step for the offset with the loop closed. The
+stretch rows (noise figure and IIP3) and the agreement of .ac with a transient
+are measured by the stage's benches in ``signoff/vga_stage.toml``, not by the
+study. The drawn area waits for the layout.
 
 Tables
 ------

@@ -193,3 +193,38 @@ def mos_sigma(kit, kind, w_um, l_um, m=1):
 
 def mim_capacitance(kit, w_um, l_um, corner="typ"):
     return kit.cmim_area[corner] * w_um * l_um + kit.cmim_perimeter * 2 * (w_um + l_um)
+
+
+@dataclasses.dataclass
+class Interconnect:
+    sheet: dict  # ohm per square, by conductor layer name
+    vias: dict   # {via layer name: (lower conductor, upper conductor, cut area um2, ohm per cut)}
+
+
+def interconnect_file():
+    try:
+        return os.path.join(kit_root(), "libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
+    except KitError as error:
+        raise ModelError(f"the kit's interconnect file cannot be found: {error}") from None
+
+
+def read_interconnect(path=None):
+    """Typical sheet resistance of each conductor and resistance of each via cut, from the kit's ITF stack.
+
+    A conductor gives its RPSQ and a via its FROM, TO, AREA and RPV.
+    """
+    path = path or interconnect_file()
+    text = _read(path)
+    sheet, vias = {}, {}
+    for kind, name, body in re.findall(r"^\s*(CONDUCTOR|VIA)\s+(\w+)\s*\{([^}]*)\}", text, re.M):
+        fields = dict(re.findall(r"(\w+)\s*=\s*(\S+)", body))
+        try:
+            if kind == "CONDUCTOR":
+                sheet[name] = float(fields["RPSQ"])
+            else:
+                vias[name] = (fields["FROM"], fields["TO"], float(fields["AREA"]), float(fields["RPV"]))
+        except (KeyError, ValueError):
+            raise ModelError(f"the kit's interconnect {kind.lower()} {name} cannot be read: {body.strip()!r}") from None
+    if not sheet or not vias:
+        raise ModelError(f"the kit's interconnect file {os.path.basename(path)} gives no conductor or no via")
+    return Interconnect(sheet, vias)

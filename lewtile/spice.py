@@ -133,11 +133,14 @@ def parse_figures(text):
     return figures
 
 
-def check_output(text, wanted):
-    """Fail on a printed error, and on any wanted figure that is missing."""
-    found = FAILURES.search(text)
-    if found:
-        raise SpiceError(f"ngspice reported: {found.group(1).strip()}")
+def check_output(text, wanted, errors=""):
+    """Fail on a printed error, on stdout or in errors (stderr), and on any wanted figure that is missing.
+    Figures are read from text alone: ngspice writes its notes to stderr, and where both streams
+    share a file a note can land inside a figure's line."""
+    for stream in (text, errors):
+        found = FAILURES.search(stream)
+        if found:
+            raise SpiceError(f"ngspice reported: {found.group(1).strip()}")
     figures = parse_figures(text)
     missing = [name for name in wanted if name not in figures]
     if missing:
@@ -171,13 +174,15 @@ def run(job, folder):
         handle.write(text)
     environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=os.path.abspath(folder))
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, errors="replace")
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(result.stdout)
+    with open(os.path.join(folder, "run.err"), "w") as handle:
+        handle.write(result.stderr)
     if result.returncode != 0:
         raise SpiceError(f"{job.name}: ngspice exited with {result.returncode}, see {folder}/run.log")
     try:
-        return check_output(result.stdout, job.wanted)
+        return check_output(result.stdout, job.wanted, result.stderr)
     except SpiceError as error:
         raise SpiceError(f"{job.name}: {error}, see {folder}/run.log") from None
 

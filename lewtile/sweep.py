@@ -40,7 +40,7 @@ SWEEP = (
     Swept("mos_mirror", {"kind": "pmos", "w": 20.0, "l": 2.0, "fingers": 2, "ratio": "1:2"}),
     Swept("mos_mirror", {"kind": "nmos", "w": 20.04, "l": 1.575, "fingers": 4, "ratio": "2:5"}),
     Swept("mos_mirror", {"kind": "pmos", "w": 59.28, "l": 4.16, "fingers": 6, "ratio": "2:5", "dummies": 2}),
-    Swept("mos_array", {"kind": "nmos", "w": 10.0, "l": 1.0, "fingers": 2, "groups": (1, 26, 5, 2, 2)}),
+    Swept("mos_array", {"kind": "nmos", "w": 10.0, "l": 1.0, "fingers": 2, "groups": (1, 28, 5, 2, 2)}),
     Swept("mos_array", {"kind": "nmos", "w": 10.0, "l": 2.0, "fingers": 2, "groups": (17, 18, 3, 3),
                         "gates": (1, 0, 0, 1), "rows": 2}),
     Swept("mos_array", {"kind": "nmos", "w": 10.0, "l": 4.0, "fingers": 2, "groups": (17, 18, 3, 3),

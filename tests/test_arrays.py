@@ -179,8 +179,8 @@ def test_rhigh_chain_against_its_squares(tmp_path):
 
 def test_tail_bank_against_its_unit_counts(tmp_path):
     print("mos_array: each group of the tail bank against its count of 10 uA units")
-    figures = run_bench(tmp_path, "bank_currents", layouts.swept("mos_array", groups=(1, 26, 5, 2, 2)), CASES)
-    for name, count in (("i1_ua", 26), ("i2_ua", 5), ("i3_ua", 2), ("i4_ua", 2)):
+    figures = run_bench(tmp_path, "bank_currents", layouts.swept("mos_array", groups=(1, 28, 5, 2, 2)), CASES)
+    for name, count in (("i1_ua", 28), ("i2_ua", 5), ("i3_ua", 2), ("i4_ua", 2)):
         assert figures[name] == pytest.approx(10 * count, rel=0.01), name
 
 

@@ -13,7 +13,7 @@ from lewtile.sweep import SWEEP, names
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases"))
 import layouts  # noqa: E402
 
-GROUPS = [(1, 26, 5, 2, 2), (1, 26, 5, 1, 2), (17, 18, 3, 3), (8, 8, 8), (8, 8), (4, 4), (1, 4), (2, 3), (3, 5, 7)]
+GROUPS = [(1, 28, 5, 2, 2), (1, 26, 5, 2, 2), (1, 26, 5, 1, 2), (17, 18, 3, 3), (8, 8, 8), (8, 8), (4, 4), (1, 4), (2, 3), (3, 5, 7)]
 
 
 @pytest.mark.parametrize("groups", GROUPS)

@@ -13,6 +13,7 @@ sys.path.insert(0, STUDY)
 
 import report  # noqa: E402
 import study  # noqa: E402
+from blocks.vga_stage import sizing  # noqa: E402
 
 RESULTS = os.environ.get("LEWTILE_STUDY_RESULTS", os.path.join(ROOT, "build", "study", "results.json"))
 FIGURES = os.path.join(ROOT, "doc", "sizing_figures.rst")
@@ -50,6 +51,32 @@ def test_printed_failure_voids_the_run(line):
 def test_gmin_stepping_note_is_not_a_failure():
     text = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nbw = 1\n"
     assert spice.check_output(text, ("bw",)) == {"bw": 1.0}
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  bw  :  out of interval",
+    "doAnalyses: OP:  Timestep too small; trouble with q.xdut.xqa1",
+])
+def test_printed_failure_on_stderr_voids_the_run(line):
+    with pytest.raises(spice.SpiceError, match="ngspice reported"):
+        spice.check_output("bw = 1\n", ("bw",), f"{line}\n")
+
+
+def test_figures_come_from_stdout_alone():
+    # a note of ngspice on stderr cannot split a figure's line
+    stdout = "gain_26 = 22.1557\n"
+    stderr = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert spice.check_output(stdout, ("gain_26",), stderr) == {"gain_26": 22.1557}
+
+
+def test_real_run_keeps_notes_apart(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* two resistors\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\n"
+                    "let half = v(b)\nprint half\n.endc\n.end\n")
+    corner = spice.read_corners(os.path.join(ROOT, "signoff", "vga_stage.limits.toml"))[0]
+    job = spice.Job("two_resistors", str(deck), corner, ("half",))
+    assert spice.run(job, str(tmp_path / "run")) == pytest.approx({"half": 0.5})
+    assert (tmp_path / "run" / "run.err").exists()
 
 
 def test_missing_figure_fails():
@@ -233,7 +260,7 @@ def test_study_results_hold_every_part():
         assert key in results, key
     assert sorted(results["attempts"]) == sorted(["before_repair", "degenerated_15k", "degenerated_5k", "first_cut",
                                                   "repaired", *study.layout_steps()])
-    assert results["offset"]["closed"]["samples"] >= 400
+    assert results["offset"]["closed"]["samples"] >= 400 and results["offset"][study.LAID_OUT]["samples"] >= 400
     assert results["sweep_misses"] == []
 
 
@@ -242,7 +269,8 @@ def test_every_mismatch_sample_converges():
     mismatch = load_results()["mismatch"]
     for design, seeds, corners in (("design4", study.MISMATCH_SEEDS, study.MISMATCH_CORNERS),
                                    ("before_repair", study.MISMATCH_SEEDS_BEFORE, study.MISMATCH_CORNERS_BEFORE),
-                                   ("repaired", study.MISMATCH_SEEDS, study.MISMATCH_CORNERS)):
+                                   ("repaired", study.MISMATCH_SEEDS, study.MISMATCH_CORNERS),
+                                   (study.LAID_OUT, study.MISMATCH_SEEDS, study.MISMATCH_CORNERS)):
         assert sorted(mismatch[design]) == sorted(corners)
         for corner, row in mismatch[design].items():
             print(f"study: {design} at {corner}: {row['failures']} of {row['samples']} seeds did not converge")
@@ -253,16 +281,18 @@ def test_every_mismatch_sample_converges():
 
 def test_control_law_at_every_corner_and_temperature():
     names = [corner.name for corner in spice.read_corners(study.LIMITS)]
-    for design in ("design4", "repaired"):
+    for design in ("design4", "repaired", study.LAID_OUT):
         law = load_results()["law"][design]
         assert sorted(law) == sorted(f"{name}/{temp:g}" for name in names for temp in study.LAW_TEMPERATURES)
 
 
-# A listed miss (signoff/pending, lewtile:test:sizing_hp_corner): the module treats the
-# error amplifier's pair as weakly inverted and overstates its gain at 10 uA a side
-# (7.16 against 5.76 simulated), so its high-pass corner at tt is 1.812 MHz against
-# 1.077 MHz simulated, a ratio of 0.594 below the band of 0.6 to 1.7.
-LISTED_MISSES = {5: "the module's high-pass corner at tt is outside its band (signoff/pending)"}
+# Listed misses (signoff/pending, lewtile:test:sizing_hp_corner and lewtile:test:sizing_loop_gain):
+# the module treats the error amplifier's pair as weakly inverted and overstates its
+# gain at 10 uA a side, so at tt its high-pass corner is 1.94 MHz against 1.148 MHz
+# simulated (a ratio of 0.592, below the band of 0.6 to 1.7) and its loop gain T is
+# 21.64 against 15.14 simulated (a ratio of 0.6995, just below the floor of 0.7).
+LISTED_MISSES = {4: "the module's loop gain at tt is outside its band (signoff/pending)",
+                 5: "the module's high-pass corner at tt is outside its band (signoff/pending)"}
 
 
 @pytest.mark.parametrize("index", [pytest.param(index, marks=pytest.mark.xfail(strict=True, reason=LISTED_MISSES[index]))
@@ -402,9 +432,21 @@ def test_layout_steps_add_to_the_repaired_design():
 
 def test_earlier_attempts_start_from_the_repaired_design():
     kit = models.read()
+    changed = ("r1_length", "tail2_units")
     for sizes in (study.BEFORE_REPAIR, study.FIRST_CUT, *study.degenerated(kit).values()):
-        assert {key: sizes[key] for key in study.REPAIRED if key != "r1_length"} == \
-            {key: value for key, value in study.REPAIRED.items() if key != "r1_length"}
+        assert {key: sizes[key] for key in study.REPAIRED if key not in changed} == \
+            {key: value for key, value in study.REPAIRED.items() if key not in changed}
+    assert [sizes["tail2_units"] for sizes in (study.REPAIRED, study.BEFORE_REPAIR, study.FIRST_CUT)] == [26, 26, 22]
+
+
+def test_design4_is_the_last_layout_step_with_its_tail():
+    print("study: the last layout step with sub-stage 2 at 28 units draws every device of design 4")
+    step = study.layout_steps()[study.LAID_OUT]
+    assert study.LAID_OUT == study.LAYOUT_STEPS[-1][0] and study.TAIL2_STEP == {"tail2_units": 28}
+    assert sizing.read_deck(study.DESIGN4, {**step, **study.TAIL2_STEP}) == sizing.read_deck(study.DESIGN4)
+    laid_out = sizing.read_deck(study.DESIGN4, step)
+    assert laid_out["XMT2"].params["m"] == 26
+    assert sorted(name for name in laid_out if laid_out[name] != sizing.read_deck(study.DESIGN4)[name]) == ["XMT2"]
 
 
 def test_degeneration_length_by_hand():

@@ -71,9 +71,10 @@ def test_schematic_draws_the_units_of_the_layout():
     assert design.mos["XMSA"][2] == 2 and sizing.read_deck(NETLIST)["XMCA"].nodes[3] == "cs"
 
 
-@pytest.mark.parametrize("name", ["BEFORE_REPAIR", "REPAIRED"])
-def test_schematic_is_not_an_earlier_design(name):
-    earlier = sizing.read_deck(STUDY, getattr(study, name))
+@pytest.mark.parametrize("sizes", [study.BEFORE_REPAIR, study.REPAIRED, study.layout_steps()[study.LAID_OUT]],
+                         ids=["before_repair", "repaired", study.LAID_OUT])
+def test_schematic_is_not_an_earlier_design(sizes):
+    earlier = sizing.read_deck(STUDY, sizes)
     drawn = sizing.read_deck(NETLIST)
     assert sorted(drawn) != sorted(earlier) or any(drawn[key].params != earlier[key].params for key in drawn)
 

@@ -107,7 +107,7 @@ def test_deck_parameters_take_their_defaults(design):
     assert devices["XMP0"].params["w"] == 160 and devices["XMP0"].params["ng"] == 16
     assert devices["XMCA"].params["w"] == 160 and devices["XR1P"].params["l"] == 8.05
     assert devices["XR1P"].params["m"] == 2 and devices["XRE1"].params["m"] == 2
-    assert design.tails["XMT2"] == 26 and design.tails["XMTE"] == 2
+    assert design.tails["XMT2"] == 28 and design.tails["XMTE"] == 2
 
 
 # Resistors of units
@@ -243,7 +243,7 @@ def test_bad_resistor_units_fail(tmp_path, old, new, words):
 
 def test_parameter_without_default_fails(tmp_path):
     path = tmp_path / "deck.spice"
-    path.write_text(open(DESIGN4).read().replace("tail2_units=26 ", ""))
+    path.write_text(open(DESIGN4).read().replace("tail2_units=28 ", ""))
     with pytest.raises(sizing.SizingError, match="tail2_units"):
         sizing.read_design(str(path))
 
@@ -351,7 +351,7 @@ def test_gain_by_hand(constants, design, corners):
     a1, a2 = sizing.gains(constants, design, corners["tt"])
     vt = constants.npn_nf * models.thermal_voltage()
     r2 = models.resistance(constants, "rppd", 1, 2.045) / 2
-    gm = 130e-6 / vt
+    gm = 140e-6 / vt
     assert a2 == pytest.approx(gm / (1 + gm * 7.13 * 4 / 2 / 2) * r2)
     assert a1 > 5 * a2
 
@@ -375,7 +375,7 @@ def test_emitter_fault_within_the_swing_of_sub_stage_2(constants, design, corner
     print("sizing: the output of the halved pair stays below sub-stage 2's tail times R2")
     halved = sizing.Design(**{**design.__dict__, "pair_a": ((4, 2), (4, 1))})
     fault = sizing.emitter_fault(constants, halved, corners["tt"])
-    swing = 260e-6 * models.resistance(constants, "rppd", 1, 2.045) / 2
+    swing = 280e-6 * models.resistance(constants, "rppd", 1, 2.045) / 2
     _, a2 = sizing.gains(constants, design, corners["tt"])
     assert fault["swing"] == pytest.approx(swing)
     assert fault["output"] == pytest.approx(swing * math.tanh(a2 * fault["residual_x1"] / swing))
@@ -404,7 +404,7 @@ def test_currents_by_hand(design):
 
 def test_supply_current_by_hand(constants, design):
     divider = 7 * models.resistance(constants, "rhigh", 0.5, 18)
-    assert sizing.supply_current(design, constants, 1.5) == pytest.approx((10 + 60 + 240 + 260 + 50 + 20) * 1e-6
+    assert sizing.supply_current(design, constants, 1.5) == pytest.approx((10 + 60 + 240 + 280 + 50 + 20) * 1e-6
                                                                            + 1.5 / divider)
 
 

@@ -44,15 +44,15 @@ def test_imbalance_is_the_same_in_both_orders(tmp_path, first, second):
 def test_pair_just_past_the_limit_fails(second, passes):
     print(f"wiring: 10 fF against {second} fF with a 2% limit")
     _, misses = wiring.judge({"a": 10e-15, "b": second * 1e-15}, [("a", "b")], {})
-    assert (misses == []) == passes
+    assert (misses == {}) == passes
     _, misses = wiring.judge({"a": second * 1e-15, "b": 10e-15}, [("a", "b")], {})
-    assert (misses == []) == passes
+    assert (misses == {}) == passes
 
 
 @pytest.mark.parametrize("value, passes", [(40.0, True), (40.001, False)])
 def test_budget_just_past_fails(value, passes):
     _, misses = wiring.judge({"x1p": value * 1e-15}, [], {"x1p": 40e-15})
-    assert (misses == []) == passes
+    assert (misses == {}) == passes
 
 
 def test_missing_net_fails():
@@ -101,3 +101,35 @@ def test_sum_agrees_with_signoff_extraction(tmp_path):
     # A coupling capacitor counts once on each of its two nets, so the sum over the nets
     # holds it twice; the ground capacitance is to sub, a net here, so it counts twice too.
     assert sum(totals.values()) / 2 * 1e15 == pytest.approx(figure, rel=0.001)
+
+
+def write_netlist(folder, x1p, x1n):
+    path = folder / "stage.spice"
+    path.write_text(f".subckt stage x1p x1n\nC1 x1p 0 {x1p}f\nC2 x1n 0 {x1n}f\n.ends\n")
+    return str(path)
+
+
+def test_listed_miss_does_not_fail(tmp_path, capsys):
+    print("wiring: a budget miss that stands on the pending list passes as a listed miss")
+    netlist = write_netlist(tmp_path, 45, 45)
+    rows = tmp_path / "pending"
+    rows.write_text("lewtile:wiring:x1p   over budget\nlewtile:wiring:x1n   over budget\n")
+    assert wiring.main([netlist, "--budget", "x1p=40f", "--budget", "x1n=40f", "--pending", str(rows)]) == 0
+    assert "listed miss lewtile:wiring:x1p" in capsys.readouterr().out
+
+
+def test_unlisted_miss_and_stale_row_fail(tmp_path):
+    print("wiring: a miss off the list fails, and so does a row under which nothing misses")
+    netlist = write_netlist(tmp_path, 45, 39)
+    rows = tmp_path / "pending"
+    rows.write_text("lewtile:wiring:x1p   over budget\n")
+    assert wiring.main([netlist, "--budget", "x1p=40f", "--budget", "x1n=40f", "--pair", "x1p:x1n",
+                        "--pending", str(rows)]) == 1
+    rows.write_text("lewtile:wiring:x1p   over budget\nlewtile:wiring:x1p_x1n   apart\nlewtile:wiring:x1n   gone\n")
+    assert wiring.main([netlist, "--budget", "x1p=40f", "--budget", "x1n=40f", "--pair", "x1p:x1n",
+                        "--pending", str(rows)]) == 1
+
+
+def test_missing_pending_list_fails(tmp_path):
+    netlist = write_netlist(tmp_path, 30, 30)
+    assert wiring.main([netlist, "--budget", "x1p=40f", "--pending", str(tmp_path / "none")]) == 1

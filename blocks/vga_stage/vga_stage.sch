@@ -125,7 +125,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l81 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l82 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 0 0 0 {name=MT2 l=1u w=10u ng=2 m=26 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 0 0 0 {name=MT2 l=1u w=10u ng=2 m=28 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 -30 0 1 {name=l85 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 130 0 0 0 {name=l86 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 170 30 0 1 {name=l87 sig_type=std_logic lab=vss}

@@ -6,6 +6,8 @@ import os
 import re
 import sys
 
+from . import pending
+
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 GROUNDS = ("0", "gnd")
 LIMIT_PCT = 2.0
@@ -69,9 +71,12 @@ def imbalance_pct(first, second):
     return (high - low) / low * 100
 
 
+PREFIX = "lewtile:wiring:"
+
+
 def judge(totals, pairs, budgets, limit_pct=LIMIT_PCT):
-    """Sentences for each matched pair and budget, and the misses among them."""
-    lines, misses = [], []
+    """Sentences for each matched pair and budget, and the misses among them by their pending key."""
+    lines, misses = [], {}
     for net in sorted({net for pair in pairs for net in pair} | set(budgets)):
         if net not in totals:
             raise WiringError(f"the netlist has no net {net}")
@@ -80,14 +85,14 @@ def judge(totals, pairs, budgets, limit_pct=LIMIT_PCT):
         text = f"{net}: {value * 1e15:.2f} fF against a budget of {budget * 1e15:.2f} fF"
         lines.append(text)
         if value > budget * (1 + 1e-9):
-            misses.append(text)
+            misses[f"{PREFIX}{net}"] = text
     for first, second in pairs:
         difference = imbalance_pct(totals[first], totals[second])
         text = (f"{first} {totals[first] * 1e15:.2f} fF and {second} {totals[second] * 1e15:.2f} fF differ by "
                 f"{difference:.2f}% (limit {limit_pct:g}%)")
         lines.append(text)
         if difference > limit_pct + 1e-9:
-            misses.append(text)
+            misses[f"{PREFIX}{first}_{second}"] = text
     return lines, misses
 
 
@@ -114,7 +119,15 @@ def main(argv=None):
     parser.add_argument("--pair", type=pair, action="append", default=[], help="matched nets, as NET:NET")
     parser.add_argument("--budget", type=budget, action="append", default=[], help="NET=CAPACITANCE, such as x1p=40f")
     parser.add_argument("--limit-pct", type=float, default=LIMIT_PCT)
+    parser.add_argument("--pending", help="the pending list, whose lewtile:wiring: rows are listed misses")
     arguments = parser.parse_args(argv)
+    listed = set()
+    if arguments.pending:
+        try:
+            listed = pending.read(arguments.pending)
+        except pending.PendingError as error:
+            print(f"wiring: FAIL {error}")
+            return 1
     failed = 0
     for path in arguments.netlists:
         name = os.path.basename(path).rsplit(".", 1)[0]
@@ -126,8 +139,14 @@ def main(argv=None):
             continue
         for line in lines:
             print(f"wiring: {name}: {line}")
-        print(f"wiring: {'FAIL' if misses else 'pass'} {name}")
-        failed += bool(misses)
+        unlisted, kept, stale = pending.settle(misses, listed, PREFIX)
+        for key in sorted(kept):
+            print(f"wiring: {name}: listed miss {key}")
+        for key in stale:
+            print(f"wiring: {name}: nothing misses under the pending row {key}: remove the row")
+        bad = bool(unlisted) or bool(stale)
+        print(f"wiring: {'FAIL' if bad else 'pass'} {name}")
+        failed += bad
     print(f"wiring: {len(arguments.netlists) - failed} of {len(arguments.netlists)} netlists pass")
     return 1 if failed else 0
 

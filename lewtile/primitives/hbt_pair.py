@@ -13,6 +13,10 @@ from . import Drawn, Pin
 WIRE = 0.4
 SPACE = 0.3
 
+# Space between the near and the far track of one terminal in a one-row pair
+APART = 1.5
+
+
 # Clearance of a track from the unit's collector or base strip beneath it
 TRACK_CLEARANCE = 0.2
 
@@ -20,8 +24,9 @@ TRACK_CLEARANCE = 0.2
 RING_STRAP = 0.15
 DUMMY_TIE = 0.2
 
-# Half width of the Metal2 drop from a terminal strip to its track
-DROP = 0.15
+# Cuts of a collector's or base's drop to its track, at most, which keep the drop's
+# resistance under a tenth of a single cut's (R26)
+MOST_DROP_CUTS = 8
 
 PARAMETERS = (
     Parameter("pattern", "choice", "1d", choices=("1d", "2d"), about="ABBA in one row, or AB/BA in two"),
@@ -189,7 +194,7 @@ def feed_emitters(canvas, active):
     return canvas.rect("Metal4", feeds[0] - STACK_PAD / 2, bottom, feeds[-1] + STACK_PAD / 2, top)
 
 
-def route_row(canvas, placed, row_index):
+def route_row(canvas, placed, row_index, two_rows):
     """Collector and base tracks of one row on Metal3, inside the units' own rings, with each unit dropped on them.
 
     The second row of a 2-D pair gives side B the tracks nearer its strips, so
@@ -205,25 +210,45 @@ def route_row(canvas, placed, row_index):
     near_c = collector + away * (TRACK_CLEARANCE + WIRE / 2)
     near_b = base - away * (TRACK_CLEARANCE + WIRE / 2)
     near, far = ("1", "2") if row_index == 0 else ("2", "1")
-    track_y = {"c" + near: near_c, "c" + far: near_c + away * (WIRE + SPACE),
-               "b" + near: near_b, "b" + far: near_b - away * (WIRE + SPACE)}
-    for y in track_y.values():
-        if not first.hole.bottom <= y - WIRE / 2 and y + WIRE / 2 <= first.hole.top:
+    # one row keeps its two sides' tracks apart, out over the units' rings, because
+    # their coupling counts twice for a differential signal; two rows keep them inside
+    gap = WIRE + (SPACE if two_rows else APART)
+    track_y = {"c" + near: near_c, "c" + far: near_c + away * gap,
+               "b" + near: near_b, "b" + far: near_b - away * gap}
+    for net, y in track_y.items():
+        inside = first.hole.bottom <= y - WIRE / 2 and y + WIRE / 2 <= first.hole.top
+        if not inside and (two_rows or net[1] == near):
             raise ParameterError("hbt_pair: the tracks do not fit inside the unit's ring")
     row = [unit for unit in placed if unit.row == row_index]
     left, right = row[0].hole.left, row[-1].hole.right
     bars = {net: canvas.rect("Metal3", left, y - WIRE / 2, right, y + WIRE / 2) for net, y in track_y.items()}
 
-    # drop each unit onto its tracks
+    # drop each unit onto its tracks through a row of cuts as long as its strip allows
     for unit in active:
         suffix = "1" if unit.side == "A" else "2"
         for terminal, strip in (("c", unit.collector), ("b", unit.base)):
             x, y = strip.center
             target = track_y[terminal + suffix]
-            canvas.via("Metal1", "Metal2", x, y, narrow="y")
-            canvas.rect("Metal2", x - DROP, min(y, target), x + DROP, max(y, target))
-            canvas.via("Metal2", "Metal3", x, target)
+            columns = drop_cuts(canvas, strip.width)
+            for lower, upper, at in (("Metal1", "Metal2", y), ("Metal2", "Metal3", target)):
+                pad = canvas.via(lower, upper, x, at, columns=columns, pad=drop_pad(canvas, columns))
+            canvas.rect("Metal2", pad.left, min(y, target), pad.right, max(y, target))
     return Row(track_y, bars, strap)
+
+
+def drop_pad(canvas, columns):
+    """Half sizes of the pads of a one-row drop: the end caps along the row, the least enclosure across it."""
+    size, space = canvas.cut("Via1")
+    span = columns * size + (columns - 1) * space
+    return span / 2 + canvas.rule("V1_c1"), size / 2 + canvas.enclosure("Via1")
+
+
+def drop_cuts(canvas, length):
+    """Cuts in one row along a strip of this length, with the end caps, at most MOST_DROP_CUTS."""
+    size, space = canvas.cut("Via1")
+    cap = canvas.rule("V1_c1")
+    fits = int((length - 2 * cap + space) // (size + space))
+    return max(1, min(MOST_DROP_CUTS, fits))
 
 
 def join_rows(canvas, placed, routed):
@@ -276,9 +301,14 @@ def hbt_pair(kit, layout, name, pattern, units, nx_a, nx_b, dummies):
     placed, area = place(canvas, cells, geometries, rows, dummies)
     straps = contact_rings(canvas, placed, len(rows))
     tie_dummies(canvas, placed, dummies)
-    routed = [route_row(canvas, placed, row_index) for row_index in range(len(rows))]
+    routed = [route_row(canvas, placed, row_index, len(rows) == 2) for row_index in range(len(rows))]
     if len(rows) == 2:
         join_rows(canvas, placed, routed)
+    else:
+        # the far tracks of one row reach out past the units
+        bars = list(routed[0].bars.values())
+        area = Box(area.left, min(area.bottom, min(bar.bottom for bar in bars)), area.right,
+                   max(area.top, max(bar.top for bar in bars)))
     pins = label_pins(canvas, routed[0], straps[0])
 
     parameters = {"pattern": pattern, "units": units, "nx_a": nx_a, "nx_b": nx_b, "dummies": dummies}

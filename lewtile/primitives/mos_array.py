@@ -56,10 +56,11 @@ PARAMETERS = (
     Parameter("dummies", "int", 1, low=1, key="d", about="dummy units at each end of each row"),
 )
 
-# Space between rows, and the pitch and width of the straps that join them at the sides
+# Space between rows, and the pitch and width of the straps that join them at the sides;
+# the pitch leaves each strap a column of its own for a via stack and a wire above it
 ROW_GAP = 1.0
 JOIN_GAP = 0.8
-JOIN_PITCH = 0.8
+JOIN_PITCH = 1.6
 JOIN = 0.4
 
 

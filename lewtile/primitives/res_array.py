@@ -3,7 +3,7 @@
 import dataclasses
 
 from ..draw import Box, Canvas
-from ..kit import GRID_UM, ParameterError
+from ..kit import GRID_UM, ParameterError, snap
 from ..registry import Parameter, Primitive, register
 from ..rows import symmetric
 from . import Drawn, Pin
@@ -126,11 +126,16 @@ def route_joints(canvas, heads, pitch, joints):
             offset = TRACK_OFFSET + track * TRACK_PITCH
             y = heads[side].top + offset if side == "top" else heads[side].bottom - offset
             y_head = heads[side].center[1]
+            columns = head_cuts(canvas, heads[side].width)
+            size, space = canvas.cut("Via1")
+            half = (columns * size + (columns - 1) * space) / 2 + canvas.rule("V1_c1")
+            pad = (half, size / 2 + canvas.enclosure("Via1"))
             for index in joint.units:
-                x = centre(index)
-                canvas.via("Metal1", "Metal2", x, y_head, narrow="y")
-                canvas.rect("Metal2", x - STUB, min(y, y_head), x + STUB, max(y, y_head))
-                canvas.via("Metal2", "Metal3", x, y)
+                # on the grid, so that both end caps keep their full size
+                x = snap(centre(index))
+                canvas.via("Metal1", "Metal2", x, y_head, columns=columns, pad=pad)
+                canvas.rect("Metal2", x - max(half, STUB), min(y, y_head), x + max(half, STUB), max(y, y_head))
+                canvas.via("Metal2", "Metal3", x, y, columns=columns, pad=pad)
             bar = canvas.rect("Metal3", centre(min(joint.units)) - TRACK / 2, y - TRACK / 2,
                               centre(max(joint.units)) + TRACK / 2, y + TRACK / 2)
             if joint.label:
@@ -140,6 +145,12 @@ def route_joints(canvas, heads, pitch, joints):
     depth = {side: 0.0 if track is None else TRACK_OFFSET + track * TRACK_PITCH + TRACK / 2
              for side, track in deepest.items()}
     return pins, depth
+
+
+def head_cuts(canvas, width):
+    """Cuts in one row across a head of this width, with the end caps: the most that fit."""
+    size, space = canvas.cut("Via1")
+    return max(1, int((width - 2 * canvas.rule("V1_c1") + space) // (size + space)))
 
 
 def res_array(kit, layout, name, device, w, l, groups, connection, dummies, taps):

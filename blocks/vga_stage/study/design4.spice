@@ -19,7 +19,9 @@
 * injector has injector_units units per side (1 or 2). The design as first repaired
 * had single loads, one 360 um lowpass unit, one injector unit per side, one error
 * amplifier tail unit, the control pair's well on vdd and mirrors of l = 4 um.
-.param injector_nx=1 injector_units=2 tail2_units=26 copy_width=160u copy_fingers=16 vref_length=72u
+* Sub-stage 2's tail was 26 units up to the first layout, and is 28 since its
+* extraction fell short of the max gain over mismatch at res_low.
+.param injector_nx=1 injector_units=2 tail2_units=28 copy_width=160u copy_fingers=16 vref_length=72u
 .param control_width=160u control_fingers=16 well_on_source=1 bridge=1 ideal_tails=0 i_tail1=0 i_tail2=0
 .param bias=2 mirror_length=2u degeneration=0 degeneration_length=19.19u
 .param r1_width=0.5u r1_length=8.05u r1_units=2 r2_width=1u r2_units=2

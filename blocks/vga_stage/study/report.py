@@ -176,6 +176,9 @@ def repaired_title():
             f"single error amplifier loads, tail and injector units, mirrors of l = {sizes['mirror_length']})")
 
 
+# Tail units of sub-stage 2 in the last layout step
+LAID_OUT_UNITS = study.layout_steps()[study.LAID_OUT]["tail2_units"]
+
 # Each step towards the devices of the layout, named by what it adds to the step
 # above. The last one adds to the 4-unit lowpass instead.
 STEP_TITLES = {
@@ -185,7 +188,8 @@ STEP_TITLES = {
     "lowpass_4": "lowpass as 4 units of 45u, cap_cmim of 32.5u",
     "ea_loads_parallel": "error amplifier loads of 2 parallel units, its tail of 2 units",
     "injector_pairs": "2 injector units per side",
-    "design4": "control pair's well on its source, mirrors of l = 2u (design 4)",
+    study.LAID_OUT: "control pair's well on its source, mirrors of l = 2u (the first layout)",
+    "design4": f"sub-stage 2 tail of {study.TAIL2_STEP['tail2_units']} units (design 4)",
     "ea_loads_series": "error amplifier loads of 2 x 7u in series, on the 4-unit lowpass (not kept)",
 }
 STEP_FORMS = {"gain_max_db": "{:.2f}", "gain_min_db": "{:.2f}", "bw_mhz": "{:.0f}", "peaking_db": "{:.2f}",
@@ -275,7 +279,9 @@ def render(results, kit=None):
 
     # offset
     lines = []
-    for key, label in (("closed", "loop closed"), ("open", "loop opened"), ("emitter_halved", "pair A side halved")):
+    for key, label in (("closed", "loop closed"),
+                       (study.LAID_OUT, f"loop closed, sub-stage 2 at {LAID_OUT_UNITS} units"),
+                       ("open", "loop opened"), ("emitter_halved", "pair A side halved")):
         row = results["offset"][key]
         lines.append([label, row["samples"], f"{row['mean_mv']:.2f}", f"{row['sigma_mv']:.2f}",
                       f"{row['low_3sigma_mv']:.2f} to {row['high_3sigma_mv']:.2f}", f"{row['x1_sigma_mv']:.2f}"])
@@ -322,8 +328,8 @@ def render(results, kit=None):
 
     # mismatch samples
     lines = []
-    for design, label in (("design4", "design 4"), ("repaired", "as first repaired"),
-                          ("before_repair", "before the repair")):
+    for design, label in (("design4", "design 4"), (study.LAID_OUT, f"sub-stage 2 at {LAID_OUT_UNITS} units"),
+                          ("repaired", "as first repaired"), ("before_repair", "before the repair")):
         for corner in sorted(results["mismatch"][design], key=names.index):
             row = results["mismatch"][design][corner]
             lines.append([label, corner, row["samples"], row["failures"], f"{row['gain_min_worst_db']:.2f}",
@@ -355,6 +361,7 @@ def render(results, kit=None):
               "largest slope (dB/V)", "steepest at (V)", "gain there (dB)", f"gain at {study.VCTL_MIDDLE:g} V (dB)",
               "falling steps"]
     for design, title in (("design4", "Control law of design 4 with the PTAT reference"),
+                          (study.LAID_OUT, f"Control law with sub-stage 2 at {LAID_OUT_UNITS} units"),
                           ("repaired", "Control law as first repaired"),
                           ("before_repair", "Control law before the repair"),
                           *((name, f"Control law with the control pair of {degenerated_title(name)}")

@@ -41,7 +41,7 @@ DESIGN3_LOAD_OHM = 470.0
 DESIGN3_TRIM_STEP = 0.04
 
 # Sizes of the earlier attempts, as parameters of the design 4 deck
-REPAIRED = {"r1_width": "1u", "r1_length": "7.95u", "r1_units": 1, "r2_width": "2u", "r2_units": 1,
+REPAIRED = {"r1_width": "1u", "r1_length": "7.95u", "r1_units": 1, "r2_width": "2u", "r2_units": 1, "tail2_units": 26,
             "lowpass_units": 1, "lowpass_length": "360u", "sense_cap": "23u", "ea_load_units": 1, "ea_tail_units": 1,
             "injector_units": 1, "well_on_source": 0, "mirror_length": "4u"}
 BEFORE_REPAIR = {**REPAIRED, "bias": 1, "r1_length": "7.47u", "control_width": "80u", "control_fingers": 8}
@@ -50,16 +50,26 @@ FIRST_CUT = {**BEFORE_REPAIR, "tail2_units": 22, "injector_nx": 2, "bridge": 0, 
 
 # Steps from the repaired design to the devices that the layout places, each
 # added to the one before, and the series error amplifier loads tried on the way.
-# The last step to design 4 ties the control pair's well to its source and
-# shortens the mirrors of sub-stage 1 to l = 2 um.
+# The last step ties the control pair's well to its source and shortens the
+# mirrors of sub-stage 1 to l = 2 um, and the first layout was drawn from it.
 LAYOUT_STEPS = (
     ("parallel_loads", {"r1_width": "0.5u", "r1_length": "8.05u", "r1_units": 2, "r2_width": "1u", "r2_units": 2}),
     ("lowpass_8", {"lowpass_units": 8, "lowpass_length": "45u"}),
     ("lowpass_4", {"lowpass_units": 4, "sense_cap": "32.5u"}),
     ("ea_loads_parallel", {"ea_load_units": 2, "ea_tail_units": 2}),
     ("injector_pairs", {"injector_units": 2}),
+    ("well_and_mirrors", {"well_on_source": 1, "mirror_length": "2u"}),
 )
 EA_LOADS_SERIES = ("lowpass_4", {"ea_load_series": 2, "ea_load_length": "7u"})
+
+# Design 4 is the last layout step with sub-stage 2's tail raised from 26 to 28
+# units. The extracted layout of that step gave 17.92 dB in max_gain_mismatch, at
+# res_low sample 35, below the 18 dB row.
+TAIL2_STEP = {"tail2_units": 28}
+
+# The last layout step is also run over mismatch, offset and the control law, so
+# that its figures stay beside those of design 4.
+LAID_OUT = LAYOUT_STEPS[-1][0]
 
 # Source resistors of the degenerated control pair, rppd of this width
 DEGENERATION_OHM = (5e3, 15e3)
@@ -208,8 +218,8 @@ def statistics_of(values):
             "high_3sigma_mv": mean + 3 * sigma, "worst_3sigma_mv": max(abs(mean - 3 * sigma), abs(mean + 3 * sigma))}
 
 
-def offset_jobs(tag, design, corner, seeds):
-    params = base_params(vctl=VCTL_MAX_GAIN)
+def offset_jobs(tag, design, corner, seeds, sizes=None):
+    params = base_params(vctl=VCTL_MAX_GAIN, **(sizes or {}))
     return [spice.Job(f"{tag}/{seed}", bench("bench_offset.sp"), corner, ("vos_mv", "vos_x1_mv"), seed=seed,
                       params=params, includes=(design,)) for seed in seeds]
 
@@ -558,16 +568,20 @@ def main(argv=None):
     clock.part("study: vctl sweep at the typical corner")
     results["sweep"], results["sweep_misses"] = sweep(typical, root, workers)
 
-    clock.part(f"study: Monte Carlo at the typical corner, {SEEDS_CLOSED} seeds with the loop and {SEEDS_OPEN} without")
+    clock.part(f"study: Monte Carlo at the typical corner, {SEEDS_CLOSED} seeds with the loop and {SEEDS_OPEN} without, "
+               f"and {SEEDS_CLOSED} with the loop of the last layout step")
     closed, opened, faulty = range(1, SEEDS_CLOSED + 1), range(1, SEEDS_OPEN + 1), range(1, SEEDS_FAULT + 1)
     open_design = variant("open_loop", root)
     emitter_design = variant("emitter_halved", root)
     runs = spice.run_all(offset_jobs("offset/closed", DESIGN4, typical, closed)
                          + offset_jobs("offset/open", open_design, typical, opened)
-                         + offset_jobs("offset/emitter_halved", emitter_design, typical, faulty), root, workers)
+                         + offset_jobs("offset/emitter_halved", emitter_design, typical, faulty)
+                         + offset_jobs(f"offset/{LAID_OUT}", DESIGN4, typical, closed, attempts[LAID_OUT]),
+                         root, workers)
     results["offset"] = {"closed": offset_figures("offset/closed", runs, closed),
                          "open": offset_figures("offset/open", runs, opened),
-                         "emitter_halved": offset_figures("offset/emitter_halved", runs, faulty)}
+                         "emitter_halved": offset_figures("offset/emitter_halved", runs, faulty),
+                         LAID_OUT: offset_figures(f"offset/{LAID_OUT}", runs, closed)}
 
     clock.part("study: sub-stage 1 tails doubled")
     doubled = variant("tail_doubled", root)
@@ -588,25 +602,28 @@ def main(argv=None):
 
     clock.part(f"study: {MISMATCH_SEEDS} mismatch seeds at {', '.join(MISMATCH_CORNERS)} with the benches' drive, "
                f"{MISMATCH_SEEDS_BEFORE} before the repair at {', '.join(MISMATCH_CORNERS_BEFORE)}, "
-               f"and as many as design 4 of the repaired design")
+               f"and as many as design 4 of the repaired design and of the last layout step")
     sampled = [corner for corner in corners if corner.name in MISMATCH_CORNERS]
     sampled_before = [corner for corner in corners if corner.name in MISMATCH_CORNERS_BEFORE]
     seeds, seeds_before = list(range(1, MISMATCH_SEEDS + 1)), list(range(1, MISMATCH_SEEDS_BEFORE + 1))
     runs, failures = run_counted(mismatch_jobs("mismatch/design4", sampled, seeds)
                                  + mismatch_jobs("mismatch/before_repair", sampled_before, seeds_before, BEFORE_REPAIR)
-                                 + mismatch_jobs("mismatch/repaired", sampled, seeds, REPAIRED),
+                                 + mismatch_jobs("mismatch/repaired", sampled, seeds, REPAIRED)
+                                 + mismatch_jobs(f"mismatch/{LAID_OUT}", sampled, seeds, attempts[LAID_OUT]),
                                  root, workers)
     results["mismatch"] = {"design4": mismatch_figures("mismatch/design4", runs, failures, sampled, seeds),
                            "before_repair": mismatch_figures("mismatch/before_repair", runs, failures, sampled_before,
                                                              seeds_before),
                            "repaired": mismatch_figures("mismatch/repaired", runs, failures, sampled, seeds),
+                           LAID_OUT: mismatch_figures(f"mismatch/{LAID_OUT}", runs, failures, sampled, seeds),
                            "failed_runs": failures}
 
     temps = ", ".join(f"{temp:g}" for temp in LAW_TEMPERATURES)
-    clock.part(f"study: control law at {len(corners)} corners and {temps} C, also as first repaired, "
-               f"and of the earlier attempts at {', '.join(ATTEMPT_CORNERS)}")
+    clock.part(f"study: control law at {len(corners)} corners and {temps} C, also as first repaired and at the last "
+               f"layout step, and of the earlier attempts at {', '.join(ATTEMPT_CORNERS)}")
     jobs = law_jobs("law/design4", corners, LAW_TEMPERATURES)
     jobs += law_jobs("law/repaired", corners, LAW_TEMPERATURES, REPAIRED)
+    jobs += law_jobs(f"law/{LAID_OUT}", corners, LAW_TEMPERATURES, attempts[LAID_OUT])
     for name in ("before_repair", *degenerated(kit)):
         jobs += law_jobs(f"law/{name}", [corner for corner in corners if corner.name in ATTEMPT_CORNERS],
                          (typical.temp,), attempts[name])

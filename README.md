@@ -60,19 +60,20 @@ A `mim_cap` is one cap_cmim of the stage (CS and CEA). Its bottom plate leaves t
 
 A `cap_array` sizes its square MIM unit from the kit's cap_cmim model (1.5 fF/µm² and 0.04 fF/µm at the typical corner), so 100 fF gives an 8.11 µm side. The core has an odd number of rows and columns: bit 0 takes the centre, and every other bit takes whole pairs of places that mirror each other through the centre, handed out from the centre outwards, so every bit's centroid is the centre. A ring of dummy units surrounds the core, and the dummies' top plates are tied to `bot`. Each top plate leaves its unit through a TopMetal1 tab into the channel beside its column, drops to a Metal3 track of its bit, and the tracks meet on a Metal4 bus per bit at the left edge. The bottom plates join on Metal5.
 
-A `mos_array` places its units in rows that read the same from both ends, so every group shares the array's centre. Neighbouring units share their source strips, which is why the fingers of a unit must be even. In each half row the groups take evenly spaced places, the fewest units first, and places of two groups are then swapped while that brings any unit nearer its evenly spaced place. The first group of an odd count takes the centre; each other odd group's leftover unit is drawn as two half units, each one finger of the unit's finger width, on their own diffusion at the two ends, which LVS merges back into one device of the group. An array of an even number of rows puts half of every group's pairs of units in the lower rows and draws each upper row as a lower row turned end for end, so the whole array is its own point reflection. The dummies have their gates, drains and sources on `s`. The sources join a Metal1 bar, 0.8 µm wide, below each row, with a Metal2 strap of the same width on it that is joined at every source strip. With a 0.4 µm Metal1 bar alone, the drop along the tail bank's row gave every output group of the tail bank -1.17% to -1.40% in `mirror_error` at the three corners, beyond its ±1% row; with the strapped bar it gives -0.41% to -0.49% (the `signoff run` on 2026-12-20). Each group's drains run on a Metal2 track of its own across the row. With one gate net the gates join a poly bar above the row; with several, each unit's gate is contacted on its own poly bar and lifted to a Metal3 track of its net. Rows are joined at the left by a Metal3 strap for each group's drains, and at the right by a Metal2 strap of the sources and a strap of each gate net (Metal2 for one gate, Metal4 for several). A pmos array ties its n-well to `s` through an n+ stripe below the source bar of each row along its whole length, so that no p+ diffusion lies farther from a tie than its finger width and the bar (at most 11.2 µm, against the 20 µm of the kit's LU.a), however long the row. Every contact is drawn at exactly the kit's size, also where a gate of odd length puts its centre half a grid step off.
+A `mos_array` places its units in rows that read the same from both ends, so every group shares the array's centre. Neighbouring units share their source strips, which is why the fingers of a unit must be even. In each half row the groups take evenly spaced places, the fewest units first, and places of two groups are then swapped while that brings any unit nearer its evenly spaced place. The first group of an odd count takes the centre; each other odd group's leftover unit is drawn as two half units, each one finger of the unit's finger width, on their own diffusion at the two ends, which LVS merges back into one device of the group. An array of an even number of rows puts half of every group's pairs of units in the lower rows and draws each upper row as a lower row turned end for end, so the whole array is its own point reflection. The dummies have their gates, drains and sources on `s`. The sources join a Metal1 bar, 0.8 µm wide, below each row, with a Metal2 strap of the same width on it that is joined at every source strip. With a 0.4 µm Metal1 bar alone, the drop along the tail bank's row (then of 26 units in MT2) gave every output group -1.17% to -1.40% in `mirror_error` at the three corners, beyond its ±1% row; with the strapped bar the bank of 28 units gives -0.455% to -0.522% (the `signoff run` on 2026-12-20). Each group's drains run on a Metal2 track of its own across the row. With one gate net the gates join a poly bar above the row; with several, each unit's gate is contacted on its own poly bar and lifted to a Metal3 track of its net. Rows are joined at the left by a Metal3 strap for each group's drains, and at the right by a Metal2 strap of the sources and a strap of each gate net (Metal2 for one gate, Metal4 for several). A pmos array ties its n-well to `s` through an n+ stripe below the source bar of each row along its whole length, so that no p+ diffusion lies farther from a tie than its finger width and the bar (at most 11.2 µm, against the 20 µm of the kit's LU.a), however long the row. Every contact is drawn at exactly the kit's size, also where a gate of odd length puts its centre half a grid step off.
 
 A `mos_mirror` is the `mos_array` of two groups on one gate, with the pins `din`, `dout` and `g`. A ratio of two odd numbers, such as 1:1, cannot share the row's centre, so every unit is doubled (1:1 is drawn as 2:2).
 
-An `hbt_pair` joins each side's collectors and bases on Metal3 tracks inside the units' own rings, one near and one far from the strips that they pass. The second row of a 2-D pair gives side B the near tracks, and the Metal4 joins of the two rows run in mirrored order at the two ends, so each side's nets see the same neighbours. `make balance` extracts every swept 2-D pair with `signoff extract` and holds the wiring capacitance of `c1` against `c2` and of `b1` against `b2` within 2%. A 1-D pair has one row, and its sides keep the near and far tracks. A 1-D pair of unequal `Nx`, such as the 1:8 pair of the sweep, is drawn at the pitch of each unit, still reading the same from both ends.
+An `hbt_pair` joins each side's collectors and bases on Metal3 tracks inside the units' own rings, one near and one far from the strips that they pass. The second row of a 2-D pair gives side B the near tracks, and the Metal4 joins of the two rows run in mirrored order at the two ends, so each side's nets see the same neighbours. `make balance` extracts every swept 2-D pair with `signoff extract` and holds the wiring capacitance of `c1` against `c2` and of `b1` against `b2` within 2%. A 1-D pair has one row, and its sides keep the near and far tracks; the far track of each terminal runs 1.5 µm beyond the near one, out over the units' rings, which keeps the coupling of the two sides small (0.3 µm apart, pair A's collectors were coupled by 12.0 fF), and costs the balance in the table. Each unit drops onto its tracks through a row of up to eight cuts. A 1-D pair of unequal `Nx`, such as the 1:8 pair of the sweep, is drawn at the pitch of each unit, still reading the same from both ends.
 
 | swept pair | `c1` (fF) | `c2` (fF) | `b1` (fF) | `b2` (fF) | held by `make balance` |
 |---|---|---|---|---|---|
-| 2-D, 2 units of `Nx` = 2, wide ring | 15.68 | 15.68 | 18.25 | 18.25 | yes |
-| 2-D, 4 units of `Nx` = 2 | 23.46 | 23.46 | 25.91 | 25.91 | yes |
-| 2-D, 8 units of `Nx` = 4 | 67.24 | 67.24 | 68.48 | 68.48 | yes |
-| 1-D, 2 units of `Nx` = 2 | 10.29 | 10.26 | 10.33 | 10.11 | no (0.3% and 2.2%) |
-| 1-D, 4 units of `Nx` = 2 | 18.05 | 17.74 | 18.23 | 17.48 | no (1.7% and 4.3%) |
+| 2-D, 2 units of `Nx` = 2, wide ring | 16.96 | 16.96 | 19.71 | 19.71 | yes |
+| 2-D, 4 units of `Nx` = 2 | 25.99 | 25.99 | 28.84 | 28.84 | yes |
+| 2-D, 8 units of `Nx` = 4 | 72.25 | 72.25 | 74.32 | 74.32 | yes |
+| 1-D, 2 units of `Nx` = 1, the injector | 4.43 | 4.61 | 4.56 | 4.81 | no (4.0% and 5.6%) |
+| 1-D, 2 units of `Nx` = 2, pairs B and C | 6.32 | 6.89 | 6.62 | 6.98 | no (8.9% and 5.5%) |
+| 1-D, 4 units of `Nx` = 2, pair A | 11.81 | 12.65 | 12.49 | 12.84 | no (7.1% and 2.7%) |
 
 The figures come from Magic's extraction through `signoff extract` on 2026-12-20, after `make layouts`.
 
@@ -95,11 +96,11 @@ The sweep prints each cell's area, with its guard ring, per matched device, besi
 
 | swept cell | devices of the stage, or note | size (µm) | area (µm²) | matched devices | area per device (µm²) | bare PCell (µm²) |
 |---|---|---|---|---|---|---|
-| `guard_ring_hbt_pair_1d_u4_nxa2_nxb2_d1_w0p6_g0p6_p0p36` | pair A (QA1 to QA8) | 80.2 × 9.9 | 794.8 | 8 | 99.3 | 60.8 |
-| `guard_ring_hbt_pair_1d_u2_nxa2_nxb2_d1_w0p6_g0p6_p0p36` | pair B (QB1 to QB4), and again pair C (QC1 to QC4) | 49.6 × 9.9 | 491.5 | 4 | 122.9 | 60.8 |
-| `guard_ring_hbt_pair_1d_u2_nxa1_nxb1_d1_w0p6_g0p6_p0p36` | the injector (QI1 to QI4) | 38.5 × 9.9 | 381.5 | 4 | 95.4 | 47.6 |
-| `guard_ring_mos_array_nmos_w10_l1_f2_u1n26n5n2n2_r1_d1_w0p6_g0p6_p0p36` | the tail bank: MR (the diode), MT2, MTI, MTE, MCN | 110.2 × 9.4 | 1035.9 | 36 | 28.8 | 21.7 |
-| `guard_ring_mos_array_nmos_w10_l2_f2_u17n18n3n3_g1n0n0n1_r2_d1_w0p6_g0p6_p0p36` | the steering mirrors: MSB, MSA, MDA, MDB | 123.7 × 20.2 | 2493.4 | 41 | 60.8 | 33.8 |
+| `guard_ring_hbt_pair_1d_u4_nxa2_nxb2_d1_w0p6_g0p6_p0p36` | pair A (QA1 to QA8) | 80.2 × 10.5 | 843.7 | 8 | 105.5 | 60.8 |
+| `guard_ring_hbt_pair_1d_u2_nxa2_nxb2_d1_w0p6_g0p6_p0p36` | pair B (QB1 to QB4), and again pair C (QC1 to QC4) | 49.6 × 10.5 | 521.8 | 4 | 130.4 | 60.8 |
+| `guard_ring_hbt_pair_1d_u2_nxa1_nxb1_d1_w0p6_g0p6_p0p36` | the injector (QI1 to QI4) | 38.5 × 10.3 | 398.1 | 4 | 99.5 | 47.6 |
+| `guard_ring_mos_array_nmos_w10_l1_f2_u1n28n5n2n2_r1_d1_w0p6_g0p6_p0p36` | the tail bank: MR (the diode), MT2, MTI, MTE, MCN | 115.7 × 9.4 | 1087.8 | 38 | 28.6 | 21.7 |
+| `guard_ring_mos_array_nmos_w10_l2_f2_u17n18n3n3_g1n0n0n1_r2_d1_w0p6_g0p6_p0p36` | the steering mirrors: MSB, MSA, MDA, MDB | 129.3 × 20.2 | 2606.3 | 41 | 63.6 | 33.8 |
 | `guard_ring_mos_array_pmos_w20_l2_f2_u8n8n8_r1_d1_w0p6_g0p6_p0p36` | the pmos copies: MP0, MPF, MPT | 128.1 × 15.8 | 2029.1 | 24 | 84.5 | 70.8 |
 | `guard_ring_mos_array_pmos_w20_l1_f2_u8n8_g0n1_r1_d1_w0p6_g0p6_p0p36` | the control pair: MCA, MCB | 54.0 × 17.4 | 939.9 | 16 | 58.7 | 48.3 |
 | `guard_ring_mos_array_nmos_w17_l1_f2_u4n4_g0n1_r1_d1_w0p6_g0p6_p0p36` | the error amplifier pair: ME1, ME2 | 31.2 × 14.5 | 452.4 | 8 | 56.5 | 34.3 |
@@ -113,11 +114,12 @@ The sweep prints each cell's area, with its guard ring, per matched device, besi
 | `guard_ring_cap_array_b3_u200_w0p6_g0p6_p0p36` |  | 87.3 × 69.8 | 6096.9 | 7 | 871.0 | 161.2 |
 | `guard_ring_cap_array_b4_u50_w0p6_g0p6_p0p36` |  | 77.4 × 39.4 | 3049.0 | 15 | 203.3 | 47.9 |
 | `guard_ring_cap_array_b5_u100_w0p6_g0p6_p0p36` | the thesis's 5-bit array | 121.3 × 70.0 | 8490.2 | 31 | 273.9 | 86.7 |
-| `guard_ring_hbt_pair_1d_u2_nxa1_nxb8_d1_w0p6_g0p6_p0p36` | a 1:8 pair | 64.4 × 9.9 | 638.2 | 4 | 159.6 | 47.6 |
+| `guard_ring_hbt_pair_1d_u2_nxa1_nxb8_d1_w0p6_g0p6_p0p36` | a 1:8 pair | 64.4 × 10.5 | 677.5 | 4 | 169.4 | 47.6 |
 | `guard_ring_hbt_pair_2d_u2_nxa2_nxb2_d1_w1p2_g1_p0p5` |  | 36.3 × 18.1 | 657.8 | 4 | 164.4 | 60.8 |
 | `guard_ring_hbt_pair_2d_u4_nxa2_nxb2_d1_w0p6_g0p6_p0p36` |  | 49.6 × 16.1 | 799.6 | 8 | 99.9 | 60.8 |
 | `guard_ring_hbt_pair_2d_u8_nxa4_nxb4_d2_w0p6_g0p6_p0p36` |  | 139.9 × 16.1 | 2255.2 | 16 | 140.9 | 87.1 |
-| `guard_ring_mos_array_nmos_w10_l4_f2_u17n18n3n3_g1n0n0n1_r4_d1_w0p6_g0p6_p0p36` | the steering mirrors at l = 4 µm, in four rows | 126.4 × 38.5 | 4868.9 | 41 | 118.8 | 58.0 |
+| `guard_ring_mos_array_nmos_w10_l1_f2_u1n26n5n2n2_r1_d1_w0p6_g0p6_p0p36` |  | 110.2 × 9.4 | 1035.9 | 36 | 28.8 | 21.7 |
+| `guard_ring_mos_array_nmos_w10_l4_f2_u17n18n3n3_g1n0n0n1_r4_d1_w0p6_g0p6_p0p36` | the steering mirrors at l = 4 µm, in four rows | 132.0 × 38.5 | 5084.6 | 41 | 124.0 | 58.0 |
 | `guard_ring_mos_mirror_nmos_w10_l1_f2_r1to1_d1_w0p6_g0p6_p0p36` | drawn 2:2 | 20.2 × 9.4 | 189.9 | 4 | 47.5 | 21.7 |
 | `guard_ring_mos_mirror_nmos_w10_l1_f2_r1to26_d1_w0p6_g0p6_p0p36` |  | 83.7 × 9.4 | 786.6 | 27 | 29.1 | 21.7 |
 | `guard_ring_mos_mirror_nmos_w10_l1_f2_r1to4_d1_w0p6_g0p6_p0p36` |  | 23.0 × 9.4 | 215.8 | 5 | 43.2 | 21.7 |
@@ -134,16 +136,16 @@ Against the block estimates of the plan (Lewtile architecture, "Layout"), the bl
 
 | block | cells | estimate (µm²) | drawn (µm²) |
 |---|---|---|---|
-| bipolar core with its rings | pair A, pair B and pair C, the injector | 2,600 | 2,159.4 |
+| bipolar core with its rings | pair A, pair B and pair C, the injector | 2,600 | 2,285.4 |
 | R1, R2 and the control reference | R1, R2 and the rhigh divider that replaced the rppd reference | 410 | 666.4 |
 | rhigh of the lowpass and the amplifier loads | the lowpass chains and the loads | 1,550 | 1,166.4 |
 | capacitors | CS between sensep and sensen (32.5 × 32.5 µm, grown from 23 × 23 µm when the lowpass chain was halved) and CEA between eada and eadb (7 × 7 µm), each a `mim_cap` | 670 | 1,570.1 |
-| tail bank | the tail bank | 2,800 | 1,035.9 |
-| steering mirrors | MDA, MDB, MSA, MSB (counted in the tail bank in the estimate) | | 2,493.4 |
+| tail bank | the tail bank | 2,800 | 1,087.8 |
+| steering mirrors | MDA, MDB, MSA, MSB (counted in the tail bank in the estimate) | | 2,606.3 |
 | pmos copies | MP0, MPF, MPT | 2,000 | 2,029.1 |
 | control pair and error amplifier | both pairs | 950 | 1,392.3 |
-| blocks | | about 11,400 | 12,513.1 |
-| with 25% for rails and routing channels | | about 14,200 | 15,641, against 20,000 |
+| blocks | | about 11,400 | 12,803.8 |
+| with 25% for rails and routing channels | | about 14,200 | 16,005, against 20,000 |
 
 
 ## Layout checks
@@ -165,7 +167,7 @@ On 2026-12-20 `make checks` passed on all thirty-four swept cells (the centroid 
 | row | cell | extraction | figure | limit |
 |---|---|---|---|---|
 | pair_offset | `hbt_pair_1d_u4_nxa2_nxb2_d1`, pair A, in its ring | capacitance | 2.0e-05 to 2.6e-05 mV | within ±0.1 mV |
-| mirror_error | `mos_array_nmos_w10_l1_f2_u1n26n5n2n2_r1_d1`, the tail bank, in its ring; each of its four output groups | with 474 wiring resistors | -0.41 to -0.49%, the worst the two-unit group of MCN at the fast corner | within ±1% |
+| mirror_error | `mos_array_nmos_w10_l1_f2_u1n28n5n2n2_r1_d1`, the tail bank, in its ring; each of its four output groups | with 495 wiring resistors | -0.455 to -0.522%, the worst the two-unit group of MCN at the fast corner | within ±1% |
 | res_error | `res_array_rppd_w0p5_l8p05_u2n2_parallel_d1`, the load R1, in its ring | with 37 wiring resistors | -0.0088 to -0.0106% | within ±0.5% |
 | cap_dnl | `cap_array_b5_u100` in its ring | capacitance | -0.100 to -0.122 LSB | within ±0.25 LSB |
 
@@ -177,7 +179,7 @@ The stage is drawn in xschem as `blocks/vga_stage/vga_stage.sch`, with the symbo
 
 Both halves of pair A's tail and pair B's tail come from one 20 µA pmos reference (MP0): a copy of it (MPF) holds pair A's fixed half, another (MPT) feeds the control pair, and the two diodes MDA and MDB drive long-channel mirrors of 18 and 17 units into pair A and pair B. At the minimum-gain end pair A therefore carries 120 µA and pair B 113 µA from matched groups of one reference, and the control ratio k stays at 0.031 to 0.033 at every corner. The control pair compares `vctl` with 2/7 of `vdd`, taken from a divider of seven rhigh units, so the end of the control range is complete at every corner and temperature.
 
-The schematic draws exactly the devices that the layout places, each as a unit of a swept cell in the table of primitives: R1 is two parallel rppd units of 0.5 × 8.05 µm on each side and R2 two of 1 × 2.045 µm; the lowpass is a chain of four rhigh units of 0.5 × 45 µm on each side into CS of 32.5 × 32.5 µm; each error amplifier load is two parallel rhigh units of 0.5 × 18 µm, with a 20 µA tail (MTE of two units), which moves the error amplifier's output pole up and keeps the passband peaking at 0.77 dB; the injector is two npn13G2 units of `Nx` = 1 on each side, so that its two sides share a centroid; the control pair's n-well is its source; and the steering mirrors MDA, MDB, MSA and MSB have l = 2 µm, which fits their array into two rows of 124 µm. The sizing study gives the attempts that led there.
+The schematic draws exactly the devices that the layout places, each as a unit of a swept cell in the table of primitives: R1 is two parallel rppd units of 0.5 × 8.05 µm on each side and R2 two of 1 × 2.045 µm; the lowpass is a chain of four rhigh units of 0.5 × 45 µm on each side into CS of 32.5 × 32.5 µm; each error amplifier load is two parallel rhigh units of 0.5 × 18 µm, with a 20 µA tail (MTE of two units), which moves the error amplifier's output pole up and keeps the passband peaking under its row; the injector is two npn13G2 units of `Nx` = 1 on each side, so that its two sides share a centroid; the control pair's n-well is its source; the steering mirrors MDA, MDB, MSA and MSB have l = 2 µm, which fits their array into two rows of 129 µm; and the tail of sub-stage 2 (MT2) has 28 units, chosen after extraction (see below). The sizing study gives the attempts that led there.
 
 | port | direction | description |
 |---|---|---|
@@ -190,26 +192,69 @@ The schematic draws exactly the devices that the layout places, each as a unit o
 
 The benches in `blocks/vga_stage/bench/` share their supply, reference, drive and loads through `bench/common.inc`. They drive the inputs at the stage's own output common mode, count the reference current in the supply current, and run the Vce step `python3 -m lewtile.checks.vce` after each run. That step prints the greatest npn13G2 collector-emitter voltage over every analysis of the run as `vce_max_v`, and exits non-zero only when it cannot read the run. The reference source follows `vdd` while ngspice steps its sources in the search for an operating point, and is exactly its PTAT value at the solution.
 
-`signoff run signoff/vga_stage.toml` holds the schematic to every row until the layout exists. Besides the specification's rows it holds three rows of the project: min_gain_mismatch and max_gain_mismatch hold the gain rows at every one of 40 mismatch samples at tt, slow and res_low, and min_gain_temperature holds the minimum gain at -40 °C and 85 °C at the same corners. On 2026-12-20 its run gave these worst figures on the schematic, with no wiring parasitics:
+### Layout
 
-| row | worst figure | corner | limit |
+`make stage` writes the stage's netlist and then its layout, `build/gds/vga_stage.gds`, with `blocks/vga_stage/layout.py` under `klayout -zz -r`. A table at the top of the script gives every instance of the netlist a primitive and a group in it: each pair of the core is an `hbt_pair`, the tail bank, the steering mirrors, the pmos copies, the control pair and the error amplifier pair are `mos_array`s, the loads, the lowpass chains, the error amplifier loads and the divider are `res_array`s, and CS and CEA are `mim_cap`s. Every size comes from the netlist, and the build stops with the instance's name when the table does not name an instance, when a group's instance is missing, or when the instances of one block differ in a size that the block holds in common. The script's report, `build/gds/vga_stage.layout.json`, gives each block's cell and place, and a test holds every block of the stage to a swept cell of `signoff/primitives.toml`, so each block is signed off on its own.
+
+![The floorplan of the stage](doc/vga_stage_floorplan.png)
+
+The picture is drawn from the GDS by `make floorplan` (`blocks/vga_stage/floorplan.py`). The blocks sit in rows from the bottom up: the steering mirrors and the tail bank, pair A and the injector, pair B, R1, pair C and R2, the pmos copies along the `vdd` row, then the control pair, the divider, the error amplifier with its loads and the lowpass, with CS and CEA above them. The inputs enter at the left edge and the outputs leave at the right. Neighbouring rings abut, so all rings join on `vss`; where a block does not quite reach the ring below it, a strip of diffusion, select and Metal1 joins the two. The tail bank's source bar is tied to its ring by Metal1 straps.
+
+Every net is routed on one Metal4 trunk with a Metal5 branch from each pin's tap. Each tap is chosen before any trunk is drawn, a stack of via arrays from the pin's own track up to Metal5 at the first clear place along the track, near the middle of a pair's track and toward the net's other pins otherwise. A branch whose column is taken steps aside on a Metal4 stub. Every wire keeps 0.3 µm from other nets, 0.65 µm from metal wider than 5 µm and 1 µm from `x1p`, `x1n`, `outp` and `outn` on Metal4 and Metal5, and the two halves of `x1p`/`x1n`, `outp`/`outn` and `inp`/`inn` keep 1.5 µm apart there, because their coupling counts twice for a differential signal; at the common space a bias trunk beside `x1n` had added 12 fF to it. A one-row `hbt_pair` keeps the near and far tracks of each terminal 1.5 µm apart for the same reason: with the 0.3 µm of the earlier cell, `x1p` and `x1n` were coupled by 43 fF in the first extraction of the stage and the bandwidth at slow fell to 275 MHz. Every port and every routed net is labelled on its trunk in the top cell.
+
+`make stage-checks` judges the layout: the guard ring check with `vss` as the substrate net, `lewtile.checks.fingers`, which holds every drawn MOS finger to its schematic's w/ng and l, the wiring resistance check `lewtile.checks.wire_resistance` on the paths of `blocks/vga_stage/wire_resistance.toml`, and the wiring capacitance of the four signal nets from `signoff extract` against the budget of the sizing study. A miss of the last two that stands on `signoff/pending` is printed as a listed miss, and a pending row under which nothing misses fails the target.
+
+### Sign-off after extraction
+
+`signoff run signoff/vga_stage.toml` checks the layout with the kit's DRC deck, matches it to the schematic with Magic and Netgen, extracts its wiring capacitance with Magic and runs every row on the extracted netlist. Besides the specification's rows it holds three rows of the project: min_gain_mismatch and max_gain_mismatch hold the gain rows at every one of 40 mismatch samples at tt, slow and res_low, and min_gain_temperature holds the minimum gain at -40 °C and 85 °C at the same corners. Magic's extraction gives the npn13G2 cells no wiring resistance (see the pending list); `lewtile.checks.wire_resistance` stands in for it.
+
+The table gives each row's worst figure from that run on 2026-12-20, beside the schematic's from `signoff sim signoff/vga_stage.toml dc ac offset tran noise linearity --schematic` on the same day, which is not a sign-off. The extracted netlist draws its mismatch samples in another order than the schematic, so the rows over 40 samples differ by more than the wiring does.
+
+| row | after extraction | corner | schematic | corner | limit |
+|---|---|---|---|---|---|
+| max_gain | 19.80 dB | res_low | 19.84 dB | res_low | at least 18 dB |
+| min_gain | -5.37 dB | res_high | -5.31 dB | res_high | at most 0 dB |
+| bandwidth | 326.7 MHz | slow | 391.4 MHz | slow | at least 300 MHz |
+| passband_peaking | 0.96 dB | res_high | 0.80 dB | res_high | at most 1 dB |
+| hp_corner | 1.44 MHz | res_high | 1.50 MHz | res_high | at most 2 MHz |
+| gain_agreement | 0.033 dB | res_high | 0.034 dB | res_high | at most 0.2 dB |
+| supply_current | 0.666 mA | fast | 0.666 mA | fast | at most 1.0 mA |
+| output_offset | 5.84 mV at 3 sigma of 40 samples | tt | 7.75 mV | tt | within ±10 mV |
+| area | 15,802 µm² (129.3 × 122.2 µm) | | | | at most 20,000 µm² |
+| min_gain_mismatch | -2.10 dB | slow, sample 23 | -2.14 dB | slow, sample 31 | at most 0 dB at every sample |
+| max_gain_mismatch | 18.80 dB | res_low, sample 8 | 19.06 dB | res_low, sample 24 | at least 18 dB at every sample |
+| min_gain_temperature | -3.70 dB | slow, 85 °C | -3.64 dB | slow, 85 °C | at most 0 dB |
+| vce_* | 1.057 V | res_high (tran) | 1.057 V | res_high (tran) | at most 1.4 V |
+| iip3 (stretch) | -28.9 dBm | res_high | -29.0 dBm | res_high | at least -40 dBm |
+| noise_figure (stretch) | 13.0 dB | fast | 14.1 dB | res_high | at most 20 dB |
+
+The first extraction, with the pairs' tracks 0.3 µm apart and no spacing kept between the halves of a signal, gave 275 MHz at slow and 1.03 dB of peaking at res_high. The one after those were parted gave 17.92 dB in max_gain_mismatch at res_low, sample 35, with the tail of sub-stage 2 at 26 units; at 28 units the stage takes 20 µA more and gains 0.6 dB. The peaking at res_high keeps 0.04 dB of its row.
+
+Four signal nets hold this wiring capacitance in Magic's extraction (`make stage-checks`, 2026-12-20), against the budget of the sizing study:
+
+| net | wiring (fF) | of which inside the pairs (fF) | budget (fF) |
 |---|---|---|---|
-| max_gain | 19.25 dB | res_low | at least 18 dB |
-| min_gain | -5.92 dB | res_high | at most 0 dB |
-| bandwidth | 393.2 MHz | slow | at least 300 MHz |
-| passband_peaking | 0.77 dB | res_high | at most 1 dB |
-| hp_corner | 1.41 MHz | res_high | at most 2 MHz |
-| gain_agreement | 0.037 dB | res_high | at most 0.2 dB |
-| supply_current | 0.646 mA | fast | at most 1.0 mA |
-| output_offset | 7.72 mV at 3 sigma of 40 samples | tt | within ±10 mV |
-| min_gain_mismatch | -2.73 dB | slow, sample 31 | at most 0 dB at every sample |
-| max_gain_mismatch | 18.46 dB | res_low, sample 24 | at least 18 dB at every sample |
-| min_gain_temperature | -4.22 dB | slow, 85 °C | at most 0 dB |
-| vce_* | 1.058 V | res_high (tran) | at most 1.4 V |
-| iip3 (stretch) | -29.0 dBm | res_high | at least -40 dBm |
-| noise_figure (stretch) | 14.1 dB | res_high | at most 20 dB |
+| `x1p` | 44.05 | 31.1 | 40 |
+| `x1n` | 47.53 | 29.2 | 40 |
+| `outp` | 17.02 | | 30 |
+| `outn` | 18.65 | | 30 |
 
-The rows that wait for the layout, the model or a primitive stand on `signoff/pending`.
+`x1p` and `x1n` differ by 7.9% and `outp` and `outn` by 9.6%, against the plan's 2%. These misses, and the load paths of the wiring resistance check (56 to 70 ohm against 21 ohm through R1, 47 to 50 ohm against 3 ohm through R2), stand on `signoff/pending` with their reasons. The emitter paths of all four pairs are equal on both sides within 0.001 ohm.
+
+| block of the layout | cells | estimate (µm²) | drawn, with rings (µm²) |
+|---|---|---|---|
+| bipolar core | pair A, pair B, pair C, the injector | 2,600 | 2,285.4 |
+| R1, R2 and the control reference | R1, R2, the divider | 410 | 666.4 |
+| rhigh of the lowpass and the amplifier loads | the lowpass, the error amplifier loads | 1,550 | 1,166.4 |
+| capacitors | CS, CEA | 670 | 1,570.1 |
+| tail bank | the tail bank | 2,800 | 1,087.8 |
+| steering mirrors | MDA, MDB, MSA, MSB | (in the tail bank) | 2,606.3 |
+| pmos copies | MP0, MPF, MPT | 2,000 | 2,029.1 |
+| control pair and error amplifier | both pairs | 950 | 1,392.3 |
+| blocks | | about 11,400 | 12,803.8 |
+| the stage, rails and routing over the blocks | | about 14,200 | 15,801.9 |
+
+The rows that wait for the model stand on `signoff/pending`.
 
 ## Layout of the repository
 
