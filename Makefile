@@ -12,12 +12,13 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONDONTWRITEBYTECODE := 1
 
 LIBRARY := $(wildcard lewtile/*.py lewtile/primitives/*.py)
-STUDY := $(wildcard blocks/vga_stage/study/*.sp blocks/vga_stage/study/*.spice blocks/vga_stage/study/*.py \
-	blocks/vga_stage/study/patches/*.patch) blocks/vga_stage/sizing.py blocks/vga_stage/bench/common.inc \
+STUDY := $(filter-out blocks/vga_stage/study/offset_score.py, \
+	$(wildcard blocks/vga_stage/study/*.sp blocks/vga_stage/study/*.spice blocks/vga_stage/study/*.py \
+	blocks/vga_stage/study/patches/*.patch)) blocks/vga_stage/sizing.py blocks/vga_stage/bench/common.inc \
 	lewtile/kit.py lewtile/models.py lewtile/spice.py signoff/vga_stage.limits.toml
 
-.PHONY: all layouts netlists stage-netlist stage-layout stage stage-checks floorplan checks balance study figures \
-	signoff test pytest venv clean
+.PHONY: all layouts netlists stage-netlist stage-layout pex stage stage-checks floorplan checks balance study figures \
+	offset-score signoff test pytest venv clean
 
 all: layouts netlists stage checks stage-checks balance study signoff
 
@@ -50,14 +51,24 @@ build/gds/vga_stage.gds: build/netlist/vga_stage.spice blocks/vga_stage/layout.p
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
 	$(KLAYOUT) -zz -r blocks/vga_stage/layout.py
 
-# the netlist and the layout of the stage; every fault of the stage rebuilds both and
-# deletes the old extraction, so that nothing of the unpatched stage is judged
-stage: stage-netlist stage-layout
+# Choose the stage's extraction: klayout-pex's netlist where it ends cleanly, else
+# signoff's Magic extraction. build/pex/extractor says which and why, and
+# build/pex/extracted, which a failed choice leaves out, holds the value of signoff's
+# extracted entry.
+pex: build/pex/extracted
+build/pex/extracted: build/gds/vga_stage.gds blocks/vga_stage/extract.py
+	$(PYTHON) blocks/vga_stage/extract.py --gds build/gds/vga_stage.gds --out build/pex
+
+# The netlist, the layout and the chosen extraction of the stage. Every fault of the
+# stage rebuilds all three and deletes the old extractions, so that nothing of the
+# unpatched stage is judged.
+stage: stage-netlist stage-layout pex
 	rm -f build/extracted/vga_stage.spice
 
 # judge the stage layout: its rings, its fingers against the schematic, its wiring
-# resistance from the GDS, and its wiring capacitance from signoff's extraction; a
-# miss of the last two that stands on the pending list does not fail the target
+# resistance from the GDS, its wiring capacitance from signoff's extraction, and the
+# gain and bandwidth rows on the chosen extraction with that resistance added; a miss
+# of the last three that stands on the pending list does not fail the target
 stage-checks: stage
 	$(PYTHON) -m lewtile.checks.guard_ring --substrate vss build/gds/vga_stage.gds
 	$(PYTHON) -m lewtile.checks.fingers build/gds/vga_stage.gds build/netlist/vga_stage.spice --cell vga_stage
@@ -66,6 +77,8 @@ stage-checks: stage
 	$(SIGNOFF) extract signoff/vga_stage.toml vga_stage
 	$(PYTHON) -m lewtile.checks.wiring --budget x1p=40f --budget x1n=40f --budget outp=30f --budget outn=30f \
 		--pair x1p:x1n --pair outp:outn --pending signoff/pending build/extracted/vga_stage.spice
+	extracted=$$(cat build/pex/extracted) && $(PYTHON) blocks/vga_stage/wire_effect.py \
+		$${extracted:-build/extracted/vga_stage.spice} --jobs $(JOBS) --pending signoff/pending
 
 # redraw the committed picture of the stage's floorplan
 floorplan: stage-layout
@@ -90,14 +103,23 @@ build/study/results.json: $(STUDY) | $(VENV)/.stamp
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
 	$(VENV_PYTHON) blocks/vga_stage/study/study.py --out build/study --jobs $(JOBS)
 
+# score the output offset of the extracted stage at tt over 200 seeds that signoff does
+# not use, on the extraction that the build chose (klayout-pex's netlist, or else
+# Magic's from stage-checks, which runs first); it fails only when it cannot run
+offset-score: | $(VENV)/.stamp
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
+	extracted=$$(cat build/pex/extracted) && \
+	$(VENV_PYTHON) blocks/vga_stage/study/offset_score.py $${extracted:-build/extracted/vga_stage.spice} \
+		--out build/study --jobs $(JOBS)
+
 # rewrite the committed tables of the study from its last run
 figures: build/study/results.json
 	$(VENV_PYTHON) blocks/vga_stage/study/report.py --results build/study/results.json --out doc/sizing_figures.rst
 
-# sign off the primitives, then the stage
+# sign off the primitives, then the stage on the chosen extraction
 signoff: layouts netlists stage
 	$(SIGNOFF) run signoff/primitives.toml
-	$(SIGNOFF) run signoff/vga_stage.toml
+	extracted=$$(cat build/pex/extracted) && $(SIGNOFF) run signoff/vga_stage.toml -D "extracted=$$extracted"
 
 # set up the virtual environment
 venv: $(VENV)/.stamp
@@ -110,6 +132,7 @@ $(VENV)/.stamp: pyproject.toml
 pytest: venv layouts netlists stage
 	$(MAKE) --no-print-directory checks PYTHON=$(VENV_PYTHON)
 	$(MAKE) --no-print-directory stage-checks PYTHON=$(VENV_PYTHON)
+	$(MAKE) --no-print-directory offset-score PYTHON=$(VENV_PYTHON)
 	$(MAKE) --no-print-directory balance PYTHON=$(VENV_PYTHON)
 	$(MAKE) --no-print-directory study PYTHON=$(VENV_PYTHON)
 	$(VENV_PYTHON) -m pytest
@@ -119,9 +142,12 @@ pytest: venv layouts netlists stage
 test: pytest
 	@echo "make: pending items of signoff/pending"
 	@cat signoff/pending
+	@echo "make: extraction of the stage"
+	@cat build/pex/extractor
 	@status=0; \
 	$(SIGNOFF) run signoff/primitives.toml || status=1; \
-	$(SIGNOFF) run signoff/vga_stage.toml || status=1; \
+	extracted=$$(cat build/pex/extracted) && \
+		$(SIGNOFF) run signoff/vga_stage.toml -D "extracted=$$extracted" || status=1; \
 	exit $$status
 
 clean:

@@ -97,10 +97,19 @@ exist today, and not yet built when they wait for the part named.
      - The build chooses the extractor from klayout-pex's own exit status
        before signoff runs and passes it with ``-D``. A refusal by signoff
        stays a failure.
-     - The stage's extraction step, a test copy with klayout-pex removed from
-       ``PATH``, and a klayout-pex netlist with its capacitors scaled by 0.4,
-       which must leave signoff failing.
-     - not yet built
+     - ``make pex`` (``blocks/vga_stage/extract.py``) chooses from
+       klayout-pex's exit status alone and writes the choice and its reason to
+       ``build/pex/extractor``; ``make test`` and ``make signoff`` pass the
+       value once with ``-D extracted=...`` and never run again without it.
+       ``tests/test_extract.py`` runs the choice with klayout-pex missing,
+       with a klayout-pex that exits with status 1, that is ended by a signal,
+       and that exits with 0 without the cell (the build stops). The case of a
+       klayout-pex netlist with its capacitors scaled by 0.4 was run once by
+       hand on 2026-12-20 with ``signoff run --only drc,lvs,pex``: signoff
+       refused it (330.2 fF, under half of Magic's 1,287 fF) and the run
+       ended in SIGNOFF FAIL. It is not repeated in CI, because it would test
+       a check that signoff makes.
+     - built
    * - R6
      - Out-of-range PCell parameters draw broken devices.
      - The SG13_dev PCells draw npn13G2 with ``Nx`` = 0.5 without an emitter
@@ -146,8 +155,9 @@ exist today, and not yet built when they wait for the part named.
        the input and a correction near 165 mV, so the loop saturates.
      - The ``[[fault]]`` emitter_halved of ``signoff/vga_stage.toml``
        rebuilds the schematic and the layout, whose pair A then draws the
-       halved side, and fails output_offset on the extracted layout (95.6 mV
-       at 3σ of 40 samples in its run of 2026-12-20), and the sizing study
+       halved side, and fails output_offset on the extracted layout (94.9 mV
+       at 3σ of 40 samples on klayout-pex's netlist in its run of
+       2026-12-20, 95.6 mV on Magic's), and the sizing study
        runs the same patch on its deck (mean +64.0 mV against a hand
        prediction of 67 mV with the loop saturated).
      - built
@@ -258,18 +268,20 @@ exist today, and not yet built when they wait for the part named.
        of 28 units, outside the min_gain row (-0.15 dB, inside it, with 26
        units).
      - The faults' runs of ``signoff run signoff/vga_stage.toml`` on
-       2026-12-20, on the extracted layout that follows the patched schematic:
-       the ``[[fault]]`` tail_ratio_min_gain is caught, the minimum gain with
-       MSA and MSB doubled being +0.48 dB at res_high; the ``[[fault]]``
-       tail_ratio_min_gain_mismatch is caught, 23 of its 120 samples above
-       0 dB, the worst +1.85 dB at tt, sample 32. The ``[[fault]]``
-       tail_ratio_supply is not caught (0.795 to 0.899 mA) and stands on the
-       pending list as a listed miss. The ``[[fault]]`` tail_ratio_bank doubles
-       ``m`` of every output on the ``iref`` gate (MT2, MTI, MTE and MCN), and
-       with MCN the pmos reference that feeds the tails of sub-stage 1, so it
-       fails supply_current: 1.075 to 1.273 mA (fast). On the schematic, before
-       the layout, the minimum gain with the tail of sub-stage 2 at 26 units
-       was -0.116 dB at res_high, inside the row.
+       2026-12-20, on klayout-pex's extraction of the layout that follows the
+       patched schematic: the ``[[fault]]`` tail_ratio_min_gain is caught, the
+       minimum gain with MSA and MSB doubled being +0.51 dB at res_high; the
+       ``[[fault]]`` tail_ratio_min_gain_mismatch is caught, 27 of its 120
+       samples above 0 dB, the worst +2.27 dB at tt, sample 8. The
+       ``[[fault]]`` tail_ratio_supply is not caught (0.795 to 0.899 mA) and
+       stands on the pending list as a listed miss. The ``[[fault]]``
+       tail_ratio_bank doubles ``m`` of every output on the ``iref`` gate
+       (MT2, MTI, MTE and MCN), and with MCN the pmos reference that feeds the
+       tails of sub-stage 1, so it fails supply_current: 1.075 to 1.273 mA
+       (fast). The same day's run on Magic's extraction caught the same faults
+       (+0.48 dB, +1.85 dB, 1.273 mA). On the schematic, before the layout,
+       the minimum gain with the tail of sub-stage 2 at 26 units was
+       -0.116 dB at res_high, inside the row.
      - built
    * - R19
      - The split probe never reads Vce.
@@ -364,9 +376,14 @@ exist today, and not yet built when they wait for the part named.
        against 8 swept in ``signoff/primitives.toml``. Every fault entry of the
        stage builds with ``make stage``, which writes the netlist and the
        layout from the patched schematic and deletes the old extraction, and
-       the emitter fault draws pair A with ``Nx`` = 1 on one side; in the run
-       of 2026-12-20 it failed output_offset after extraction (93.7 mV at
-       3 sigma).
+       the emitter fault draws pair A with ``Nx`` = 1 on one side. ``make
+       stage`` ends with ``make pex``, so a fault's build also rewrites the
+       klayout-pex netlist that the fault's run reads through the same
+       relative ``-D extracted`` path, and deletes it first, so that a failed
+       extraction leaves nothing of the unpatched stage. In the run of
+       2026-12-20 on klayout-pex's extraction the emitter fault failed
+       output_offset (94.9 mV at 3 sigma), and both faults of the doubled
+       tails and the whole-bank fault were caught (R18).
      - built
    * - R25
      - The guard ring check fails the clean stage.
@@ -400,11 +417,15 @@ exist today, and not yet built when they wait for the part named.
        Collector and load straps use via arrays.
      - ``lewtile.checks.wire_resistance`` on the stage layout (``make
        stage-checks``, with its tests): the A-side and B-side emitter paths of
-       all four pairs agree within 0.001 ohm; the load paths give 56 to
-       70 ohm of wiring through R1 against 21 ohm and 47 to 50 ohm through
-       R2 against 3 ohm, and stand on the pending list with their reasons
-       and the attempts made.
-     - built; load paths not met
+       all four pairs agree within 0.001 ohm. After the third attempt of the
+       layout attempts below, the load path to ``x1p`` is 19.4 ohm against
+       21.1 ohm; ``x1n`` (24.2 ohm), ``outp`` (18.8 ohm) and ``outn``
+       (19.2 ohm, against 3.0 ohm) stand on the pending list. Because no
+       extraction of signoff holds these ohms, ``blocks/vga_stage/wire_effect.py``
+       adds them to the chosen extracted netlist and holds the gain and
+       bandwidth rows at the five corners (``tests/test_wire_effect.py``
+       compares its gain change with a hand calculation).
+     - built; three load paths not met
    * - R27
      - The ends of the gain range do not survive mismatch and temperature.
      - Before the repair, pair A's fixed tail (MTA on the reference gate) and
@@ -574,3 +595,74 @@ schematic draws it today.
        0.41 dB) and min_gain_temperature -3.64 dB (slow, 85 °C). The
        sizing module's loop gain T at tt (21.6 against 15.1, a ratio of
        0.699) now falls just below its band of 0.7 to 1.45.
+
+Layout attempts
+---------------
+
+Rows of the project's own layout checks that stand on the pending list after
+three attempts, with the figures of ``make stage-checks`` (Magic's extraction
+through ``signoff extract``, and ``lewtile.checks.wire_resistance``).
+
+.. list-table:: Attempts on the stage layout
+   :header-rows: 1
+   :widths: 16 28 56
+
+   * - row
+     - attempt
+     - result
+   * - load paths (R26)
+     - 1. Via arrays of up to eight cuts on the collector drops of the pairs
+          and on the heads of the load resistors.
+       2. 3 × 3 via arrays on every via of the four load paths.
+       3. Heads of every parallel ``res_array`` group dropped through arrays
+          on a Metal1 tail beyond the PCell's head; the load tracks joined
+          straight to the pairs' collector tracks by Metal3 bars or Metal4
+          jumpers beside the routed trunks; ``vdd`` on a 2 µm trunk with
+          3 × 3 arrays.
+     - 1. 60 to 53 ohm to ``x1p`` on the layout of that day (56.2 ohm on the
+          first whole layout, whose routes keep 1 µm from the signal nets).
+       2. 47 ohm to ``x1p``, but ``x1n``'s wiring capacitance rose from 46
+          to 59 fF; not kept.
+       3. Kept: ``x1p`` 56.2 to 19.4 ohm (met), ``x1n`` 69.7 to 24.2 ohm,
+          ``outp`` 46.7 to 18.8 ohm and ``outn`` 50.1 to 19.2 ohm, for 1.7 to
+          2.6 fF more on each net. ``x1n``'s worst pin is an end unit of the
+          injector, whose drop holds four cuts; a tap at the far end of its
+          track gave 22.2 ohm for 1.8 fF more and was left out. R2's budget of
+          3.0 ohm is out of reach at these device sizes: the 8-cut drop of a
+          pair C collector is 2.25 ohm and R2's heads with their arrays
+          1.9 ohm, before any wire. With the ohms of the first layout the
+          own check ``wire_effect.py`` on Magic's netlist gave 298.6 MHz at
+          slow and 1.11 dB of peaking at res_high, both rows failing; with
+          those of attempt 3, 311.1 MHz and 1.02 dB on Magic's netlist, and
+          319.2 MHz and 0.968 dB on klayout-pex's, which the build signs off.
+   * - wiring capacitance of ``x1p`` and ``x1n`` (budget 40 fF)
+     - 1. The first whole layout, with the near and far tracks of the one-row
+          pairs 0.3 µm apart and the common spacing between nets.
+       2. The far tracks 1.5 µm out over the units' rings, the halves of each
+          signal 1.5 µm apart and 1 µm kept from the signal nets on Metal4
+          and Metal5.
+       3. Attempt 2 with the links and head arrays of the load paths above.
+     - 1. ``x1p`` and ``x1n`` coupled by 43 fF; 275 MHz at slow after
+          extraction, failing the bandwidth row.
+       2. 44.1 and 47.5 fF; every row of the specification met after
+          extraction.
+       3. 45.7 and 49.8 fF (41.4 and 43.1 fF in klayout-pex's extraction).
+          The tracks inside the pairs hold 29.2 to 31.1 fF of the 40 fF before
+          any route, so the budget leaves about 10 fF for the routes between
+          five blocks; it is out of reach without another pair primitive. The
+          rows that the budget stands for (bandwidth and peaking) are met
+          after extraction.
+   * - balance of ``x1p``/``x1n`` and ``outp``/``outn`` (2%)
+     - 1. Near and far tracks of each terminal 0.3 µm apart.
+       2. The far tracks 1.5 µm out over the rings.
+       3. A crossover of the tracks at the middle of each one-row pair.
+     - 1. The 2-D pairs balanced within 2% (``make balance``); the one-row
+          pairs' far tracks 4 to 9% over the near ones.
+       2. 7.9% and 9.6% in the stage (44.1/47.5 fF, 17.0/18.7 fF); 9.0% and
+          12.4% after the load-path links of the third resistance attempt.
+       3. The swept cells passed LVS, but in the stage's extraction one base
+          was left open, and the crossover was taken out. No row of the
+          specification depends on the balance of the wiring capacitance
+          alone; the offset row, which a mismatch of the loads would move, is
+          met after extraction and over 200 new seeds.
+

@@ -116,3 +116,33 @@ def test_every_block_is_a_swept_cell():
         blocks = json.load(handle)["blocks"]
     assert len(blocks) == len(stage.TABLE)
     assert [name for name, block in blocks.items() if not block["swept"]] == []
+
+
+def routed_metal5_over_mims(path):
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.cell("vga_stage")
+    # copy the regions, which would otherwise go with the layout
+    mims = db.Region(top.begin_shapes_rec(layout.find_layer(36, 0))).merged()
+    routed = db.Region(top.shapes(layout.find_layer(67, 0))).merged()
+    return mims, routed & mims
+
+
+def test_no_routed_metal5_lies_over_a_mim():
+    print("stage: the top cell draws no Metal5 over CS or CEA, so each MIM has one bottom terminal")
+    mims, over = routed_metal5_over_mims(built())
+    assert mims.count() == 2
+    assert over.is_empty(), [str(polygon) for polygon in over.each()]
+
+
+def test_a_branch_over_a_mim_is_found(tmp_path):
+    print("stage: a Metal5 strip of the top cell laid over CS is found")
+    layout = db.Layout()
+    layout.read(built())
+    top = layout.cell("vga_stage")
+    mim = db.Region(top.begin_shapes_rec(layout.find_layer(36, 0))).merged().bbox()
+    top.shapes(layout.find_layer(67, 0)).insert(db.Box(mim.right - 500, mim.bottom, mim.right + 500, mim.top))
+    path = str(tmp_path / "stage.gds")
+    layout.write(path)
+    _, over = routed_metal5_over_mims(path)
+    assert not over.is_empty()

@@ -133,3 +133,30 @@ def test_unlisted_miss_and_stale_row_fail(tmp_path):
 def test_missing_pending_list_fails(tmp_path):
     netlist = write_netlist(tmp_path, 30, 30)
     assert wiring.main([netlist, "--budget", "x1p=40f", "--pending", str(tmp_path / "none")]) == 1
+
+
+KPEX = """*********************************************************
+*** NGSPICE file created by KLayout-PEX 0.6.12
+*********************************************************
+
+.SUBCKT stage x1p x1n
++ vss
+X$1 x1p b1 e vss npn13G2 Nx=2
+X$2 x1n sensep e vss sg13_hv_nmos w=8.5e-06 l=1e-06 as=2.89e-12 ad=1.615e-12
++ ps=1.768e-05 pd=8.88e-06
+X$3 sensep sensen cap_cmim w=3.25e-05 l=3.25e-05 m=1
+Cext_1 \\$I10 x1p 0.0246385f
+Cext_2 x1p vss 0.5f
+Cext_3 x1p vss 1.25f
+Cext_4 x1p x1n 0.2f
+.ENDS stage
+"""
+
+
+def test_kpex_netlist_reads_like_magic(tmp_path):
+    print("wiring: klayout-pex's netlist, with continued device lines and its own net names")
+    totals = wiring.read(write(tmp_path, KPEX, "kpex.spice"))
+    assert totals["x1p"] == pytest.approx((0.0246385 + 0.5 + 1.25 + 0.2) * 1e-15)
+    assert totals["x1n"] == pytest.approx(0.2e-15)
+    assert totals["\\$i10"] == pytest.approx(0.0246385e-15)
+    assert "sensep" not in totals

@@ -104,7 +104,7 @@ PORTS = {"vdd": "", "vss": "", "inp": "left", "inn": "left", "outp": "right", "o
          "vctl": "", "iref": ""}
 
 # Nets routed in this order, the critical ones first, each with its wire width in um
-NETS = (("x1p", 0.6), ("x1n", 0.6), ("outp", 0.6), ("outn", 0.6), ("vdd", 1.2), ("vss", 1.2), ("ea", 0.6),
+NETS = (("x1p", 0.6), ("x1n", 0.6), ("outp", 0.6), ("outn", 0.6), ("vdd", 2.0), ("vss", 1.2), ("ea", 0.6),
         ("eb", 0.6), ("e2", 0.6), ("ei", 0.6), ("sensep", 0.4), ("sensen", 0.4), ("eada", 0.4), ("eadb", 0.4),
         ("es", 0.4), ("pref", 0.4), ("na", 0.4), ("nb", 0.4), ("cs", 0.4), ("vref", 0.4), ("vctl", 0.4),
         ("iref", 0.4), ("inp", 0.4), ("inn", 0.4))
@@ -413,6 +413,14 @@ class Space:
     def add(self, metal, net, box):
         self.add_region(metal, net, self.region(box))
 
+    def keep_out(self, metal, region):
+        self.shapes[metal].setdefault(KEEP_OUT, db.Region()).insert(region)
+
+    def kept_out(self, metal, box):
+        held = self.shapes[metal].get(KEEP_OUT)
+        test = self.region(Box(box.left - SPACE, box.bottom - SPACE, box.right + SPACE, box.top + SPACE))
+        return held is not None and not (held & test).is_empty()
+
     def clear(self, metal, net, box):
         test = self.region(Box(box.left - SPACE, box.bottom - SPACE, box.right + SPACE, box.top + SPACE))
         partner = PARTNERS.get(net)
@@ -441,6 +449,12 @@ class Space:
 
 FOREIGN = "(foreign)"
 
+# Keep every routed shape, of the MIM's own nets too, off the MIM on Metal5. The extraction
+# decks take the Metal5 under a MIM as its bottom terminal, and klayout-pex finds no cap_cmim
+# where a top-cell wire lies there beside the PCell's plate.
+KEEP_OUT = "(keep-out)"
+KEEP_OUT_METALS = ("Metal5",)
+
 
 def fill_space(space, layout, placed, kit):
     """Every block's metal goes into the space: the polygons under a pin on that pin's net, the rest as foreign.
@@ -466,6 +480,13 @@ def fill_space(space, layout, placed, kit):
                     if polygon.inside(centre):
                         net = pin_net
                 space.add_region(metal, net, db.Region(polygon))
+
+        # mark the block's MIMs
+        mim = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("MIM")))).transformed(
+            db.ICplxTrans(item.trans, layout.dbu)).merged()
+        if not mim.is_empty():
+            for metal in KEEP_OUT_METALS:
+                space.keep_out(metal, mim)
 
 
 # Taps and stacks
@@ -529,11 +550,16 @@ def stack_boxes(canvas, lower, upper, x, y, first_cuts, upper_cuts=2):
     return arrays
 
 
+# Two cuts of 0.19 um at 0.22 um with the least enclosure (Vn_c) on both sides
+TWO_ACROSS = 0.61
+
+
 def first_cuts(bbox, across, most=2):
-    """Cuts of the first array on a track: up to `most` along a track long enough, two across one of at least 0.8 um."""
+    """Cuts of the first array on a track: up to `most` along a track long enough, two across one that
+    holds them with the least enclosure, such as a resistor array's joint track."""
     along, over = (bbox.width(), bbox.height()) if across else (bbox.height(), bbox.width())
     cuts_along = max(1, min(most, int((along - 0.4) // 0.41))) if along >= 1.0 else 1
-    cuts_over = 2 if over >= 0.8 else 1
+    cuts_over = 2 if over >= TWO_ACROSS else 1
     return (cuts_along, cuts_over) if across else (cuts_over, cuts_along)
 
 
@@ -545,8 +571,9 @@ class Vias:
     metals instead, and the other's cuts carry it.
     """
 
-    def __init__(self, canvas):
+    def __init__(self, canvas, space=None):
         self.canvas = canvas
+        self.space = space
         self.drawn = []  # (cut layer, net, cut box, pad box)
 
     def place(self, net, lower, upper, x, y, columns, rows, pad):
@@ -566,6 +593,10 @@ class Vias:
                              max(pads.right, other_pads.right), max(pads.top, other_pads.top))
                 for metal in (lower, upper):
                     canvas.rect(metal, joined.left, joined.bottom, joined.right, joined.top)
+
+                    # the joined pads go into the space, so that close_gaps sees them
+                    if self.space is not None:
+                        self.space.add(metal, net, joined)
                 return joined
         self.drawn.append((cut, net, cuts, pads))
         return canvas.via(lower, upper, x, y, columns=columns, rows=rows, pad=pad)
@@ -599,9 +630,13 @@ PAIR_TAPS = {"c1": -1.5, "c2": 1.5, "b1": -4.5, "b2": 4.5, "e": 0.0}
 # extract, 2026-12-20), so they were left out.
 LOAD_NETS = ("x1p", "x1n", "outp", "outn", "vdd")
 
+# The supply's arrays are 3 x 3, because vdd carries no signal and its wiring capacitance does
+# not count; its stacks held 9 of the 11 ohm from the vdd pin to each load (R26)
+SUPPLY_NETS = ("vdd",)
+
 
 def cuts_of(net):
-    return 2
+    return 3 if net in SUPPLY_NETS else 2
 
 
 def along_of(net):
@@ -639,7 +674,7 @@ class Router:
         self.extent = extent
         self.trunks = {}
         self.taps = {}
-        self.vias = Vias(canvas)
+        self.vias = Vias(canvas, space)
 
     def candidates(self, layout, kit, item, pin_name, prefer_x, most=2):
         """Tap places along the pin's track, nearest the preferred place first.
@@ -689,7 +724,11 @@ class Router:
         metal, polygon, cuts, places = self.candidates(layout, kit, item, pin, self.prefer(item, pin, prefer_x),
                                                        along_of(net))
         reasons = {}
+        half = pad_of(net)
         for x, y in places:
+            if self.space.kept_out(metal, Box(x - half, y - half, x + half, y + half)):
+                reasons["over a MIM"] = reasons.get("over a MIM", 0) + 1
+                continue
             boxes = (stack_boxes(self.canvas, metal, "Metal5", x, y, cuts, cuts_of(net))
                      if metal != "Metal5" else [])
             reason = self.fits_stack(net, boxes, polygon, layout) if boxes else ""
@@ -704,34 +743,43 @@ class Router:
             self.taps[(item.block.name, pin)] = tap
             return tap
 
-        # a pin boxed in on its own metal leaves it along a short stub of that metal first
+        # A pin boxed in on its own metal leaves it along a short stub of that metal first, to a
+        # pad that takes a 2 x 2 array where it fits: a single cut there held 9 ohm of x1n's load path.
         if metal != "Metal5":
             _, pin_box = item.pin_box(pin)
             cx, cy = pin_box.center
-            for reach in ESCAPES:
-                for dx, dy in ((0, -1), (0, 1), (-1, 0), (1, 0)):
-                    x, y = snap(cx + dx * reach), snap(cy + dy * reach)
-                    stub = Box(min(cx, x) - 0.15, min(cy, y) - 0.15, max(cx, x) + 0.15, max(cy, y) + 0.15)
-                    if not self.space.clear(metal, net, stub):
-                        reasons["escape"] = reasons.get("escape", 0) + 1
-                        continue
-                    boxes = stack_boxes(self.canvas, metal, "Metal5", x, y, (1, 1), cuts_of(net))
-                    grown = db.Region(polygon) + self.space.region(Box(x - 0.3, y - 0.3, x + 0.3, y + 0.3))
-                    reason = self.fits_stack(net, boxes, grown, layout)
-                    if reason:
-                        reasons["escape " + reason] = reasons.get("escape " + reason, 0) + 1
-                        continue
-                    self.canvas.rect(metal, stub.left, stub.bottom, stub.right, stub.top)
-                    self.canvas.rect(metal, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-                    self.space.add(metal, net, stub)
-                    self.space.add(metal, net, Box(x - 0.3, y - 0.3, x + 0.3, y + 0.3))
-                    draw_stack(self.vias, net, boxes)
-                    for lower, upper, _, _, box in boxes:
-                        self.space.add(lower, net, box)
-                        self.space.add(upper, net, box)
-                    tap = Tap(net, metal, x, y, boxes, x, None)
-                    self.taps[(item.block.name, pin)] = tap
-                    return tap
+            for first, half_stub in (((2, 2), 0.3), ((1, 1), 0.15)):
+                for reach in ESCAPES:
+                    for dx, dy in ((0, -1), (0, 1), (-1, 0), (1, 0)):
+                        x, y = snap(cx + dx * reach), snap(cy + dy * reach)
+                        stub = Box(min(cx, x) - half_stub, min(cy, y) - half_stub, max(cx, x) + half_stub,
+                                   max(cy, y) + half_stub)
+                        if not self.space.clear(metal, net, stub):
+                            reasons["escape"] = reasons.get("escape", 0) + 1
+                            continue
+                        boxes = stack_boxes(self.canvas, metal, "Metal5", x, y, first, cuts_of(net))
+                        first_pad = boxes[0][4]
+                        pad = Box(min(x - 0.3, first_pad.left), min(y - 0.3, first_pad.bottom),
+                                  max(x + 0.3, first_pad.right), max(y + 0.3, first_pad.top))
+                        if not self.space.clear(metal, net, pad):
+                            reasons["escape pad"] = reasons.get("escape pad", 0) + 1
+                            continue
+                        grown = db.Region(polygon) + self.space.region(pad)
+                        reason = self.fits_stack(net, boxes, grown, layout)
+                        if reason:
+                            reasons["escape " + reason] = reasons.get("escape " + reason, 0) + 1
+                            continue
+                        self.canvas.rect(metal, stub.left, stub.bottom, stub.right, stub.top)
+                        self.canvas.rect(metal, pad.left, pad.bottom, pad.right, pad.top)
+                        self.space.add(metal, net, stub)
+                        self.space.add(metal, net, pad)
+                        draw_stack(self.vias, net, boxes)
+                        for lower, upper, _, _, box in boxes:
+                            self.space.add(lower, net, box)
+                            self.space.add(upper, net, box)
+                        tap = Tap(net, metal, x, y, boxes, x, None)
+                        self.taps[(item.block.name, pin)] = tap
+                        return tap
         raise LayoutError(f"{item.block.name}.{pin} of the net {net} has no clear place for its tap ({reasons})")
 
     def prefer(self, item, pin, prefer_x):
@@ -852,6 +900,158 @@ class Router:
         self.trunks[net] = box
 
 
+# Links
+
+# Pairs of blocks whose tracks of one net are joined directly, beside the routed trunk: a
+# load's track to the collector track of the pair next to it, and the collector tracks of
+# two pairs that abut end to end. A route from a load to a pair passes six via arrays,
+# which held 20 to 27 ohm of every load path (R26).
+LINKS = (
+    ("x1p", "r1", "pair_a"),
+    ("x1n", "r1", "pair_b"),
+    ("x1p", "r1", "pair_b"),
+    ("x1n", "r1", "pair_a"),
+    ("x1p", "pair_a", "injector"),
+    ("x1n", "pair_a", "injector"),
+    ("outp", "r2", "pair_c"),
+    ("outn", "r2", "pair_c"),
+)
+
+# Load tracks that their links alone join to their nets, without a tap and a branch of their own
+UNTAPPED = (("x1p", "r1"),)
+
+# Width of a link, the least overlap of a bar with a track, and the most Via3 cuts of a
+# jumper's landing along its track
+LINK_WIDTH = 0.6
+LINK_OVERLAP = 0.2
+LINK_CUTS = 4
+
+
+def link_track(layout, kit, item, net):
+    """The bounding box of the block's Metal3 track on the net."""
+    pins = [pin for pin, pin_net in item.nets.items() if pin_net == net]
+    if len(pins) != 1:
+        raise LayoutError(f"{item.block.name}: {len(pins)} pins on {net}, so the track to link is not clear")
+    metal, _, polygon = track_of(layout, kit, item, pins[0])
+    if metal != "Metal3":
+        raise LayoutError(f"{item.block.name}.{pins[0]} is on {metal}, and a link joins Metal3 tracks")
+    return Box.from_dbox(polygon.bbox().to_dtype(layout.dbu))
+
+
+def spread(low, high, prefer, pitch=STEP):
+    """Places from low to high at pitch, the nearest to prefer first."""
+    if high < low:
+        return []
+    places = [snap(low + step * pitch) for step in range(int((high - low) / pitch) + 1)]
+    return sorted(places, key=lambda place: abs(place - prefer))
+
+
+def straight_bars(first, second):
+    """Metal3 bars that join two tracks facing each other, one above the other or end to end."""
+    left, right = max(first.left, second.left), min(first.right, second.right)
+    bottom, top = max(first.bottom, second.bottom), min(first.top, second.top)
+    bars = []
+    for width in (LINK_WIDTH, 0.4, 0.3):
+        if right - left >= width:
+            low, high = sorted((first, second), key=lambda box: box.bottom)
+            for x in spread(left + width / 2, right - width / 2, (left + right) / 2):
+                bars.append(Box(x - width / 2, low.center[1], x + width / 2, high.center[1]))
+        elif top - bottom > -width:
+            near, far = sorted((first, second), key=lambda box: box.left)
+            low_edge = max(first.bottom, second.bottom) + LINK_OVERLAP - width
+            high_edge = min(first.top, second.top) - LINK_OVERLAP
+            for y in spread(low_edge, high_edge, (low_edge + high_edge) / 2):
+                bars.append(Box(near.right - LINK_OVERLAP, y, far.left + LINK_OVERLAP, y + width))
+    return bars
+
+
+def landings(canvas, track, prefer_x):
+    """Via3 arrays along a track, of LINK_CUTS cuts down to one, each size nearest prefer_x first:
+    (x, y, columns, half width, half height)."""
+    size, space = canvas.cut("Via3")
+    cap = canvas.rule("Vn_c1")
+    most = max(1, min(LINK_CUTS, int((track.width - 2 * cap + space) // (size + space))))
+    y = snap(track.center[1])
+    found = []
+    for columns in range(most, 0, -1):
+        half_x = (columns * size + (columns - 1) * space) / 2 + cap
+        half_y = size / 2 + canvas.enclosure("Via3")
+        places = spread(track.left + half_x, track.right - half_x, prefer_x, JUMPER_PITCH)
+        found += [(x, y, columns, half_x, half_y) for x in places[:JUMPER_PLACES]]
+    return found
+
+
+def jumpers(canvas, first, second):
+    """Metal4 jumpers between landings on the two tracks, least resistance first: down from one landing,
+    across at some height, and down to the other, as (start, end, rects)."""
+    half = LINK_WIDTH / 2
+    starts = landings(canvas, first, second.center[0])
+    ends = landings(canvas, second, first.center[0])
+    low = min(first.bottom, second.bottom) - JUMPER_REACH
+    high = max(first.top, second.top) + JUMPER_REACH
+    heights = spread(low, high, second.center[1])
+    plans = []
+    for start in starts:
+        for end in ends:
+            for y in heights:
+                length = abs(start[1] - y) + abs(start[0] - end[0]) + abs(y - end[1])
+                ohms = length * SHEET / LINK_WIDTH + CUT * (1 / start[2] + 1 / end[2])
+                plans.append((ohms, start, end, y))
+    plans.sort(key=lambda plan: plan[0])
+    for _, start, end, y in plans:
+        (x1, y1), (x2, y2) = start[:2], end[:2]
+        rects = [Box(x1 - half, min(y1, y) - half, x1 + half, max(y1, y) + half),
+                 Box(min(x1, x2) - half, y - half, max(x1, x2) + half, y + half),
+                 Box(x2 - half, min(y, y2) - half, x2 + half, max(y, y2) + half)]
+        yield start, end, rects
+
+
+# Landings tried on each track and their pitch, and how far beyond the two tracks a jumper may run across
+JUMPER_PLACES = 40
+JUMPER_PITCH = 0.6
+JUMPER_REACH = 4.0
+
+# Sheet resistance of Metal4 and the resistance of one via cut, in ohm, to rank the jumpers
+SHEET = 0.088
+CUT = 9.0
+
+
+def draw_links(canvas, space, vias, layout, kit, placed):
+    """Draw every link of LINKS: a Metal3 bar where one fits, else a Metal4 jumper on two Via3 arrays."""
+    for net, first_name, second_name in LINKS:
+        if first_name not in placed or second_name not in placed:
+            raise LayoutError(f"the link of {net} names a block that the floorplan does not place")
+        first = link_track(layout, kit, placed[first_name], net)
+        second = link_track(layout, kit, placed[second_name], net)
+        bar = next((bar for bar in straight_bars(first, second) if space.clear("Metal3", net, bar)), None)
+        if bar is not None:
+            canvas.rect("Metal3", bar.left, bar.bottom, bar.right, bar.top)
+            space.add("Metal3", net, bar)
+            continue
+        clear = {}
+
+        def free(box):
+            key = (box.left, box.bottom, box.right, box.top)
+            if key not in clear:
+                clear[key] = space.clear("Metal4", net, box)
+            return clear[key]
+
+        for start, end, rects in jumpers(canvas, first, second):
+            pads = [Box(x - half_x, y - LINK_WIDTH / 2, x + half_x, y + LINK_WIDTH / 2)
+                    for x, y, _, half_x, _ in (start, end)]
+            if all(free(box) for box in pads + rects):
+                break
+        else:
+            raise LayoutError(f"no link of {net} from {first_name} to {second_name} is clear")
+        for x, y, columns, half_x, half_y in (start, end):
+            landing = vias.place(net, "Metal3", "Metal4", x, y, columns, 1, (half_x, half_y))
+            space.add("Metal3", net, landing)
+            space.add("Metal4", net, landing)
+        for box in rects + pads:
+            canvas.rect("Metal4", box.left, box.bottom, box.right, box.top)
+            space.add("Metal4", net, box)
+
+
 # The build
 
 # Tracks of one net in one block, on one metal, at most this far apart are bridged
@@ -894,7 +1094,7 @@ def close_gaps(canvas, space, layout):
     filled = 0
     for metal in METALS[1:]:
         for net, held in list(space.shapes[metal].items()):
-            if net == FOREIGN:
+            if net in (FOREIGN, KEEP_OUT):
                 continue
             merged = held.merged()
             pairs = merged.space_check(least) + merged.notch_check(least)
@@ -1009,6 +1209,9 @@ def build(netlist=NETLIST, out=GDS):
     tie_sources(canvas, space, layout, kit, placed[VSS_RING])
     routed = []
     bridge_pins(canvas, space, layout, kit, pins_of)
+    draw_links(canvas, space, router.vias, layout, kit, placed)
+    for net, name in UNTAPPED:
+        pins_of[net] = [(item, pin) for item, pin in pins_of[net] if item.block.name != name]
     for net, _ in NETS:
         if net not in pins_of:
             raise LayoutError(f"the net {net} reaches no block")

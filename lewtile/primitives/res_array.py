@@ -24,6 +24,16 @@ END_PAD = 0.2
 # Width of a pin box on a joint track
 PIN = 0.4
 
+# The heads of parallel groups, the stage's loads, take via arrays: HEAD_ROWS rows of Via1 under
+# a Metal2 stub as wide as the pitch allows less STUB_SPACE, and two rows of Via2 on a joint track
+# of ARRAY_TRACK at ARRAY_TRACK_PITCH. One cut at the head of a 0.5 um unit was 9 ohm, against
+# R1's wiring budget of 21 ohm (R26). Series chains keep one row: on the lowpass of the offset
+# loop the larger joints raised the passband peaking at res_high from 0.96 to 1.05 dB.
+HEAD_ROWS = 3
+STUB_SPACE = 0.3
+ARRAY_TRACK = 0.62
+ARRAY_TRACK_PITCH = 0.9
+
 MOST_GROUPS = 8
 
 PARAMETERS = (
@@ -114,43 +124,84 @@ def plan_parallel(sides, groups):
     return joints
 
 
-def route_joints(canvas, heads, pitch, joints):
-    """Each joint is a Metal3 track above or below the row, reached by Metal2 stubs; returns tap pins and track depths."""
+def route_joints(canvas, heads, pitch, joints, arrays):
+    """Each joint is a Metal3 track above or below the row, reached by Metal2 stubs; returns tap pins and track depths.
+
+    With arrays, every head takes the via arrays of array_head and the wider track.
+    """
     pins, deepest = {}, {"top": None, "bottom": None}
+    track_width, track_pitch = (ARRAY_TRACK, ARRAY_TRACK_PITCH) if arrays else (TRACK, TRACK_PITCH)
+    reach = 0.0
     for side in ("top", "bottom"):
         mine = [joint for joint in joints if joint.side == side]
         centre = lambda index: index * pitch + heads[side].center[0]  # noqa: E731
         tracks = assign_tracks([(centre(min(joint.units)), centre(max(joint.units))) for joint in mine])
         for joint, track in zip(mine, tracks):
             deepest[side] = max(track, deepest[side] if deepest[side] is not None else track)
-            offset = TRACK_OFFSET + track * TRACK_PITCH
+            offset = TRACK_OFFSET + track * track_pitch
             y = heads[side].top + offset if side == "top" else heads[side].bottom - offset
-            y_head = heads[side].center[1]
-            columns = head_cuts(canvas, heads[side].width)
-            size, space = canvas.cut("Via1")
-            half = (columns * size + (columns - 1) * space) / 2 + canvas.rule("V1_c1")
-            pad = (half, size / 2 + canvas.enclosure("Via1"))
             for index in joint.units:
                 # on the grid, so that both end caps keep their full size
                 x = snap(centre(index))
-                canvas.via("Metal1", "Metal2", x, y_head, columns=columns, pad=pad)
-                canvas.rect("Metal2", x - max(half, STUB), min(y, y_head), x + max(half, STUB), max(y, y_head))
-                canvas.via("Metal2", "Metal3", x, y, columns=columns, pad=pad)
-            bar = canvas.rect("Metal3", centre(min(joint.units)) - TRACK / 2, y - TRACK / 2,
-                              centre(max(joint.units)) + TRACK / 2, y + TRACK / 2)
+                if arrays:
+                    reach = max(reach, array_head(canvas, pitch, heads[side], side, x, y))
+                else:
+                    plain_head(canvas, heads[side], x, y)
+            bar = canvas.rect("Metal3", centre(min(joint.units)) - track_width / 2, y - track_width / 2,
+                              centre(max(joint.units)) + track_width / 2, y + track_width / 2)
             if joint.label:
                 box = Box(bar.left, bar.bottom, bar.left + PIN, bar.top)
                 canvas.label(joint.label, "Metal3", *box.center, box=box)
                 pins[joint.label] = Pin(joint.label, "Metal3", box)
-    depth = {side: 0.0 if track is None else TRACK_OFFSET + track * TRACK_PITCH + TRACK / 2
+    depth = {side: 0.0 if track is None else max(reach, TRACK_OFFSET + track * track_pitch + track_width / 2)
              for side, track in deepest.items()}
     return pins, depth
+
+
+def plain_head(canvas, head, x, y):
+    """One row of Via1 cuts across the head, a Metal2 stub to the track at y, and one row of Via2 cuts on it."""
+    size, space = canvas.cut("Via1")
+    columns = head_cuts(canvas, head.width)
+    half = (columns * size + (columns - 1) * space) / 2 + canvas.rule("V1_c1")
+    pad = (half, size / 2 + canvas.enclosure("Via1"))
+    y_head = head.center[1]
+    canvas.via("Metal1", "Metal2", x, y_head, columns=columns, pad=pad)
+    canvas.rect("Metal2", x - max(half, STUB), min(y, y_head), x + max(half, STUB), max(y, y_head))
+    canvas.via("Metal2", "Metal3", x, y, columns=columns, pad=pad)
+
+
+def array_head(canvas, pitch, head, side, x, y):
+    """HEAD_ROWS rows of Via1 cuts from the head outwards, the first on the head and the rest on a
+    Metal1 tail as wide as the pitch allows, a Metal2 stub over them to the track at y, and two
+    rows of Via2 cuts on the track; returns how far the tail reaches beyond the head."""
+    size, space = canvas.cut("Via1")
+    cap = canvas.rule("V1_c1")
+    columns = stub_cuts(canvas, pitch)
+    half = (columns * size + (columns - 1) * space) / 2 + cap
+    span = HEAD_ROWS * size + (HEAD_ROWS - 1) * space
+    enclosure = canvas.enclosure("Via2")
+    rows = max(1, int((ARRAY_TRACK - 2 * enclosure + space) // (size + space)))
+    track_span = rows * size + (rows - 1) * space
+    away = 1 if side == "top" else -1
+    y_head = head.center[1]
+    inner, outer = y_head - away * (size / 2 + cap), y_head + away * (span - size / 2 + cap)
+    canvas.via("Metal1", "Metal2", x, (inner + outer) / 2, columns=columns, rows=HEAD_ROWS, pad=(half, span / 2 + cap))
+    far = y + away * (track_span / 2 + enclosure)
+    canvas.rect("Metal2", x - half, inner, x + half, far if away * (far - outer) > 0 else outer)
+    canvas.via("Metal2", "Metal3", x, y, columns=columns, rows=rows, pad=(half, track_span / 2 + enclosure))
+    return abs(outer - y_head) - head.height / 2
 
 
 def head_cuts(canvas, width):
     """Cuts in one row across a head of this width, with the end caps: the most that fit."""
     size, space = canvas.cut("Via1")
     return max(1, int((width - 2 * canvas.rule("V1_c1") + space) // (size + space)))
+
+
+def stub_cuts(canvas, pitch):
+    """Cuts in one row across a stub as wide as the pitch allows, with the end caps."""
+    size, space = canvas.cut("Via1")
+    return max(1, int((pitch - STUB_SPACE - 2 * canvas.rule("V1_c1") + space) // (size + space)))
 
 
 def res_array(kit, layout, name, device, w, l, groups, connection, dummies, taps):
@@ -184,7 +235,7 @@ def res_array(kit, layout, name, device, w, l, groups, connection, dummies, taps
             canvas.rect("Metal1", inner_right - SHORT, middle - SHORT, right_edge, middle + SHORT)]
 
     joints, ends = plan_chains(sides, groups, taps) if connection == "series" else (plan_parallel(sides, groups), {})
-    pins, depth = route_joints(canvas, heads, pitch, joints)
+    pins, depth = route_joints(canvas, heads, pitch, joints, connection == "parallel")
 
     # the two ends of every series chain
     for label, (index, side) in ends.items():
