@@ -11,13 +11,13 @@ JOBS ?= $(shell nproc)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONDONTWRITEBYTECODE := 1
 
-LIBRARY := $(wildcard lewtile/*.py lewtile/primitives/*.py)
+LIBRARY := $(filter-out lewtile/lef.py, $(wildcard lewtile/*.py lewtile/primitives/*.py))
 STUDY := $(filter-out blocks/vga_stage/study/offset_score.py, \
 	$(wildcard blocks/vga_stage/study/*.sp blocks/vga_stage/study/*.spice blocks/vga_stage/study/*.py \
 	blocks/vga_stage/study/patches/*.patch)) blocks/vga_stage/sizing.py blocks/vga_stage/bench/common.inc \
 	lewtile/kit.py lewtile/models.py lewtile/spice.py signoff/vga_stage.limits.toml
 
-.PHONY: all layouts netlists stage-netlist stage-layout pex stage stage-checks floorplan checks balance study figures \
+.PHONY: all layouts netlists stage-netlist stage-layout pex lef stage stage-checks floorplan checks balance study figures \
 	offset-score signoff test pytest venv clean
 
 all: layouts netlists stage checks stage-checks balance study signoff
@@ -59,10 +59,16 @@ pex: build/pex/extracted
 build/pex/extracted: build/gds/vga_stage.gds blocks/vga_stage/extract.py
 	$(PYTHON) blocks/vga_stage/extract.py --gds build/gds/vga_stage.gds --out build/pex
 
-# The netlist, the layout and the chosen extraction of the stage. Every fault of the
-# stage rebuilds all three and deletes the old extractions, so that nothing of the
-# unpatched stage is judged.
-stage: stage-netlist stage-layout pex
+# write the stage's LEF from its GDS; blocks/vga_stage/vga_stage.lef is a copy of it
+lef: build/lef/vga_stage.lef
+build/lef/vga_stage.lef: build/gds/vga_stage.gds blocks/vga_stage/vga_stage.sym lewtile/lef.py lewtile/kit.py
+	$(PYTHON) -m lewtile.lef build/gds/vga_stage.gds --cell vga_stage --symbol blocks/vga_stage/vga_stage.sym \
+		--power vdd --ground vss --made-by "make lef" --out $@
+
+# The netlist, the layout, the chosen extraction and the LEF of the stage. Every fault
+# of the stage rebuilds all four and deletes the old extractions, so that nothing of
+# the unpatched stage is judged.
+stage: stage-netlist stage-layout pex lef
 	rm -f build/extracted/vga_stage.spice
 
 # judge the stage layout: its rings, its fingers against the schematic, its wiring

@@ -23,7 +23,8 @@ You do not install the Python packages yourself. `make test` creates a virtual e
 |---|---|
 | `make` | builds every layout and netlist under `build/`, runs the sizing study, and runs `signoff run` on `signoff/primitives.toml` and `signoff/vga_stage.toml` |
 | `make checks` | runs the centroid, guard ring and area checks on every swept GDS |
-| `make stage` | writes the stage's netlist and layout, and chooses its extraction (`make pex`) |
+| `make stage` | writes the stage's netlist and layout, chooses its extraction (`make pex`) and writes its LEF (`make lef`) |
+| `make lef` | writes `build/lef/vga_stage.lef` from the stage's GDS with `python3 -m lewtile.lef`. signoff holds the committed `blocks/vga_stage/vga_stage.lef` to it, so copy it there after every change of the layout |
 | `make balance` | holds the matched nets of every swept 2-D pair within 2% in wiring capacitance |
 | `make study` | runs the sizing study of the VGA stage into `build/study/results.json` (about 31 minutes of one core, spread over `JOBS` workers; 8 minutes with `JOBS=4` on 2026-12-20) |
 | `make figures` | rewrites `doc/sizing_figures.rst` from the last study run |
@@ -301,6 +302,17 @@ Because signoff's extraction gives the npn13G2 cells no wiring resistance, `bloc
 | the stage, rails and routing over the blocks | | about 14,200 | 15,869.1 |
 
 The rows that wait for the model stand on `signoff/pending`.
+
+### Hand-over views
+
+| view | file | how it is made | checked by |
+|---|---|---|---|
+| xschem symbol | `blocks/vga_stage/vga_stage.sym` | drawn | the stage's benches netlist it |
+| LEF abstract | `blocks/vga_stage/vga_stage.lef` | `make lef` (`lewtile.lef` on the GDS) | signoff's `lef` and `rebuilt` |
+| Verilog-A model | not built yet | | `signoff/pending` |
+| datasheet | not built yet | | `signoff/pending` |
+
+`lewtile.lef` reads the top cell of a GDS with klayout.db and writes a LEF 5.7 MACRO of CLASS BLOCK: its size from the cell's bounding box (or a prBoundary), one PIN for each port label in the top cell, whose shapes are the whole merged piece of metal under the label on that label's metal, and every other metal of the flattened cell, merged, under OBS. Layer names and the database unit come from the kit's tech LEF, and the pins' order, direction and use from the xschem symbol. A port label on no metal, a port with no label, two ports on one piece of metal and a missing or unreadable GDS fail. The stage's `vctl` and `iref` pins are small Metal4 pieces inside the block (0.9 × 0.9 µm and 1.74 × 1.04 µm), partly under Metal5; signoff's `lef` check passes them, though Metal5 covers 60% and 74% of them, so a router may find them hard to reach.
 
 ## Layout of the repository
 
