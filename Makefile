@@ -6,6 +6,7 @@ VENV_PYTHON := $(VENV)/bin/python
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 XSCHEM ?= xschem
+OPENVAF ?= openvaf
 JOBS ?= $(shell nproc)
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -17,10 +18,10 @@ STUDY := $(filter-out blocks/vga_stage/study/offset_score.py, \
 	blocks/vga_stage/study/patches/*.patch)) blocks/vga_stage/sizing.py blocks/vga_stage/bench/common.inc \
 	lewtile/kit.py lewtile/models.py lewtile/spice.py signoff/vga_stage.limits.toml
 
-.PHONY: all layouts netlists stage-netlist stage-layout pex lef stage stage-checks floorplan checks balance study figures \
-	offset-score signoff test pytest venv clean
+.PHONY: all layouts netlists stage-netlist stage-layout pex lef stage model fit stage-checks floorplan checks balance \
+	study figures offset-score signoff test pytest venv clean
 
-all: layouts netlists stage checks stage-checks balance study signoff
+all: layouts netlists stage model checks stage-checks balance study signoff
 
 # draw the primitive sweep
 layouts: build/gds/.stamp
@@ -70,6 +71,24 @@ build/lef/vga_stage.lef: build/gds/vga_stage.gds blocks/vga_stage/vga_stage.sym 
 # the unpatched stage is judged.
 stage: stage-netlist stage-layout pex lef
 	rm -f build/extracted/vga_stage.spice
+
+# Compile the stage's Verilog-A model. OpenVAF tunes the code to this machine's CPU
+# unless told otherwise, so it is built for a generic one.
+model: build/model/vga_stage.osdi
+build/model/vga_stage.osdi: blocks/vga_stage/model/vga_stage.va
+	@mkdir -p build/model
+	$(OPENVAF) --target_cpu generic $< -o $@
+
+# Fit the model to the chosen extraction at tt again. This rewrites the committed fit
+# inputs, fit result and Verilog-A in blocks/vga_stage/model, for a commit after a
+# change of the stage. Magic's extraction is made here where klayout-pex failed.
+fit: stage | $(VENV)/.stamp
+	extracted=$$(cat build/pex/extracted) && \
+	if [ -z "$$extracted" ]; then \
+		$(SIGNOFF) extract signoff/vga_stage.toml vga_stage && extracted=build/extracted/vga_stage.spice; \
+	fi && \
+	$(VENV_PYTHON) blocks/vga_stage/model/fit.py "$$extracted" --out build/model/fit --jobs $(JOBS)
+	$(MAKE) --no-print-directory model
 
 # judge the stage layout: its rings, its fingers against the schematic, its wiring
 # resistance from the GDS, its wiring capacitance from signoff's extraction, and the
@@ -123,7 +142,7 @@ figures: build/study/results.json
 	$(VENV_PYTHON) blocks/vga_stage/study/report.py --results build/study/results.json --out doc/sizing_figures.rst
 
 # sign off the primitives, then the stage on the chosen extraction
-signoff: layouts netlists stage
+signoff: layouts netlists stage model
 	$(SIGNOFF) run signoff/primitives.toml
 	extracted=$$(cat build/pex/extracted) && $(SIGNOFF) run signoff/vga_stage.toml -D "extracted=$$extracted"
 
@@ -135,7 +154,7 @@ $(VENV)/.stamp: pyproject.toml
 	$(VENV_PYTHON) -m pip install --quiet -e ".[test,blocks]"
 	@touch $@
 
-pytest: venv layouts netlists stage
+pytest: venv layouts netlists stage model
 	$(MAKE) --no-print-directory checks PYTHON=$(VENV_PYTHON)
 	$(MAKE) --no-print-directory stage-checks PYTHON=$(VENV_PYTHON)
 	$(MAKE) --no-print-directory offset-score PYTHON=$(VENV_PYTHON)

@@ -108,10 +108,15 @@ def header(corner, seed=None, temp=None, params=None, includes=()):
     return "\n".join(lines) + "\n"
 
 
-def write_spiceinit(folder):
+def write_spiceinit(folder, extra=()):
+    """The run's .spiceinit: one thread, and the kit's compiled models followed by any others."""
     osdi = os.path.join(kit_models(), "osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi {os.path.join(osdi, name)}" for name in sorted(os.listdir(osdi)) if name.endswith(".osdi")]
+    for path in extra:
+        if not os.path.isfile(path):
+            raise SpiceError(f"no compiled model {path}")
+        lines.append(f"osdi {os.path.abspath(path)}")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -159,6 +164,7 @@ class Job:
     temp: float = None
     params: dict = dataclasses.field(default_factory=dict)
     includes: tuple = ()
+    osdi: tuple = ()
 
 
 def run(job, folder):
@@ -166,7 +172,7 @@ def run(job, folder):
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     os.makedirs(folder, exist_ok=True)
-    write_spiceinit(folder)
+    write_spiceinit(folder, job.osdi)
     with open(job.deck) as handle:
         title, _, body = handle.read().partition("\n")
     text = title + "\n" + header(job.corner, job.seed, job.temp, job.params, job.includes) + body

@@ -24,6 +24,8 @@ You do not install the Python packages yourself. `make test` creates a virtual e
 | `make` | builds every layout and netlist under `build/`, runs the sizing study, and runs `signoff run` on `signoff/primitives.toml` and `signoff/vga_stage.toml` |
 | `make checks` | runs the centroid, guard ring and area checks on every swept GDS |
 | `make stage` | writes the stage's netlist and layout, chooses its extraction (`make pex`) and writes its LEF (`make lef`) |
+| `make model` | compiles the stage's Verilog-A model with OpenVAF into `build/model/vga_stage.osdi` |
+| `make fit` | fits the model again to the stage's chosen extraction at tt, and rewrites its committed fit inputs, fit result and Verilog-A (about 30 s with `JOBS=3`) |
 | `make lef` | writes `build/lef/vga_stage.lef` from the stage's GDS with `python3 -m lewtile.lef`. signoff holds the committed `blocks/vga_stage/vga_stage.lef` to it, so copy it there after every change of the layout |
 | `make balance` | holds the matched nets of every swept 2-D pair within 2% in wiring capacitance |
 | `make study` | runs the sizing study of the VGA stage into `build/study/results.json` (about 31 minutes of one core, spread over `JOBS` workers; 8 minutes with `JOBS=4` on 2026-12-20) |
@@ -301,7 +303,26 @@ Because signoff's extraction gives the npn13G2 cells no wiring resistance, `bloc
 | blocks | | about 11,400 | 12,822.9 |
 | the stage, rails and routing over the blocks | | about 14,200 | 15,869.1 |
 
-The rows that wait for the model stand on `signoff/pending`.
+### Behavioural model
+
+The stage's Verilog-A model, `blocks/vga_stage/model/vga_stage.va`, is a linear differential amplifier with the ports of the schematic, so it takes the stage's place in its benches. It is the module `vga_stage_va`, used as an OSDI device once `build/model/vga_stage.osdi` is loaded. Every figure below was fitted to klayout-pex's extraction of the stage at tt on 2026-12-20.
+
+| part | in the model | fitted at tt |
+|---|---|---|
+| gain law | midband gain in dB against `vctl`, monotone cubic (PCHIP) through 43 knots 25 mV apart, held at its ends outside 0.15 to 1.2 V | -6.76 to 22.14 dB |
+| offset loop | one zero and one pole, leaving `dc_ratio` of the midband gain at DC | pole at 1.140 MHz, `dc_ratio` 0.0626, for a corner of 1.103 MHz and -1.92 dB at DC |
+| bandwidth | an inner pole and the pole of the output resistance against the output and load capacitances | 672.1 MHz and 477.1 MHz (with 1 pF), for 366.2 MHz |
+| input | differential resistance and capacitance, both from the admittance at 70 MHz | 232.1 kohm, 72.7 fF |
+| outputs | each side a resistance from a source below `vdd`, with its own capacitance to `vss` | 297.2 ohm, 122.5 fF, 39.9 mV below `vdd` |
+| output offset | differential, added at the outputs | -2.4 nV, the extracted stage with mismatch off |
+| supply current | a table over the same knots, drawn from `vdd` to `vss` | 0.633 to 0.638 mA, without `iref` |
+| `iref` | a resistance to `vss` | 74.0 kohm (0.740 V at 10 µA) |
+
+The model does not follow temperature, the supply or the reference current, and it has no noise and no output limiting.
+
+`make fit` runs `blocks/vga_stage/model/fit.py` on the extraction that the build chose, with the extracted cell narrowed to the schematic's ports. Its decks, `fit_law.sp` and `fit_response.sp` beside it, measure the gain at 70 MHz at every knot, and at the maximum-gain end the response from 1 Hz to 3 GHz and the input and output admittances. The script writes what they measured to `fit_inputs.json`, the fitted parameters and tables to `fit_result.json`, and the model from the template `vga_stage.va.in`. The header of the model says that it is generated. Rerun `make fit` whenever the stage's layout changes, and commit the three files. `tests/test_model.py` fits the committed inputs again and holds the committed result and model to that fit.
+
+The `model` bench runs the model beside the extracted stage at tt, at both ends of the control range and at the 21 points halfway between knots, 50 mV apart, where the model interpolates. It prints `gain_error_db`, the greatest difference of the two gains at 70 MHz, and `vce_max_v` of the stage. On 2026-12-20 the difference was 0.0033 dB, against 1 dB in model_agreement, and the greatest collector-emitter voltage 1.022 V. The fault `model_gain_offset` raises the model's gain by 2 dB, and model_agreement fails it with 2.002 dB.
 
 ### Hand-over views
 
@@ -309,10 +330,29 @@ The rows that wait for the model stand on `signoff/pending`.
 |---|---|---|---|
 | xschem symbol | `blocks/vga_stage/vga_stage.sym` | drawn | the stage's benches netlist it |
 | LEF abstract | `blocks/vga_stage/vga_stage.lef` | `make lef` (`lewtile.lef` on the GDS) | signoff's `lef` and `rebuilt` |
-| Verilog-A model | not built yet | | `signoff/pending` |
+| Verilog-A model | `blocks/vga_stage/model/vga_stage.va` | `make fit` (generated), compiled by `make model` with OpenVAF | the model_agreement and vce_model rows, and the fault model_gain_offset |
 | datasheet | not built yet | | `signoff/pending` |
 
 `lewtile.lef` reads the top cell of a GDS with klayout.db and writes a LEF 5.7 MACRO of CLASS BLOCK: its size from the cell's bounding box (or a prBoundary), one PIN for each port label in the top cell, whose shapes are the whole merged piece of metal under the label on that label's metal, and every other metal of the flattened cell, merged, under OBS. Layer names and the database unit come from the kit's tech LEF, and the pins' order, direction and use from the xschem symbol. A port label on no metal, a port with no label, two ports on one piece of metal and a missing or unreadable GDS fail. The stage's `vctl` and `iref` pins are small Metal4 pieces inside the block (0.9 × 0.9 µm and 1.74 × 1.04 µm), partly under Metal5; signoff's `lef` check passes them, though Metal5 covers 60% and 74% of them, so a router may find them hard to reach.
+
+### The stage in a bench of your own
+
+The stage's ports, in the order of its `.subckt` line and of the symbol, are `vdd vss inp inn outp outn vctl iref`. It runs from 1.5 V, takes a 10 µA reference current into `iref` (PTAT in the benches), drives 1 pF per output, and its gain rises from about -7 dB at `vctl` = 0.15 V to about 22 dB at 1.2 V at tt. Its benches in `blocks/vga_stage/bench/` feed the inputs at the outputs' common mode, which they take from the outputs through `common.inc`; do the same, or give the inputs a common mode near `vdd` - 0.04 V.
+
+- In xschem, place `blocks/vga_stage/vga_stage.sym` in your schematic and netlist it with the kit's `xschemrc`, as `make stage-netlist` does; the symbol's schematic is `blocks/vga_stage/vga_stage.sch`.
+- In ngspice on the transistors, `.include` the schematic's netlist (`build/netlist/vga_stage.spice`) or the extracted one that signoff judged (`build/pex/vga_stage.spice` from klayout-pex; keep only the eight ports above on its `.subckt` line, as `blocks/vga_stage/study/offset_score.py` does, because klayout-pex makes a port of every labelled net), with the kit's model sections for your corner, and write `Xvga vdd 0 inp inn outp outn vctl iref vga_stage`.
+- With the model, load the compiled device and declare it, then place it on the same nodes:
+
+```
+* in .spiceinit or a .control block before the circuit is read
+osdi build/model/vga_stage.osdi
+* in the netlist
+.model vga_stage_model vga_stage_va
+Nvga vdd 0 inp inn outp outn vctl iref vga_stage_model
+```
+
+  The model holds only tt at 27 °C and 1.5 V (see "Behavioural model"); use the transistors for corners, mismatch and noise.
+- In a layout, place `build/gds/vga_stage.gds` with its LEF, `blocks/vga_stage/vga_stage.lef`, and reach the eight pins on the metal that the LEF names; `vdd` and `vss` are the POWER and GROUND pins.
 
 ## Layout of the repository
 
@@ -325,6 +365,7 @@ The rows that wait for the model stand on `signoff/pending`.
 | `blocks/vga_stage/sizing.py` | the stage's sizing from closed-form expressions |
 | `lewtile/spice.py` | ngspice runs at the specification's corners, one folder and one thread a run |
 | `blocks/vga_stage/` | the stage's schematic and symbol, and its sign-off benches in `bench/` |
+| `blocks/vga_stage/model/` | the Verilog-A model, its template, the fit script with its decks, and the committed fit inputs and result |
 | `blocks/vga_stage/study/` | the decks, benches and patches of the sizing study, `study.py` that runs them and `report.py` that writes its tables |
 | `benches/primitives/` | the matching benches of the primitives |
 | `signoff/` | the sign-off configurations, their limits files and the pending list |
