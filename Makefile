@@ -3,6 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
+CACE_VENV := .venv-cace
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 XSCHEM ?= xschem
@@ -19,9 +20,9 @@ STUDY := $(filter-out blocks/vga_stage/study/offset_score.py, \
 	lewtile/kit.py lewtile/models.py lewtile/spice.py signoff/vga_stage.limits.toml
 
 .PHONY: all layouts netlists stage-netlist stage-layout pex lef stage model fit stage-checks floorplan checks balance \
-	study figures offset-score signoff test pytest venv clean
+	study figures offset-score signoff datasheet test pytest venv cace-venv clean
 
-all: layouts netlists stage model checks stage-checks balance study signoff
+all: layouts netlists stage model checks stage-checks balance study signoff datasheet
 
 # draw the primitive sweep
 layouts: build/gds/.stamp
@@ -146,12 +147,29 @@ signoff: layouts netlists stage model
 	$(SIGNOFF) run signoff/primitives.toml
 	extracted=$$(cat build/pex/extracted) && $(SIGNOFF) run signoff/vga_stage.toml -D "extracted=$$extracted"
 
+# Write doc/vga_stage_datasheet.md from a CACE run of the stage's xschem testbenches on
+# the chosen extraction and from signoff's last run of the stage. A row that CACE does
+# not run is run with plain ngspice, and the datasheet says which and why.
+datasheet: | $(VENV)/.stamp
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
+	@mkdir -p "$(HOME)/.xschem"
+	extracted=$$(cat build/pex/extracted) && $(VENV_PYTHON) blocks/vga_stage/datasheet.py \
+		$${extracted:-build/extracted/vga_stage.spice} --cace $(CACE_VENV)/bin/cace --jobs $(JOBS)
+
 # set up the virtual environment
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV_PYTHON) -m pip install --quiet --upgrade pip
-	$(VENV_PYTHON) -m pip install --quiet -e ".[test,blocks]"
+	$(VENV_PYTHON) -m pip install --quiet -e ".[test,blocks,datasheet]"
+	@touch $@
+
+# CACE lives in an environment of its own, so that its own requirements do not
+# move the project's packages
+cace-venv: $(CACE_VENV)/.stamp
+$(CACE_VENV)/.stamp:
+	$(PYTHON) -m venv $(CACE_VENV)
+	$(CACE_VENV)/bin/python -m pip install --quiet cace==2.13.0
 	@touch $@
 
 pytest: venv layouts netlists stage model
@@ -162,8 +180,8 @@ pytest: venv layouts netlists stage model
 	$(MAKE) --no-print-directory study PYTHON=$(VENV_PYTHON)
 	$(VENV_PYTHON) -m pytest
 
-# Both sign-off runs go ahead even when the first fails, and the target fails
-# when either does.
+# Both sign-off runs and the datasheet go ahead even when one fails, and the
+# target fails when any does.
 test: pytest
 	@echo "make: pending items of signoff/pending"
 	@cat signoff/pending
@@ -173,6 +191,7 @@ test: pytest
 	$(SIGNOFF) run signoff/primitives.toml || status=1; \
 	extracted=$$(cat build/pex/extracted) && \
 		$(SIGNOFF) run signoff/vga_stage.toml -D "extracted=$$extracted" || status=1; \
+	$(MAKE) --no-print-directory datasheet || status=1; \
 	exit $$status
 
 clean:
