@@ -104,8 +104,8 @@ exist today, and not yet built when they wait for the part named.
        ``tests/test_extract.py`` runs the choice with klayout-pex missing,
        with a klayout-pex that exits with status 1, that is ended by a signal,
        and that exits with 0 without the cell (the build stops). The case of a
-       klayout-pex netlist with its capacitors scaled by 0.4 was run once by
-       hand on 2026-12-20 with ``signoff run --only drc,lvs,pex``: signoff
+       klayout-pex netlist with its capacitors scaled by 0.4 was run once,
+       outside CI, on 2026-12-20 with ``signoff run --only drc,lvs,pex``: signoff
        refused it (330.2 fF, under half of Magic's 1,287 fF) and the run
        ended in SIGNOFF FAIL. It is not repeated in CI, because it would test
        a check that signoff makes.
@@ -460,7 +460,7 @@ Design attempts
 The sizing study (``doc/sizing.rst``) compares the designs on the schematic at
 the five corners of the specification, with the figures that ``make study``
 gives. Every attempt below is rebuilt by the study from parameters of its
-design 4 deck, except where a row names the lead's exploration decks. The
+design 4 deck, except where a row names exploration decks outside the study. The
 first layout was drawn for attempt 12, and attempt 13 is design 4 as the
 schematic draws it today.
 
@@ -543,7 +543,7 @@ schematic draws it today.
      - 0.81 dB of peaking at res_high, but the loop gain falls to 12.6 at tt
        and 7.3 at res_low, close to its limit of 7. Bridging capacitors (CEA)
        of 5, 10 and 14 µm with loads of 7 µm or 9 µm gave 0.92 to 1.94 dB of
-       peaking at res_high in the lead's exploration decks, which the study
+       peaking at res_high in exploration decks outside the study, which it
        does not rebuild. Neither was kept.
    * - 10
      - attempt 8 with each error amplifier load as two parallel rhigh units
