@@ -12,6 +12,32 @@ class GdsError(RuntimeError):
     pass
 
 
+def read_cell(path, cell_name=None, error=GdsError):
+    """The layout of a GDS file and one cell of it: the named cell, or the only top cell.
+
+    A missing or unreadable file, a missing cell, or several top cells where no
+    cell is named raise error with the reason.
+    """
+    import klayout.db as db
+
+    if not os.path.isfile(path):
+        raise error(f"{path}: no GDS")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as problem:
+        raise error(f"{path}: the GDS cannot be read ({str(problem).splitlines()[0]})") from None
+    if cell_name is None:
+        tops = list(layout.top_cells())
+        if len(tops) != 1:
+            raise error(f"{path}: {len(tops)} top cells, so the cell to check is not clear")
+        return layout, tops[0]
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise error(f"{path}: no cell {cell_name}")
+    return layout, cell
+
+
 class Connectivity:
     """A flattened copy of one GDS cell, its drawn layers as regions, and its nets named by their labels.
 
@@ -27,20 +53,7 @@ class Connectivity:
         if not os.path.isfile(path):
             raise GdsError(f"{path}: no GDS")
         kit = kit or Kit()
-        layout = db.Layout()
-        try:
-            layout.read(path)
-        except RuntimeError as error:
-            raise GdsError(f"{path}: the GDS cannot be read ({str(error).splitlines()[0]})") from None
-        if cell_name is None:
-            tops = list(layout.top_cells())
-            if len(tops) != 1:
-                raise GdsError(f"{path}: {len(tops)} top cells, so the cell to check is not clear")
-            cell = tops[0]
-        else:
-            cell = layout.cell(cell_name)
-            if cell is None:
-                raise GdsError(f"{path}: no cell {cell_name}")
+        layout, cell = read_cell(path, cell_name)
         self.path, self.layout, self.kit = path, layout, kit
         self.name = cell.name
 

@@ -22,6 +22,7 @@ import sys
 import tomllib
 
 from . import pending
+from .gds import read_cell
 from .. import models
 from ..kit import Kit, KitError
 
@@ -187,20 +188,7 @@ class Wiring:
         except (KitError, models.ModelError) as error:
             raise WireError(str(error)) from None
         self.tech, self.ids = technology(interconnect)
-        layout = db.Layout()
-        try:
-            layout.read(path)
-        except RuntimeError as error:
-            raise WireError(f"{path}: the GDS cannot be read ({str(error).splitlines()[0]})") from None
-        if cell_name is None:
-            tops = list(layout.top_cells())
-            if len(tops) != 1:
-                raise WireError(f"{path}: {len(tops)} top cells, so the cell to check is not clear")
-            cell = tops[0]
-        else:
-            cell = layout.cell(cell_name)
-            if cell is None:
-                raise WireError(f"{path}: no cell {cell_name}")
+        layout, cell = read_cell(path, cell_name, WireError)
         self.path, self.layout, self.cell, self.dbu = path, layout, cell, layout.dbu
         self.name = cell.name
 
