@@ -990,6 +990,9 @@ def document(lines, signoff, cace_run, extractor, sources, netlist_match, vctl, 
         where = line.figure.where if line.figure else ""
         out.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {signoff_value} | {signoff_where} | "
                    f"{line.status} | {value} | {where} | {source_text(line)} |")
+    out += ["", "The bandwidth, passband_peaking and hp_corner rows are measured at the most-gain end (`vctl` = "
+            "1.2 V), with both band edges taken 3 dB below the gain at 70 MHz. At the least-gain end the passband "
+            "peaking exceeds 1 dB at res_high."]
     if project_rows:
         out += ["", f"The table holds the rows of the specification. The project's own rows of the sign-off "
                 f"configuration ({', '.join(project_rows)}) stand in signoff's table alone."]

@@ -186,7 +186,7 @@ The stage is drawn in xschem as `blocks/vga_stage/vga_stage.sch`, with the symbo
 
 Both halves of pair A's tail and pair B's tail come from one 20 µA pmos reference (MP0): a copy of it (MPF) holds pair A's fixed half, another (MPT) feeds the control pair, and the two diodes MDA and MDB drive long-channel mirrors of 18 and 17 units into pair A and pair B. At the minimum-gain end pair A therefore carries 120 µA and pair B 113 µA from matched groups of one reference, and the control ratio k stays at 0.031 to 0.033 at every corner. The control pair compares `vctl` with 2/7 of `vdd`, taken from a divider of seven rhigh units, so the end of the control range is complete at every corner and temperature.
 
-The schematic draws exactly the devices that the layout places, each as a unit of a swept cell in the table of primitives: R1 is two parallel rppd units of 0.5 × 8.05 µm on each side and R2 two of 1 × 2.045 µm; the lowpass is a chain of four rhigh units of 0.5 × 45 µm on each side into CS of 32.5 × 32.5 µm; each error amplifier load is two parallel rhigh units of 0.5 × 18 µm, with a 20 µA tail (MTE of two units), which moves the error amplifier's output pole up and keeps the passband peaking under its row; the injector is two npn13G2 units of `Nx` = 1 on each side, so that its two sides share a centroid; the control pair's n-well is its source; the steering mirrors MDA, MDB, MSA and MSB have l = 2 µm, which fits their array into two rows of 129 µm; and the tail of sub-stage 2 (MT2) has 28 units, chosen after extraction (see below). The sizing study gives the attempts that led there.
+The schematic draws exactly the devices that the layout places, each as a unit of a swept cell in the table of primitives: R1 is two parallel rppd units of 0.5 × 8.05 µm on each side and R2 two of 1 × 2.045 µm; the lowpass is a chain of four rhigh units of 0.5 × 45 µm on each side into CS of 32.5 × 32.5 µm; each error amplifier load is two parallel rhigh units of 0.5 × 18 µm, with a 20 µA tail (MTE of two units), which moves the error amplifier's output pole up and keeps the passband peaking under its row at the most-gain end, while at the least-gain end the peaking exceeds 1 dB at res_high; the injector is two npn13G2 units of `Nx` = 1 on each side, so that its two sides share a centroid; the control pair's n-well is its source; the steering mirrors MDA, MDB, MSA and MSB have l = 2 µm, which fits their array into two rows of 129 µm; and the tail of sub-stage 2 (MT2) has 28 units, chosen after extraction (see below). The sizing study gives the attempts that led there.
 
 | port | direction | description |
 |---|---|---|
@@ -237,9 +237,9 @@ The table gives each row's worst figure from that run on 2026-12-20, on klayout-
 |---|---|---|---|---|---|---|---|
 | max_gain | 19.81 dB | res_low | 19.80 dB | res_low | 19.84 dB | res_low | at least 18 dB |
 | min_gain | -5.33 dB | res_high | -5.37 dB | res_high | -5.31 dB | res_high | at most 0 dB |
-| bandwidth | 331.1 MHz | slow | 326.7 MHz | slow | 391.4 MHz | slow | at least 300 MHz |
-| passband_peaking | 0.91 dB | res_high | 0.96 dB | res_high | 0.80 dB | res_high | at most 1 dB |
-| hp_corner | 1.41 MHz | res_high | 1.44 MHz | res_high | 1.50 MHz | res_high | at most 2 MHz |
+| bandwidth (most-gain end, 3 dB below the 70 MHz gain) | 331.1 MHz | slow | 326.7 MHz | slow | 391.4 MHz | slow | at least 300 MHz |
+| passband_peaking (most-gain end, over the 70 MHz gain) | 0.91 dB | res_high | 0.96 dB | res_high | 0.80 dB | res_high | at most 1 dB |
+| hp_corner (most-gain end, 3 dB below the 70 MHz gain) | 1.41 MHz | res_high | 1.44 MHz | res_high | 1.50 MHz | res_high | at most 2 MHz |
 | gain_agreement | 0.033 dB | res_high | 0.033 dB | res_high | 0.034 dB | res_high | at most 0.2 dB |
 | supply_current | 0.666 mA | fast | 0.666 mA | fast | 0.666 mA | fast | at most 1.0 mA |
 | output_offset | -7.04 mV at 3 sigma of 40 samples | tt | 5.84 mV | tt | 7.75 mV | tt | within ±10 mV |

@@ -41,6 +41,8 @@ Each figure is the worst over its runs, nearest its limit, or the row's statisti
 | bandwidth_temperature (stretch) | at least 300 | MHz | 360.37 | tt temp=85 | met (stretch) | 360.37 | tt temp=85 | CACE, ac_temperature at tt at 2 temperatures |
 | supply_current_temperature (stretch) | at most 1 | mA | 0.77936 | tt temp=85 | met (stretch) | 0.77936 | tt temp=85 | CACE, dc_temperature at tt at 2 temperatures |
 
+The bandwidth, passband_peaking and hp_corner rows are measured at the most-gain end (`vctl` = 1.2 V), with both band edges taken 3 dB below the gain at 70 MHz. At the least-gain end the passband peaking exceeds 1 dB at res_high.
+
 The table holds the rows of the specification. The project's own rows of the sign-off configuration (min_gain_mismatch, max_gain_mismatch, min_gain_temperature) stand in signoff's table alone.
 
 ## Frequency response
